@@ -1,0 +1,39 @@
+"""The test cells that signoff/primitives.toml signs off, by name."""
+
+import argparse
+import sys
+
+from feltile.primitives.mos import mos_row
+from feltile.primitives.pair import pair
+
+CELLS = {
+    "row_nfet": lambda: mos_row("nfet_01v8", w=1.0, l=0.15, fingers=4, name="row_nfet"),
+    "row_pfet": lambda: mos_row("pfet_01v8", w=1.0, l=0.15, fingers=4, name="row_pfet"),
+    "row_nfet_lvt": lambda: mos_row("nfet_01v8_lvt", w=1.0, l=0.15, fingers=4, name="row_nfet_lvt"),
+    "row_pfet_lvt": lambda: mos_row("pfet_01v8_lvt", w=1.0, l=0.35, fingers=4, name="row_pfet_lvt"),
+    "pair_nfet": lambda: pair("nfet_01v8", w=1.0, l=0.5, unit_fingers=2, name="pair_nfet"),
+    "pair_pfet": lambda: pair("pfet_01v8_lvt", w=2.0, l=0.5, unit_fingers=2, name="pair_pfet"),
+}
+
+
+def build(folder, names=None):
+    written = []
+    for name in names or CELLS:
+        if name not in CELLS:
+            raise KeyError(f"no test cell named {name!r}")
+        written.append(CELLS[name]().write(folder))
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m feltile.library")
+    parser.add_argument("folder", help="build folder, for example build")
+    parser.add_argument("cells", nargs="*", help="cell names (default: all)")
+    args = parser.parse_args(argv)
+    for paths in build(args.folder, args.cells):
+        print(paths["gds"])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,143 @@
+"""Common-centroid pair: ABBA over BAAB, dummy fingers at both row ends, one guard ring."""
+
+from feltile import tech
+from feltile.cell import Cell
+from feltile.primitives.guard import RING, guard_ring
+from feltile.primitives.mos import (METAL, TRACK_OFFSET, TRACK_PITCH, VIA_END, Drawer, Row,
+                                    check_size, implants, track)
+
+R = tech.RULES
+
+# PAIR GEOMETRY (um)
+GATE_TRACK = 0.80       # first gate track beyond the diffusion's gate side
+JUMPER = 0.50           # drain jumpers beside the rows
+GATE_JUMPER = 1.00      # gate jumpers outside the drain jumpers
+MARGIN = 0.40           # ring inside edge beyond the outermost metal
+
+TOP = "ABBA"
+BOTTOM = "BAAB"
+
+
+def unit_layout(pattern, unit_fingers, source, rail, nets):
+    """Strips, gates and poly groups of one row: a dummy, the units, a dummy."""
+    strips, gates, groups = [source], [rail], [(0, 1)]
+    strips.append(source)
+    for side in pattern:
+        first = len(gates)
+        for finger in range(unit_fingers):
+            gates.append(nets[side]["gate"])
+            strips.append(nets[side]["drain"] if finger % 2 == 0 else source)
+        groups.append((first, len(gates)))
+    groups.append((len(gates), len(gates) + 1))
+    gates.append(rail)
+    strips.append(source)
+    return strips, gates, groups
+
+
+def pair(flavour="nfet_01v8", w=1.0, l=0.5, unit_fingers=2, name=None, source=None, body=None):
+    """Two matched devices A and B as ABBA columns over BAAB, in one guard ring.
+
+    Each letter is a unit of unit_fingers fingers.  Ports are DA DB GA GB and
+    the source, which is also the ring's net, so the dummies at the row ends
+    have gate, source and drain on the rail.
+    """
+    spec = check_size(flavour, w, l)
+    if not isinstance(unit_fingers, int) or unit_fingers < 2 or unit_fingers % 2:
+        raise ValueError(f"unit_fingers must be an even whole number of at least 2, not {unit_fingers!r}")
+    source = source or ("VSS" if spec["polarity"] == "n" else "S")
+    body = body or source
+    if body != source:
+        raise ValueError(f"the pair's source ({source}) must be its ring's net ({body}): "
+                         "the dummies share the diffusion and are tied to the rail")
+    name = name or f"pair_{flavour}_w{w:g}_l{l:g}_u{unit_fingers}".replace(".", "p")
+    nets = {"A": {"gate": "GA", "drain": "DA"}, "B": {"gate": "GB", "drain": "DB"}}
+    cell = Cell(name, ports=["DA", "DB", "GA", "GB", source])
+
+    # ROWS AND TRACKS
+    order = ["DA_t", "DB_t", "S", "DB_b", "DA_b"]
+    top_y = 0.0
+    tracks = {key: tech.snap(top_y - TRACK_OFFSET - index * TRACK_PITCH) for index, key in enumerate(order)}
+    bottom_y = tech.snap(tracks["DA_b"] - TRACK_OFFSET)
+    gate_y = {"GA_t": tech.snap(top_y + w + GATE_TRACK),
+              "GB_t": tech.snap(top_y + w + GATE_TRACK + TRACK_PITCH),
+              "GA_b": tech.snap(bottom_y - w - GATE_TRACK),
+              "GB_b": tech.snap(bottom_y - w - GATE_TRACK - TRACK_PITCH)}
+
+    rows = []
+    for pattern, y0, flip, end in ((TOP, top_y, False, "t"), (BOTTOM, bottom_y, True, "b")):
+        strips, gates, groups = unit_layout(pattern, unit_fingers, source, source, nets)
+        row = Row(flavour, w, l, strips, gates, groups, source, body, dummy_net=source)
+        rows.append((row, Drawer(cell, row, 0.0, y0, flip), pattern, end))
+    length = rows[0][0].length
+
+    # RING PLACE
+    left = tech.snap(-GATE_JUMPER - METAL / 2 - MARGIN)
+    right = tech.snap(length + GATE_JUMPER + METAL / 2 + MARGIN)
+    ring_top = tech.snap(gate_y["GB_t"] + METAL / 2 + MARGIN)
+    ring_bottom = tech.snap(gate_y["GB_b"] - METAL / 2 - MARGIN)
+    inner = (left, ring_bottom, right, ring_top)
+
+    # DRAW ROWS
+    spans = {}
+    for row, drawer, pattern, end in rows:
+        strip_tracks = {"DA": tracks[f"DA_{end}"], "DB": tracks[f"DB_{end}"], source: tracks["S"]}
+        gate_tracks = {number + 1: gate_y[f"G{side}_{end}"] for number, side in enumerate(pattern)}
+        rail_y = tech.snap(ring_top + RING / 2) if end == "t" else tech.snap(ring_bottom - RING / 2)
+        drawer.draw(strip_tracks, gate_tracks, dummy_rail_y=rail_y)
+        implants(cell, flavour, (0.0, min(drawer.y(0), drawer.y(w)), length, max(drawer.y(0), drawer.y(w))))
+
+        for index, net in enumerate(row.strips):
+            centre = tech.snap(row.strip_x(index) + 0.145)
+            key = f"{net}_{end}" if net in ("DA", "DB") else "S"
+            spans.setdefault(key, []).append(centre)
+        for number, (first, last) in enumerate(row.groups):
+            gate = row.gates[first]
+            label = {"GA": "A", "GB": "B"}.get(gate, "dummy")
+            for index in range(first, last):
+                cell.fingers.setdefault(label, []).append(drawer.gate_box(index))
+            if label != "dummy":
+                middle = tech.snap((row.gate_x(first) + row.gate_x(last - 1) + l) / 2)
+                spans.setdefault(f"{gate}_{end}", []).append(middle)
+        for device in row.devices(f"M{end}"):
+            cell.add_device(device)
+
+    # JUMPERS
+    jumper_x = {"DA": -JUMPER, "GA": -GATE_JUMPER,
+                "DB": tech.snap(length + JUMPER), "GB": tech.snap(length + GATE_JUMPER)}
+    lines = {**tracks, **gate_y}
+    pins = {}
+    for net, x in jumper_x.items():
+        upper, lower = lines[f"{net}_t"], lines[f"{net}_b"]
+        for end in ("t", "b"):
+            spans[f"{net}_{end}"].append(x)
+            via(cell, x, lines[f"{net}_{end}"])
+        pins[net] = cell.rect("met1", tech.snap(x - METAL / 2), tech.snap(lower - VIA_END),
+                              tech.snap(x + METAL / 2), tech.snap(upper + VIA_END))
+
+    # SOURCE TRACK TO THE RING
+    ring_left, ring_right = tech.snap(left - RING / 2), tech.snap(right + RING / 2)
+    spans["S"] += [ring_left, ring_right]
+    for x in (ring_left, ring_right):
+        via(cell, x, tracks["S"])
+
+    for key, xs in spans.items():
+        y = lines[key]
+        pins.setdefault(key, track(cell, tech.snap(min(xs) - VIA_END), tech.snap(max(xs) + VIA_END), y))
+
+    guard_ring(cell, source, spec["polarity"], inner=inner)
+    for net in ("DA", "DB", "GA", "GB"):
+        cell.add_pin(net, "met1", pins[net])
+    return cell
+
+
+def via(cell, x, y):
+    half = R["via.1a"] / 2
+    cell.rect("via", tech.snap(x - half), tech.snap(y - half), tech.snap(x + half), tech.snap(y + half))
+    return y
+
+
+def centroid(boxes):
+    area = sum((x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in boxes)
+    x = sum((x0 + x1) / 2 * (x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in boxes) / area
+    y = sum((y0 + y1) / 2 * (x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in boxes) / area
+    return (x, y)

@@ -1,0 +1,40 @@
+# feltile
+
+feltile draws matched layout primitives for SKY130 with `klayout.db` and builds the readout blocks of a duty-cycled pulse-oximeter front end from them. Every generator returns a cell with its GDS, a SPICE subcircuit with the kit's device names, and its pin data.
+
+## Set-up and test
+
+```
+make            # .venv with the Python packages, then every GDS, netlist and pin file under build/
+make check      # pytest, signoff run on every configuration, then signoff/pending
+```
+
+`.ci/run` runs `make check` after installing what it uses.
+
+## Tools
+
+| tool | version | used for |
+|---|---|---|
+| Python | 3.11 | the generators and tests (numpy, scipy, klayout, spicelib, pytest from PyPI) |
+| ngspice | 45 | benches |
+| Magic | 8.3 | DRC and extraction, through signoff |
+| netgen | 1.5 | LVS, through signoff |
+| KLayout | 0.30 | the kit's DRC deck, through signoff; the Python module draws the layouts |
+| xschem | 3.4 | transistor-level schematics of the blocks |
+| signoff | 1.6 | the project's sign-off |
+| sky130A | under `$PDK_ROOT` | the process kit |
+
+Every named package is served under its own name, so no stand-in is used.
+
+`signoff run signoff/NAME.toml` judges a configuration, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row, cell and planted fault of the specification not yet built or met.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `feltile/` | `tech.py` (layers and rules), `cell.py`, `primitives/`, `library.py` (the test cells) |
+| `schematics/` | SPICE schematics of the test cells, written apart from the layout |
+| `benches/` | ngspice decks |
+| `signoff/` | configurations, the locked limits and the open items |
+| `tests/` | pytest, with planted faults under `tests/faults/` |
+| `doc/` | design notes and the review table |
