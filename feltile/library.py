@@ -13,6 +13,9 @@ CELLS = {
     "row_pfet_lvt": lambda: mos_row("pfet_01v8_lvt", w=1.0, l=0.35, fingers=4, name="row_pfet_lvt"),
     "pair_nfet": lambda: pair("nfet_01v8", w=1.0, l=0.5, unit_fingers=2, name="pair_nfet"),
     "pair_pfet": lambda: pair("pfet_01v8_lvt", w=2.0, l=0.5, unit_fingers=2, name="pair_pfet"),
+    "pair_nfet_min": lambda: pair("nfet_01v8", w=0.42, l=0.15, unit_fingers=2, name="pair_nfet_min"),
+    "pair_pfet_min": lambda: pair("pfet_01v8_lvt", w=0.42, l=0.35, unit_fingers=2, name="pair_pfet_min"),
+    "pair_pfet_u4": lambda: pair("pfet_01v8", w=3.0, l=1.0, unit_fingers=4, source="VDD", name="pair_pfet_u4"),
 }
 
 

@@ -69,7 +69,7 @@ def row_ends(cell):
 
 
 def test_pair_rows_end_in_dummies_on_the_rail(cells):
-    for name in ("pair_nfet", "pair_pfet"):
+    for name in [name for name in cells if name.startswith("pair")]:
         cell = cells[name]
         rail = cell.ports[-1]
         rows = row_ends(cell)
@@ -82,14 +82,16 @@ def test_pair_rows_end_in_dummies_on_the_rail(cells):
 
 
 def test_dummy_gates_at_both_ends_of_each_row(cells):
-    cell = cells["pair_nfet"]
-    working = cell.fingers["A"] + cell.fingers["B"]
-    for dummy in cell.fingers["dummy"]:
-        same_row = [box for box in working if box[1] == dummy[1]]
-        assert same_row
-        assert dummy[2] <= min(box[0] for box in same_row) or dummy[0] >= max(box[2] for box in same_row)
-    lows = sorted({box[1] for box in cell.fingers["dummy"]})
-    assert len(lows) == 2 and len(cell.fingers["dummy"]) == 4
+    for name in [name for name in cells if name.startswith("pair")]:
+        cell = cells[name]
+        working = cell.fingers["A"] + cell.fingers["B"]
+        rows = sorted({box[1] for box in working})
+        assert len(rows) == 2
+        for bottom in rows:
+            fingers = sorted(box[0] for box in working if box[1] == bottom)
+            dummies = sorted(box[0] for box in cell.fingers["dummy"] if box[1] == bottom)
+            assert len(dummies) == 2
+            assert dummies[0] < fingers[0] and dummies[1] > fingers[-1]
 
 
 # PINS

@@ -163,7 +163,7 @@ class Drawer:
         bar_low, bar_high = tech.snap(w + BAR_BOTTOM), tech.snap(w + BAR_BOTTOM + BAR_HEIGHT)
         self.rect("poly", left, bar_low, right, bar_high)
         cut_low, cut_high = tech.snap(w + GATE_CUT), tech.snap(w + GATE_CUT + CUT)
-        inner = R["licon.8"] if spare > 0 else 0.1
+        inner = 0.1 if right - left - 0.2 >= CUT else R["licon.8"]
         count = self.cuts("licon", left + inner, cut_low, right - inner, cut_high, CUT, R["licon.2"])
         span = tech.snap(count * CUT + (count - 1) * R["licon.2"])
         middle = tech.snap((left + right) / 2)

@@ -1,0 +1,273 @@
+Front end
+=========
+
+The front end is a two-channel switched integrator for a pulse oximeter. One
+gated OTA integrates the photodiode current onto one of two MiM banks, one for
+the red LED and one for the infrared LED, and is reset between readings. The
+nominal full scale is 1 uA for 10 us onto 10 pF, a 1 V step at OUT. The design
+follows the integrating transimpedance analysis of the thesis "Low-power pulse
+oximetry and transimpedance amplifiers" (sections 2.4.2, 2.5.1 and 2.5.4),
+with the photodiode feeding the summing node directly.
+
+None of the front end is built yet. The only drawn cells are its primitives
+(MOS row, common-centroid pair and guard rings). These notes come from hand
+calculations and from reading the plan and its design review. Nothing of the
+front end was simulated.
+
+Circuit
+-------
+
+- The photodiode model (benches only) is a current source with 1 GOhm and
+  10 pF in parallel from IN to VSS. Photocurrent leaves IN, so OUT rises from
+  the reset level, which is VREF (0.30 V) plus the OTA offset and the reset
+  switch's charge injection.
+- At the low MiM corner a 10 pF bank is 8.73 pF. Full scale is then a 1.145 V
+  step and OUT reaches 1.445 V, which leaves 0.175 V for the second-stage PMOS
+  load at 1.62 V.
+- The select switches sit inside the integrator loop and add a pole at
+  1/(2 pi R Cs), with Cs near 5 pF. We either switch on the IN side only, at
+  the virtual-ground level, and wire the bottom plates to OUT (the unselected
+  bank then loads OUT with 10 pF), or build the OUT-side switch from low-Vt
+  devices. The select resistance must stay below
+  1/(2 pi 3.7 beta GBW Cs) from 0.25 V to 1.45 V at every corner and crossing.
+- The top plate of the unselected bank is tied to VREF, so no node floats.
+- Every unit has its top plate (capm, met4) on IN and its bottom plate (met3)
+  on OUT, so the bottom-plate parasitic loads the OTA output and not the
+  summing node.
+
+Ports
+-----
+
+=====  ===========  ============================================================
+Port   Kind         Function
+=====  ===========  ============================================================
+VDD    supply       1.8 V nominal, 1.62 V to 1.98 V
+VSS    supply       ground and substrate
+IN     analog in    photodiode cathode and integrator summing node
+OUT    analog out   integrator output, up to 2 pF of load
+VREF   analog in    reset and virtual-ground level (0.30 V), gate and switch load
+IBIAS  analog in    100 nA sink from the chip reference, always on
+EN     digital in   high enables the OTA bias
+RST    digital in   high closes the reset switch
+SEL    digital in   low selects the red bank, high the infrared bank
+=====  ===========  ============================================================
+
+The digital inputs swing from VSS to VDD. Complements and non-overlapping
+select phases come from inverters inside the block.
+
+Operating sequence
+------------------
+
+A frame is 1 ms and measures both channels in one enabled window of 24 us.
+
+====================  ==  ===  ======  ==========  ======================================
+Phase                 EN  RST  SEL     Duration    Action
+====================  ==  ===  ======  ==========  ======================================
+power-down            0   1    any     rest        bias off, IN and OUT parked at VREF
+start-up              1   1    0       2 us        OTA settles in unity gain
+red integration       1   0    0       10 us       photocurrent charges the red bank
+red sample            1   0    0       0.5 us      the red hold samples OUT
+reset                 1   1    0 to 1  2 us        OUT parked for 0.7 us, then settles
+infrared integration  1   0    1       10 us       photocurrent charges the infrared bank
+infrared sample       1   0    1       0.5 us      the infrared hold samples OUT, then EN falls
+====================  ==  ===  ======  ==========  ======================================
+
+SEL changes only while RST is high. OUT is parked again within every frame,
+so each channel is sampled at the end of its own integration and the
+modulator reads a held copy (see the modulator notes). The enabled window is
+25 us with both samples.
+
+Reset between channels
+~~~~~~~~~~~~~~~~~~~~~~
+
+After a full-scale red reading the OTA must bring OUT back from 1.445 V
+(ss_hot, 1.145 V above VREF) to within 1 mV of the reset level inside the 2 us
+reset, at every corner and crossing. Otherwise RST falls with IN away from
+VREF, the photodiode's 10 pF carries the error onto the infrared bank, and the
+infrared reading depends on the red light.
+
+The first cut of the plan fails this if the OTA alone has to do it. With Cc
+of 3 pF and a 1.2 uA tail the slew rate is 0.4 V/us, and slewing 1 V takes
+2.5 us. Raising the tail to about 4 uA would slew fast enough, but a
+weak-inversion pair that slews at 1.2 V/us has a GBW near 2.5 MHz, which
+shortens start-up so far that the halved-tail fault could no longer fail it.
+
+We therefore restore the large step with switches and leave only small-signal
+settling to the OTA. For the first 0.7 us of the reset, RST and both parking
+switches are closed, so IN and OUT are pulled to VREF and Cc recharges through
+the OUT parking switch, not through the tail. The OUT parking switch then
+opens and the OTA settles in unity gain for 1.3 us from an error of its own
+offset and the switch's charge injection (a few mV). The rules are:
+
+- The OUT parking switch brings OUT within 10 mV of VREF in 0.7 us from
+  1.445 V, with up to 25 pF on OUT and the second stage still driving it, at
+  every corner (a time constant of 0.1 us or less, about 4 kOhm with 25 pF).
+- After the switch opens, OUT is within 1 mV of the reset level at the end of
+  the 2 us reset, at every corner and crossing.
+- The tail stays at the least current that meets start-up, so the halved-tail
+  prediction of the start-up row stands.
+
+A 1 mV residual on IN when RST falls moves about 10 fC onto the infrared bank,
+about 1.1 mV at OUT or 0.1% of the step, which is half of the mismatch row.
+The linearity and mismatch benches use this 2 us reset between their steps,
+and the real frame of the supply bench runs the same sequence.
+
+Power-down
+~~~~~~~~~~
+
+While EN is low the OTA draws no bias current, IN is parked at VREF through a
+switch and RST joins OUT to IN. The photodiode keeps its bias.
+
+Cc holds the gate of the second-stage NMOS at its last voltage, and that NMOS
+would draw microamps from VREF through the parking switch, IN, the reset
+switch and OUT. A switch in series with its source is therefore opened while
+EN is low. Its on-state drop comes out of the headroom at the bottom of the
+swing and is included in the gain check at 0.25 V.
+
+VREF must see only gate and switch load. The supply bench prints the mean VREF
+current as a supply figure beside the VDD figures (the specification has no
+row for it yet). The bench also runs a dark frame (no photocurrent), where OUT
+sits near 0.30 V when EN falls and Cc keeps the gate at its operating level.
+After a 1 uA frame the drop of OUT to VREF pulls the gate down through Cc and
+hides the fault.
+
+OTA
+---
+
+The OTA is a two-stage Miller amplifier with a PMOS input pair, because the
+input common mode is 0.30 V. A standard-Vt pfet_01v8 has a threshold near
+1.0 V (1.15 V at -40 C), which leaves the tail only about 0.3 V at 1.62 V. The
+pair is therefore pfet_01v8_lvt or a wide pfet_01v8 in weak inversion,
+whichever keeps the tail at its saturation voltage plus 50 mV at ss, -40 C and
+1.62 V. The first stage has an NMOS mirror load. The second stage is an NMOS
+common source with a PMOS current-source load and the power-down source switch.
+Compensation is a MiM capacitor with a triode MOS as the nulling resistor.
+
+The bias follows the thesis, section 2.7.1. IBIAS feeds an always-on NMOS
+diode whose mirror copies, gated in their drains, bias a PMOS diode for the
+tail and the second-stage load. Start-up then only charges the PMOS bias node
+(below 0.1 us).
+
+First cut for the least power that meets every row, to be replaced by the
+sizing code:
+
+==============  ===============================  ==============================================
+Item            Value                            Reason
+==============  ===============================  ==============================================
+Cc              3 pF or more                     output noise of about 2 kT/(beta Cc)
+GBW             0.5 MHz to 1 MHz                 start-up of 1.3 us to 1.5 us at ss_hot
+tail current    1 uA to 5 uA                     GBW with that Cc
+second stage    5 uA to 20 uA                    second pole above 2.2 GBW with 15 pF on OUT
+                                                 (25 pF with the unselected bank)
+on-state total  10 uA to 35 uA                   supply_on row, 100 uA
+open-loop gain  66 dB or more at 1.62 V          INL with the low-capacitance step
+                from 0.25 V to 1.45 V
+phase margin    45 degrees or more               reset and integration, OUT mid-swing and top
+==============  ===============================  ==============================================
+
+Note that in weak inversion the slew rate is tied to the GBW (about
+2 n UT times 2 pi GBW, near 0.5 V/us at 1 MHz). This is why the reset between
+channels uses the parking switches and not a larger tail.
+
+Budgets
+-------
+
+- Average supply current is IBIAS (0.10 uA, counted from the bench's VDD
+  source), off-state leakage and the on-state current times the enabled
+  fraction. A minimum-length PMOS leaks 26 nA/um at ff, 85 C and 1.98 V, so
+  every PMOS whose source stays at VDD through power-down has L of 0.5 um or
+  more (1.7 pA/um). The supply_avg row uses a 10 us window, and the 24 us
+  two-channel frame is the supply_frame stretch row.
+- Output noise at 85 C, with an excess factor of 2 for the pair and its
+  mirror, is about 82 uV rms from the integration (Cc 3 pF, beta 0.49), 57 uV
+  from the reset sample and 32 uV from the reset switch's kT/C on the 20 pF
+  summing node, near 110 uV against 150 uV. The reset does not cancel flicker
+  noise, so the pair must be large. Shot noise belongs to the SNR study.
+- INL comes mainly from the virtual-ground error Vout/A, a relative error of
+  about (Cpd + Cin)/(A Cint), hence the 66 dB up to 1.445 V. Reset charge
+  injection drops out of the endpoint fit. OUT is read after the current
+  stops, so the select switch's I R drop adds nothing.
+- Bank mismatch from the kit's MiM model is about 0.03% at 3 sigma. The rest of
+  the 0.2% goes to systematic errors, the reset residual among them. A 20 fF
+  difference in IN-to-OUT coupling is 0.2% alone, so the bank wiring must be
+  symmetric to a few fF.
+
+Benches
+-------
+
+Every bench is an ngspice deck that prints ``name = number``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Bench
+     - Set-up
+     - Figures and row
+   * - startup
+     - 20 us powered down with RST high, then EN rises. 20 nA flows into IN
+       from the enable, so a dead OTA drifts out of the band.
+     - startup_us, the last time OUT is more than 1 mV from its level 30 us
+       after enable (reset_level_v), if it has settled. Row startup, 2.0 us.
+   * - linearity
+     - 10 nA, 30 nA, 100 nA, 200 nA, 400 nA, 700 nA and 1 uA for 10 us each.
+       OUT is read 2 us after each current stops, then the 2 us reset.
+     - inl_pct against the line through the 10 nA and 1 uA points, in % of
+       1 V. No figure unless the 1 uA step is 0.7 V to 1.3 V. Row inl, 0.1%.
+   * - noise
+     - .noise in reset sizes trnoise sources (white and 1/f) at VREF and IN,
+       then 200 reset and integrate cycles in the dark.
+     - noise_uv, the rms spread of OUT at the end of the integrations (5%
+       standard error). Row noise, 150 uV.
+   * - mismatch
+     - 1 uA for 10 us onto the red bank, the 2 us reset with SEL changing,
+       1 uA for 10 us onto the infrared bank. 40 samples.
+     - gain_mismatch_pct = 100 (dV_ir/dV_red - 1). Row mismatch, 0.2% at
+       3 sigma.
+   * - supply
+     - Two 1 ms frames with 10 us enabled (2 us reset, 8 us of 1 uA), two
+       two-channel frames, then a dark two-channel frame.
+     - iavg_ua, iavg_frame_ua, ion_ua (last 5 us enabled) and the mean VREF
+       current. Rows supply_avg 2.0 uA, supply_frame 2.0 uA and supply_on
+       100 uA (both stretch).
+   * - swing
+     - 2.5 uA for 10 us, so the output saturates.
+     - swing_v from the reset level to where dV/dt falls 1% below its
+       mid-span value. Row swing, 1.0 V at 1.8 V.
+   * - psrr
+     - Reset state, AC on VDD.
+     - psrr_db at 10 kHz. Stretch row, 60 dB.
+
+Corners and crossings
+---------------------
+
+CI runs three corners over the range of 1.62 V to 1.98 V and -40 C to 85 C:
+tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 85 C, low resistance and capacitance)
+and ff_cold (ff, 1.98 V, -40 C, high resistance and capacitance).
+
+The other crossings are run once outside CI, at step 7 of the order of work.
+At each one we run the benches of the binding rows it threatens, not the
+shortest bench. Results go into doc/corners.rst when those runs exist.
+
+=======  =====  =======  ========  =========================  =========================================
+Process  VDD    Temp     MiM       Benches                    Threat
+=======  =====  =======  ========  =========================  =========================================
+ff       1.98   85       any       supply (iavg_ua)           leakage against supply_avg
+ss       1.62   -40      low       linearity, startup, swing  tail headroom, select switch resistance
+tt       1.62   27       low       linearity, startup, swing  headroom at full scale
+ss       1.62   85       high      startup                    settling with the larger bank
+ff       1.62   85       high      supply, startup            leakage, stability with the larger bank
+=======  =====  =======  ========  =========================  =========================================
+
+The swing row is specified at 1.8 V only, so at the 1.62 V crossings swing_v
+is recorded beside the 1.145 V step the linearity bench must carry. A block
+that stops working or misses a row at a crossing is mended, and the case is
+kept as a row or listed as pending.
+
+Open points
+-----------
+
+- The specification has no row for the VREF current. The supply bench prints
+  it, and a row of our own comes with the bench.
+- The hold between the front end and the modulator needs one copy for each
+  channel (see the modulator notes).

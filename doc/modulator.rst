@@ -1,0 +1,104 @@
+Modulator
+=========
+
+The modulator is a first-order incremental delta-sigma converter that
+digitises the held front-end output with 12 bits at 200 Sps. A conversion is
+4096 cycles at 819.2 kHz, 5 ms in all. It contains a switched-capacitor
+integrator with MiM units from the capacitor primitive, a dynamic comparator
+and a 1-bit reference DAC. A buffered sample-and-hold sits between OUT and the
+modulator input.
+
+Nothing of the modulator is built yet, neither schematic nor bench. These notes
+come from hand calculations and from reading the plan. Nothing of the
+modulator was simulated.
+
+Sample-and-hold
+---------------
+
+OUT is parked again within every 1 ms frame, so a conversion must read a held
+copy of it for 5 ms. A passive hold on the 2 pF that loads OUT loses 2.5 mV
+(10 LSB) in 5 ms with 1 pA of leakage, and the sampling capacitor of the
+modulator takes charge from it on every cycle as well.
+
+- The hold capacitor is a MiM capacitor of about 5 pF.
+- It is switched by a T-switch. While the switch is open its middle node is
+  driven from the buffer output, so the junctions on the hold node see almost
+  no voltage. The low-leakage sample-and-hold of the thesis "Low-power pulse
+  oximetry and transimpedance amplifiers" (section 2.7.6) protects its
+  floating node the same way.
+- A unity-gain OTA buffers the hold node and drives the modulator's input
+  sampling capacitor on each of the 4096 cycles. It must settle within half a
+  clock (0.61 us). We hold it to the same 2^-14 settling error as the
+  integrator, which in unity gain needs a time constant of 63 ns or less
+  (GBW of about 2.5 MHz or more).
+
+The sample-and-hold has its own budget:
+
+==============  =================================================================
+Item            Budget
+==============  =================================================================
+droop           61 uV (0.25 LSB of 1 V at 12 bits) over 5 ms at ff, 85 C, 1.98 V,
+                about 61 fA mean leakage on 5 pF
+settling        half a clock (0.61 us) to 2^-14 on every cycle
+noise           own budget, set with the schematic
+offset          own budget, set with the schematic
+supply current  own budget, set with the schematic (runs for the whole conversion)
+==============  =================================================================
+
+Integrator OTA
+--------------
+
+The integrator OTA has its own settling budget at 819.2 kHz. Half a clock is
+0.61 us, and the error left after settling must stay below 1/4 LSB at 12 bits
+(2^-14), which takes about 9.7 time constants. The time constant is then at
+most 63 ns, and with a feedback factor near 0.5 the GBW must be about 5 MHz or
+more. The front end's OTA (0.5 MHz to 1 MHz, a time constant of 0.32 us at
+1 MHz) cannot be reused as it is.
+
+Settling and slewing errors that depend on the input or on the bit are not
+caught by a 256-cycle record. A 1% error in the charge ratio is 0.64 counts of
+256, within the record row, but 10 LSB over 4096 cycles. We therefore simulate
+the charge moved per cycle at transistor level against input and bit, and feed
+those values to the behavioural loop.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Bench
+     - Set-up
+     - Figure and limit
+   * - record
+     - Transistor level, 256 cycles at 819.2 kHz at each corner, driven
+       through the buffer from a sampled OUT. The ones are counted against an
+       ideal loop with the same input.
+     - record.count_error, 1 count of 256
+   * - charge per cycle
+     - Transistor level, charge moved per cycle against input and bit at each
+       corner.
+     - table for the behavioural loop
+   * - adc
+     - Behavioural loop with the extracted front-end capacitor values, the
+       OTA's finite gain, the comparator offset and the charge table, over a
+       fine input ramp.
+     - adc.inl_lsb and adc.dnl_lsb, 0.5 LSB at 12 bits
+   * - hold droop
+     - 5 ms hold at ff, 85 C, 1.98 V.
+     - 61 uV
+
+None of these benches exists yet. They come with the modulator schematic at
+step 8 of the order of work.
+
+Open points
+-----------
+
+- Each frame gives a red and an infrared reading, but one hold serves one
+  value for 5 ms. The plan does not yet say whether conversions alternate
+  between the channels or each channel has its own hold.
+- At 200 Sps a conversion fills the whole 5 ms, so the buffer and the
+  integrator OTA run all the time. The specification gives the modulator no
+  supply row, and the front end's 2 uA rows do not count it. We set a budget
+  of our own with the schematic.
