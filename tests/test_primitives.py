@@ -169,3 +169,8 @@ def test_ring_polarity_is_checked():
     cell.rect("met1", 0.0, 0.0, 1.0, 1.0)
     with pytest.raises(ValueError, match="polarity"):
         guard_ring(cell, "VSS", "x")
+
+
+def test_unknown_test_cell_fails(tmp_path):
+    with pytest.raises(KeyError, match="no test cell named 'nokit_row'"):
+        build(tmp_path, ["nokit_row"])
