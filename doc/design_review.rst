@@ -135,7 +135,8 @@ notes.
        bank, and the infrared reading depends on the red light.
      - high
      - For the first 0.7 us of the reset, RST and both parking switches are
-       closed, so OUT returns to VREF through its parking switch and not
+       closed and the second-stage gate is clamped to its reset-state level
+       (F1 below), so OUT returns to VREF through its parking switch and not
        through the tail. The OTA then settles in unity gain for 1.3 us. OUT
        must be within 1 mV of the reset level at the end of the 2 us at every
        corner and crossing. The tail is not raised, because a weak-inversion
@@ -164,8 +165,9 @@ notes.
        (10 LSB) in 5 ms with 1 pA, and the sampling capacitor takes charge
        from it on every cycle.
      - high
-     - A buffered sample-and-hold with a MiM hold capacitor of about 5 pF
-       behind a T-switch whose middle node is driven from the buffer. Droop
+     - A buffered sample-and-hold for each channel, with a MiM hold
+       capacitor of about 5 pF behind a T-switch whose middle node and inner
+       bodies are driven from the buffer (F3 below). Droop
        of 61 uV or less over 5 ms at ff, 85 C, 1.98 V, settling within half
        a clock, and its own noise, offset and power budget. The record is
        driven through it.
@@ -187,9 +189,107 @@ notes.
        256-cycle record (a 1% ratio error is 0.64 counts) but are 10 LSB over
        4096 cycles, and the behavioural loop does not model them.
      - high
-     - The modulator's OTA settles to 2^-14 in 0.61 us (time constant of
-       63 ns or less, GBW of about 5 MHz or more at a feedback factor near
-       0.5). The charge per cycle is simulated at transistor level against
+     - The modulator's OTA settles to 2^-14 in half a clock less the
+       non-overlap gaps (GBW of 5.5 MHz or more at a feedback factor near
+       0.5, F4 below). The charge per cycle is simulated at transistor level against
        input and bit and feeds the behavioural loop.
      - Step 8: charge-per-cycle runs and the adc bench.
      - not built yet; listed as pending
+
+Review of the changed plan
+--------------------------
+
+The fixes above were checked by transient, AC and single-device runs in
+ngspice 45 with the kit's models. No project netlist exists yet, so the runs
+used a test OTA built to the first-cut budget: a pfet_01v8_lvt pair of four
+fingers of 5/1 with a 2 uA tail, an NMOS mirror load, a second stage of
+19 uA with a 4/0.15 source switch, Cc of 3 pF and 15 kOhm of nulling
+resistance, with 15 pF or 25 pF on OUT, 8.73 pF banks and 10 pF with 1 GOhm on
+IN. Its gain was 47 dB at ss_hot, below the 66 dB of the plan, and its GBW
+0.62 MHz (ss_hot) to 0.96 MHz (ss, -40 C, 1.62 V) with 80 degrees of phase
+margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 19 14
+
+   * - Find
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or step
+     - Status
+   * - F1
+     - Parking OUT does not restore Cc's charge, because the switch moves only
+       the output plate and pushes the second-stage gate down by the same
+       step (0.62 V to -0.20 V at ss_hot). When the park ends OUT jumps by
+       about 0.3 V and is 10.4 mV to 12.4 mV off the reset level when RST
+       falls. An infrared reading after a full-scale red reading on the same
+       bank was 1.36% low.
+     - blocker
+     - Clamp the second-stage gate to its reset-state level, from a replica
+       NMOS diode, during the park. With an ideal clamp level the residual
+       was 0.005 mV and the infrared error -0.0005%.
+     - Step 5: a crosstalk case in the mismatch bench (dark red and
+       full-scale red, each followed by the same infrared current, within
+       0.05% at ss_hot and at ss, -40 C, 1.62 V). The replica has not been
+       run.
+     - not built yet; listed as pending
+   * - F2
+     - A 0.5 us sample is shorter than the integrator settles (time constant
+       near 0.5 us at ss_hot). OUT was 24.7 mV short 0.55 us after 1 uA
+       stopped, and 0.6 mV of the shortfall was off the end-point line,
+       60% of the INL row. The linearity bench reads OUT 2 us later, so it
+       would not see this. The 5 pF hold also exceeds the 2 pF OUT load.
+     - major
+     - Each sample ends 2 us after the current stops (enabled window 28 us).
+       The linearity and mismatch benches read the hold at the sample
+       instant. The OUT load includes the hold during a sample.
+     - Step 5: linearity and mismatch benches through the hold. Step 4: phase
+       margin with the hold on OUT.
+     - not built yet; listed as pending
+   * - F3
+     - A T-switch removes the voltage across the inner devices but not the
+       hold diffusion's junction voltage. At ff, 85 C, 1.98 V the hold node
+       leaked 276 fA to 1297 fA, 0.53 mV to 1.3 mV in 5 ms on 5 pF against
+       61 uV.
+     - major
+     - Drive the inner devices' bodies from the buffer output as well (pfet
+       in its own n-well, nfet in a deep n-well p-well). With 5 mV of buffer
+       offset the leakage was 29 fA to 102 fA, so the buffer offset is held
+       to 2 mV to 3 mV, or the hold grows to about 10 pF.
+     - Step 8: hold-droop bench with drawn AD and PD and gmin of 1e-15 S or
+       less.
+     - not built yet; listed as pending
+   * - F4
+     - A 5 MHz integrator OTA at a feedback factor of 0.5 leaves e^-9.58
+       (6.9e-5) after half a clock, and 1.3e-4 with two 20 ns non-overlap
+       gaps, against 2^-14 (6.1e-5). This is a hand calculation.
+     - minor
+     - GBW of 5.5 MHz or more for the integrator OTA and 2.75 MHz or more
+       for the buffer.
+     - Step 8: charge-per-cycle bench at ss_hot with the real non-overlap.
+     - not built yet; listed as pending
+   * - F5
+     - The leakage of a minimum-length pfet_01v8 at ff, 85 C, 1.98 V depends
+       on width: 31 nA/um (W 0.42 um), 80 nA/um (W 1 um) and 26 nA/um
+       (W 5 um). At L of 0.5 um it is 2.8 pA/um (W 1 um), above the plan's
+       1.7 pA/um. The rule of L of 0.5 um or more still holds.
+     - minor
+     - The leakage budget uses the widths actually drawn.
+     - Step 7: supply bench at the ff, 85 C, 1.98 V crossing.
+     - not built yet; listed as pending
+
+Cases that held in these runs:
+
+- An nfet_01v8 of 10/0.15 parks OUT from 1.41 V to 1.43 V down to 2.7 mV
+  above VREF at ss_hot (1.9 mV at ss, -40 C) within 0.05 us. A 2/0.15 switch
+  leaves 7.7 mV at ss, -40 C against the 20 uA load.
+- The 4/0.15 source switch of the second stage drops 4.8 mV (ss_hot) or
+  3.3 mV (ss, -40 C) at 19 uA, so OUT at 0.25 V keeps more than 0.16 V above
+  the NMOS saturation voltage. The phase margin with the switch was 80 degrees
+  with 25 pF.
+- With the clamp, charge injection from opening both parking switches left
+  0.005 mV at RST fall (ss_hot).
+- Phase margin was 80 to 89 degrees with 15 pF and 25 pF on OUT at ss_hot,
+  ss, -40 C, tt and ff_cold.

@@ -44,7 +44,7 @@ Port   Kind         Function
 VDD    supply       1.8 V nominal, 1.62 V to 1.98 V
 VSS    supply       ground and substrate
 IN     analog in    photodiode cathode and integrator summing node
-OUT    analog out   integrator output, up to 2 pF of load
+OUT    analog out   integrator output, 2 pF of wiring and the hold (5 pF) during a sample
 VREF   analog in    reset and virtual-ground level (0.30 V), gate and switch load
 IBIAS  analog in    100 nA sink from the chip reference, always on
 EN     digital in   high enables the OTA bias
@@ -58,7 +58,7 @@ select phases come from inverters inside the block.
 Operating sequence
 ------------------
 
-A frame is 1 ms and measures both channels in one enabled window of 24 us.
+A frame is 1 ms and measures both channels in one enabled window of 28 us.
 
 ====================  ==  ===  ======  ==========  ======================================
 Phase                 EN  RST  SEL     Duration    Action
@@ -66,16 +66,25 @@ Phase                 EN  RST  SEL     Duration    Action
 power-down            0   1    any     rest        bias off, IN and OUT parked at VREF
 start-up              1   1    0       2 us        OTA settles in unity gain
 red integration       1   0    0       10 us       photocurrent charges the red bank
-red sample            1   0    0       0.5 us      the red hold samples OUT
-reset                 1   1    0 to 1  2 us        OUT parked for 0.7 us, then settles
+red sample            1   0    0       2 us        OUT settles, the red hold samples it
+reset                 1   1    0 to 1  2 us        OUT and n1 parked for 0.7 us, then settle
 infrared integration  1   0    1       10 us       photocurrent charges the infrared bank
-infrared sample       1   0    1       0.5 us      the infrared hold samples OUT, then EN falls
+infrared sample       1   0    1       2 us        OUT settles, the infrared hold samples it
 ====================  ==  ===  ======  ==========  ======================================
 
 SEL changes only while RST is high. OUT is parked again within every frame,
 so each channel is sampled at the end of its own integration and the
-modulator reads a held copy (see the modulator notes). The enabled window is
-25 us with both samples.
+modulator reads a held copy (see the modulator notes).
+
+The integrator settles with a time constant of about 1/(2 pi beta GBW), near
+0.5 us at ss_hot. A test OTA built to the first-cut budget was still 24.7 mV
+(2.2% of the step) short of its final value 0.55 us after 1 uA stopped, and
+the shortfall was 0.6 mV off the line through the end points. Each sample
+therefore ends 2 us after the current stops (about 1.3 mV of a 62 mV shortfall
+left), and the linearity and mismatch benches read the hold at that instant,
+not OUT at a later time. The two longer samples add about 0.075 uA to the
+average supply current. The hold's 5 pF loads OUT during a sample, so the
+phase margin is checked with it.
 
 Reset between channels
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -94,18 +103,38 @@ shortens start-up so far that the halved-tail fault could no longer fail it.
 
 We therefore restore the large step with switches and leave only small-signal
 settling to the OTA. For the first 0.7 us of the reset, RST and both parking
-switches are closed, so IN and OUT are pulled to VREF and Cc recharges through
-the OUT parking switch, not through the tail. The OUT parking switch then
-opens and the OTA settles in unity gain for 1.3 us from an error of its own
-offset and the switch's charge injection (a few mV). The rules are:
+switches are closed, so IN and OUT are pulled to VREF. The OUT parking switch
+moves only the output plate of Cc. The gate of the second-stage NMOS (n1) is
+then pushed down by the same step through Cc (from 0.62 V to -0.20 V at
+ss_hot in the run below) and only the first stage can recharge it, so a third
+switch clamps n1 to the second stage's reset-state gate level during the park.
+That level comes from a replica NMOS diode at the second stage's current
+density. The parking switches and the clamp then open and the OTA settles in
+unity gain for 1.3 us from an error of its own offset and the switches' charge
+injection. The rules are:
 
 - The OUT parking switch brings OUT within 10 mV of VREF in 0.7 us from
   1.445 V, with up to 25 pF on OUT and the second stage still driving it, at
-  every corner (a time constant of 0.1 us or less, about 4 kOhm with 25 pF).
-- After the switch opens, OUT is within 1 mV of the reset level at the end of
+  every corner.
+- The n1 clamp holds the second-stage gate at its reset-state level during the
+  park.
+- After the switches open, OUT is within 1 mV of the reset level at the end of
   the 2 us reset, at every corner and crossing.
 - The tail stays at the least current that meets start-up, so the halved-tail
   prediction of the start-up row stands.
+
+These rules come from transient runs of a test OTA built to the first-cut
+budget (lvt pair of 4 fingers of 5/1 with a 2 uA tail, second stage at 19 uA,
+Cc 3 pF, 15 pF and 25 pF on OUT), not of a project netlist. Without the clamp
+OUT was 10.4 mV to 12.4 mV off the reset level when RST fell at ss_hot
+(8.4 mV at ss, -40 C, 1.62 V, and 7.8 mV at tt), and an infrared reading
+after a full-scale red reading on the same bank was 1.36% low. With the clamp
+driven from an ideal source at that level the residual was 0.005 mV and the
+infrared error -0.0005%. A replica that tracks the level has not been run.
+The mismatch bench gets a crosstalk case for it: a dark red reading and a
+full-scale red reading, each followed by the same infrared current, must give
+infrared readings within 0.05% of each other at ss_hot and at ss, -40 C,
+1.62 V.
 
 A 1 mV residual on IN when RST falls moves about 10 fC onto the infrared bank,
 about 1.1 mV at OUT or 0.1% of the step, which is half of the mismatch row.
@@ -174,10 +203,14 @@ Budgets
 
 - Average supply current is IBIAS (0.10 uA, counted from the bench's VDD
   source), off-state leakage and the on-state current times the enabled
-  fraction. A minimum-length PMOS leaks 26 nA/um at ff, 85 C and 1.98 V, so
-  every PMOS whose source stays at VDD through power-down has L of 0.5 um or
-  more (1.7 pA/um). The supply_avg row uses a 10 us window, and the 24 us
-  two-channel frame is the supply_frame stretch row.
+  fraction. Every PMOS whose source stays at VDD through power-down has L of
+  0.5 um or more. Single-device runs at ff, 85 C and 1.98 V (Vgs 0, Vds
+  -1.98 V) gave, per um of width, 31 nA (W 0.42 um), 80 nA (W 1 um) and 26 nA
+  (W 5 um) at L of 0.15 um, and 2.8 pA (W 1 um) and 0.45 pA (W 5 um) at L of
+  0.5 um. The leakage budget uses the widths actually drawn, and a
+  minimum-length PMOS at VDD in the control inverters would cost up to 80 nA
+  per um. The supply_avg row uses a 10 us window, and the 28 us two-channel
+  frame is the supply_frame stretch row.
 - Output noise at 85 C, with an excess factor of 2 for the pair and its
   mirror, is about 82 uV rms from the integration (Cc 3 pF, beta 0.49), 57 uV
   from the reset sample and 32 uV from the reset switch's kT/C on the 20 pF

@@ -22,15 +22,26 @@ modulator takes charge from it on every cycle as well.
 
 - The hold capacitor is a MiM capacitor of about 5 pF.
 - It is switched by a T-switch. While the switch is open its middle node is
-  driven from the buffer output, so the junctions on the hold node see almost
-  no voltage. The low-leakage sample-and-hold of the thesis "Low-power pulse
-  oximetry and transimpedance amplifiers" (section 2.7.6) protects its
-  floating node the same way.
+  driven from the buffer output, so the inner devices see almost no voltage
+  from drain to source. The low-leakage sample-and-hold of the thesis
+  "Low-power pulse oximetry and transimpedance amplifiers" (section 2.7.6)
+  protects its floating node the same way.
+- The T-switch alone does not meet the droop budget, because the hold
+  diffusion's junction to the substrate or to a VDD n-well still sees the full
+  voltage. Single-device runs at ff, 85 C and 1.98 V with the middle node at
+  the hold voltage gave 276 fA (nfet, W 0.42 um) to 523 fA (W 1 um),
+  independent of L and of the hold voltage, and 258 fA to 1258 fA for a pfet
+  with its well at VDD. The smallest transmission gate then droops 0.53 mV to
+  1.3 mV in 5 ms on 5 pF. The bodies of the inner devices are therefore driven
+  from the buffer output as well (the pfet in its own n-well, the nfet in a
+  p-well inside a deep n-well). With 5 mV of buffer offset the runs gave
+  29 fA to 102 fA, so the buffer offset is held to 2 mV to 3 mV, or the hold
+  grows to about 10 pF.
 - A unity-gain OTA buffers the hold node and drives the modulator's input
   sampling capacitor on each of the 4096 cycles. It must settle within half a
   clock (0.61 us). We hold it to the same 2^-14 settling error as the
-  integrator, which in unity gain needs a time constant of 63 ns or less
-  (GBW of about 2.5 MHz or more).
+  integrator. Half a clock less two non-overlap gaps of 20 ns is 570 ns, so
+  the buffer's GBW must be 2.75 MHz or more in unity gain.
 
 The sample-and-hold has its own budget:
 
@@ -50,9 +61,10 @@ Integrator OTA
 
 The integrator OTA has its own settling budget at 819.2 kHz. Half a clock is
 0.61 us, and the error left after settling must stay below 1/4 LSB at 12 bits
-(2^-14), which takes about 9.7 time constants. The time constant is then at
-most 63 ns, and with a feedback factor near 0.5 the GBW must be about 5 MHz or
-more. The front end's OTA (0.5 MHz to 1 MHz, a time constant of 0.32 us at
+(2^-14), which takes about 9.7 time constants. With two non-overlap gaps of
+20 ns, 570 ns are left, so the time constant must be 59 ns or less and with a
+feedback factor near 0.5 the GBW must be 5.5 MHz or more (5 MHz leaves
+1.3e-4, twice the budget). The front end's OTA (0.5 MHz to 1 MHz, a time constant of 0.32 us at
 1 MHz) cannot be reused as it is.
 
 Settling and slewing errors that depend on the input or on the bit are not
@@ -86,7 +98,10 @@ Benches
        fine input ramp.
      - adc.inl_lsb and adc.dnl_lsb, 0.5 LSB at 12 bits
    * - hold droop
-     - 5 ms hold at ff, 85 C, 1.98 V.
+     - 5 ms hold at ff, 85 C, 1.98 V, with the drawn AD and PD of every
+       junction on the hold node (the kit's default of zero gives no junction
+       leakage) and gmin of 1e-15 S or less (the default 1e-12 S adds 0.3 pA
+       to 1.45 pA a junction).
      - 61 uV
 
 None of these benches exists yet. They come with the modulator schematic at

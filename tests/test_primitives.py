@@ -174,3 +174,11 @@ def test_ring_polarity_is_checked():
 def test_unknown_test_cell_fails(tmp_path):
     with pytest.raises(KeyError, match="no test cell named 'nokit_row'"):
         build(tmp_path, ["nokit_row"])
+
+
+# GRID HELPERS
+def test_snap_helpers():
+    assert tech.snap(0.1226) == 0.125
+    assert tech.snap_up(0.1201) == 0.125
+    assert tech.snap_up(0.12) == 0.12
+    assert tech.on_grid(0.455) and not tech.on_grid(0.457)
