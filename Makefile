@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := primitives frontend modulator
 
-.PHONY: all gds check test signoff clean
+.PHONY: all gds views check test signoff clean
 
 all: gds
 
@@ -15,6 +15,12 @@ $(VENV)/installed: pyproject.toml
 
 gds: $(VENV)/installed
 	$(PYTHON) -m feltile.library build
+
+# Committed copies of the small views, held equal to the build by [[rebuilt]]
+views: gds
+	mkdir -p views/pins views/netlist
+	cp build/pins/*.json views/pins/
+	cp build/netlist/*.spice views/netlist/
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q

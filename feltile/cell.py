@@ -116,7 +116,8 @@ class Cell:
         return "\n".join(lines) + "\n"
 
     def pin_data(self):
-        return {"cell": self.name, "ports": list(self.ports), "pins": [pin.as_dict() for pin in self.pins]}
+        return {"cell": self.name, "written_by": "feltile, from the layout generator",
+                "ports": list(self.ports), "pins": [pin.as_dict() for pin in self.pins]}
 
     def write(self, build):
         build = Path(build)

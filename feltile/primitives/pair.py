@@ -3,7 +3,7 @@
 from feltile import tech
 from feltile.cell import Cell
 from feltile.primitives.guard import RING, guard_ring
-from feltile.primitives.mos import (METAL, TRACK_OFFSET, TRACK_PITCH, VIA_END, Drawer, Row,
+from feltile.primitives.mos import (METAL, STRIP, TRACK_OFFSET, TRACK_PITCH, VIA_END, Drawer, Row,
                                     check_size, implants, track)
 
 R = tech.RULES
@@ -87,7 +87,7 @@ def pair(flavour="nfet_01v8", w=1.0, l=0.5, unit_fingers=2, name=None, source=No
         implants(cell, flavour, (0.0, min(drawer.y(0), drawer.y(w)), length, max(drawer.y(0), drawer.y(w))))
 
         for index, net in enumerate(row.strips):
-            centre = tech.snap(row.strip_x(index) + 0.145)
+            centre = tech.snap(row.strip_x(index) + STRIP / 2)
             key = f"{net}_{end}" if net in ("DA", "DB") else "S"
             spans.setdefault(key, []).append(centre)
         for number, (first, last) in enumerate(row.groups):
@@ -105,14 +105,14 @@ def pair(flavour="nfet_01v8", w=1.0, l=0.5, unit_fingers=2, name=None, source=No
     jumper_x = {"DA": -JUMPER, "GA": -GATE_JUMPER,
                 "DB": tech.snap(length + JUMPER), "GB": tech.snap(length + GATE_JUMPER)}
     lines = {**tracks, **gate_y}
-    pins = {}
+    jumpers = {}
     for net, x in jumper_x.items():
         upper, lower = lines[f"{net}_t"], lines[f"{net}_b"]
         for end in ("t", "b"):
             spans[f"{net}_{end}"].append(x)
             via(cell, x, lines[f"{net}_{end}"])
-        pins[net] = cell.rect("met1", tech.snap(x - METAL / 2), tech.snap(lower - VIA_END),
-                              tech.snap(x + METAL / 2), tech.snap(upper + VIA_END))
+        jumpers[net] = cell.rect("met1", tech.snap(x - METAL / 2), tech.snap(lower - VIA_END),
+                                 tech.snap(x + METAL / 2), tech.snap(upper + VIA_END))
 
     # SOURCE TRACK TO THE RING
     ring_left, ring_right = tech.snap(left - RING / 2), tech.snap(right + RING / 2)
@@ -121,12 +121,11 @@ def pair(flavour="nfet_01v8", w=1.0, l=0.5, unit_fingers=2, name=None, source=No
         via(cell, x, tracks["S"])
 
     for key, xs in spans.items():
-        y = lines[key]
-        pins.setdefault(key, track(cell, tech.snap(min(xs) - VIA_END), tech.snap(max(xs) + VIA_END), y))
+        track(cell, tech.snap(min(xs) - VIA_END), tech.snap(max(xs) + VIA_END), lines[key])
 
     guard_ring(cell, source, spec["polarity"], inner=inner)
     for net in ("DA", "DB", "GA", "GB"):
-        cell.add_pin(net, "met1", pins[net])
+        cell.add_pin(net, "met1", jumpers[net])
     return cell
 
 
