@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := primitives frontend modulator
 
-.PHONY: all gds views check test signoff clean
+.PHONY: all gds views check test signoff review clean
 
 all: gds
 
@@ -39,6 +39,29 @@ check: all
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo; echo "signoff/pending:"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
 	exit $$status
+
+# Study runs go one after another with one thread each, because the machine is shared.
+# Every run goes ahead after a failure, and the target fails at the end.
+review:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT must name the folder that holds sky130A"; exit 1; }
+	@grep -v '^\s*#' design/review/runs.txt | grep -v '^\s*$$' | { \
+	status=0; \
+	while read run deck corner temp vdd overrides; do \
+	  dir=build/review/$$run; \
+	  rm -rf $$dir; mkdir -p $$dir; \
+	  { echo '.lib "$(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice" '$$corner; \
+	    echo ".option temp=$$temp"; \
+	    echo ".param vdd=$$vdd"; \
+	    for item in $$overrides; do echo ".param $$item"; done; } > $$dir/corner.inc; \
+	  cp design/review/$$deck design/review/ota.inc $$dir/; \
+	  if ! (cd $$dir && ngspice -b $$deck < /dev/null > log.txt 2>&1) || grep -q 'Error' $$dir/log.txt; then \
+	    echo "$$run: ngspice failed, see $$dir/log.txt"; status=1; continue; \
+	  fi; \
+	  grep -E '^[A-Za-z][A-Za-z0-9_.]* = -?[0-9.]+([eE][-+]?[0-9]+)?$$' $$dir/log.txt > $$dir/figures.txt; \
+	  if [ ! -s $$dir/figures.txt ]; then echo "$$run: no figure printed"; status=1; continue; fi; \
+	  awk -v run=$$run '{ printf "%-26s %s\n", run, $$0 }' $$dir/figures.txt; \
+	done; \
+	exit $$status; }
 
 clean:
 	rm -rf build

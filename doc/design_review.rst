@@ -200,14 +200,17 @@ Review of the changed plan
 --------------------------
 
 The fixes above were checked by transient, AC and single-device runs in
-ngspice 45 with the kit's models. No project netlist exists yet, so the runs
-used a test OTA built to the first-cut budget: a pfet_01v8_lvt pair of four
-fingers of 5/1 with a 2 uA tail, an NMOS mirror load, a second stage of
-19 uA with a 4/0.15 source switch, Cc of 3 pF and 15 kOhm of nulling
-resistance, with 15 pF or 25 pF on OUT, 8.73 pF banks and 10 pF with 1 GOhm on
-IN. Its gain was 47 dB at ss_hot, below the 66 dB of the plan, and its GBW
-0.62 MHz (ss_hot) to 0.96 MHz (ss, -40 C, 1.62 V) with 80 degrees of phase
-margin.
+ngspice 45 with the kit's models. The decks are kept in ``design/review``,
+each run is a line of its ``runs.txt``, and ``make review`` repeats all 32
+runs (about 7 minutes, outside CI). Run names are given in parentheses below.
+No project netlist exists yet, so the runs used a test OTA built to the
+first-cut budget: a pfet_01v8_lvt pair of four fingers of 5/1 with a 2 uA
+tail, an NMOS mirror load, a second stage of 20 uA with a 4/0.15 source
+switch, Cc of 3 pF and 15 kOhm of nulling resistance, with 15 pF or 25 pF on
+OUT, 8.73 pF banks and 10 pF with 1 GOhm on IN. Its gain was 47 dB at ss_hot,
+below the 66 dB of the plan, and its GBW 0.62 MHz (ss_hot) to 0.96 MHz (ss,
+-40 C, 1.62 V) with 80 degrees of phase margin (ac_ss_hot_25p,
+ac_ss_cold_25p).
 
 .. list-table::
    :header-rows: 1
@@ -224,12 +227,14 @@ margin.
        the output plate and pushes the second-stage gate down by the same
        step (0.62 V to -0.20 V at ss_hot). When the park ends OUT jumps by
        about 0.3 V and is 10.4 mV to 12.4 mV off the reset level when RST
-       falls. An infrared reading after a full-scale red reading on the same
-       bank was 1.36% low.
+       falls (park_ss_hot, park_ss_hot_25p). An infrared reading after a
+       full-scale red reading on the same bank was 1.36% low
+       (crosstalk_ss_hot).
      - blocker
      - Clamp the second-stage gate to its reset-state level, from a replica
        NMOS diode, during the park. With an ideal clamp level the residual
-       was 0.005 mV and the infrared error -0.0005%.
+       was 0.0005 mV to 0.0055 mV and the infrared error -0.0005%
+       (park_clamp_ss_hot, crosstalk_clamp_ss_hot).
      - Step 5: a crosstalk case in the mismatch bench (dark red and
        full-scale red, each followed by the same infrared current, within
        0.05% at ss_hot and at ss, -40 C, 1.62 V). The replica has not been
@@ -239,10 +244,11 @@ margin.
      - A 0.5 us sample is shorter than the integrator settles (time constant
        near 0.5 us at ss_hot). OUT was 24.7 mV short 0.55 us after 1 uA
        stopped, and 0.6 mV of the shortfall was off the end-point line,
-       60% of the INL row. The linearity bench reads OUT 2 us later, so it
+       60% of the INL row (sample_ss_hot). The linearity bench reads OUT 2 us later, so it
        would not see this. The 5 pF hold also exceeds the 2 pF OUT load.
      - major
-     - Each sample ends 2 us after the current stops (enabled window 28 us).
+     - Each sample ends 2 us after the current stops (enabled window 28 us),
+       when 1.9 mV of a 62.6 mV shortfall was left (sample_ss_hot).
        The linearity and mismatch benches read the hold at the sample
        instant. The OUT load includes the hold during a sample.
      - Step 5: linearity and mismatch benches through the hold. Step 4: phase
@@ -251,12 +257,16 @@ margin.
    * - F3
      - A T-switch removes the voltage across the inner devices but not the
        hold diffusion's junction voltage. At ff, 85 C, 1.98 V the hold node
-       leaked 276 fA to 1297 fA, 0.53 mV to 1.3 mV in 5 ms on 5 pF against
-       61 uV.
+       of the smallest transmission gate leaked up to 1297 fA with the nfet
+       and pfet leakages added, 0.53 mV to 1.3 mV in 5 ms on 5 pF against
+       61 uV (hold_w0.42_l0.15). The two flow in opposite directions, so the
+       net is smaller (about 745 fA at a 0.3 V hold), but still twelve times
+       the budget.
      - major
      - Drive the inner devices' bodies from the buffer output as well (pfet
        in its own n-well, nfet in a deep n-well p-well). With 5 mV of buffer
-       offset the leakage was 29 fA to 102 fA, so the buffer offset is held
+       offset the leakage was 29 fA to 102 fA (hold_driven_w0.42_l0.15), so
+       the buffer offset is held
        to 2 mV to 3 mV, or the hold grows to about 10 pF.
      - Step 8: hold-droop bench with drawn AD and PD and gmin of 1e-15 S or
        less.
@@ -274,7 +284,7 @@ margin.
      - The leakage of a minimum-length pfet_01v8 at ff, 85 C, 1.98 V depends
        on width: 31 nA/um (W 0.42 um), 80 nA/um (W 1 um) and 26 nA/um
        (W 5 um). At L of 0.5 um it is 2.8 pA/um (W 1 um), above the plan's
-       1.7 pA/um. The rule of L of 0.5 um or more still holds.
+       1.7 pA/um (leak_* runs). The rule of L of 0.5 um or more still holds.
      - minor
      - The leakage budget uses the widths actually drawn.
      - Step 7: supply bench at the ff, 85 C, 1.98 V crossing.
@@ -283,13 +293,15 @@ margin.
 Cases that held in these runs:
 
 - An nfet_01v8 of 10/0.15 parks OUT from 1.41 V to 1.43 V down to 2.7 mV
-  above VREF at ss_hot (1.9 mV at ss, -40 C) within 0.05 us. A 2/0.15 switch
-  leaves 7.7 mV at ss, -40 C against the 20 uA load.
-- The 4/0.15 source switch of the second stage drops 4.8 mV (ss_hot) or
-  3.3 mV (ss, -40 C) at 19 uA, so OUT at 0.25 V keeps more than 0.16 V above
-  the NMOS saturation voltage. The phase margin with the switch was 80 degrees
-  with 25 pF.
+  above VREF at ss_hot (1.9 mV at ss, -40 C) within 0.04 us (park_ss_hot,
+  park_ss_hot_25p, park_ss_cold). A 2/0.15 switch leaves 7.7 mV at ss, -40 C
+  against the 20 uA load (park_narrow_ss_cold).
+- The 4/0.15 source switch of the second stage drops 5.0 mV (ss_hot) or
+  3.4 mV (ss, -40 C) at 20 uA, so OUT at 0.25 V keeps 0.151 V (ss_hot) and
+  0.183 V (ss, -40 C) above the NMOS saturation voltage (ac_ss_hot_15p,
+  ac_ss_cold_15p). The phase margin with the switch was 80 degrees with
+  25 pF.
 - With the clamp, charge injection from opening both parking switches left
-  0.005 mV at RST fall (ss_hot).
-- Phase margin was 80 to 89 degrees with 15 pF and 25 pF on OUT at ss_hot,
-  ss, -40 C, tt and ff_cold.
+  0.0005 mV (15 pF) to 0.0055 mV (25 pF) at RST fall at ss_hot.
+- Phase margin was 80 to 90 degrees with 15 pF and 25 pF on OUT at ss_hot,
+  ss, -40 C, tt and ff_cold (ac_* runs).

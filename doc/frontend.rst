@@ -80,8 +80,8 @@ The integrator settles with a time constant of about 1/(2 pi beta GBW), near
 0.5 us at ss_hot. A test OTA built to the first-cut budget was still 24.7 mV
 (2.2% of the step) short of its final value 0.55 us after 1 uA stopped, and
 the shortfall was 0.6 mV off the line through the end points. Each sample
-therefore ends 2 us after the current stops (about 1.3 mV of a 62 mV shortfall
-left), and the linearity and mismatch benches read the hold at that instant,
+therefore ends 2 us after the current stops (1.9 mV of a 62.6 mV shortfall
+was left in the same run), and the linearity and mismatch benches read the hold at that instant,
 not OUT at a later time. The two longer samples add about 0.075 uA to the
 average supply current. The hold's 5 pF loads OUT during a sample, so the
 phase margin is checked with it.
@@ -124,13 +124,15 @@ injection. The rules are:
   prediction of the start-up row stands.
 
 These rules come from transient runs of a test OTA built to the first-cut
-budget (lvt pair of 4 fingers of 5/1 with a 2 uA tail, second stage at 19 uA,
+budget (lvt pair of 4 fingers of 5/1 with a 2 uA tail, second stage at 20 uA,
 Cc 3 pF, 15 pF and 25 pF on OUT), not of a project netlist. Without the clamp
 OUT was 10.4 mV to 12.4 mV off the reset level when RST fell at ss_hot
 (8.4 mV at ss, -40 C, 1.62 V, and 7.8 mV at tt), and an infrared reading
 after a full-scale red reading on the same bank was 1.36% low. With the clamp
-driven from an ideal source at that level the residual was 0.005 mV and the
-infrared error -0.0005%. A replica that tracks the level has not been run.
+driven from an ideal source at that level the residual was 0.0005 mV to
+0.0055 mV and the infrared error -0.0005%. The runs are the park and crosstalk
+runs of ``design/review`` (``make review``), named in the design review
+table. A replica that tracks the level has not been run.
 The mismatch bench gets a crosstalk case for it: a dark red reading and a
 full-scale red reading, each followed by the same infrared current, must give
 infrared readings within 0.05% of each other at ss_hot and at ss, -40 C,
@@ -205,9 +207,9 @@ Budgets
   source), off-state leakage and the on-state current times the enabled
   fraction. Every PMOS whose source stays at VDD through power-down has L of
   0.5 um or more. Single-device runs at ff, 85 C and 1.98 V (Vgs 0, Vds
-  -1.98 V) gave, per um of width, 31 nA (W 0.42 um), 80 nA (W 1 um) and 26 nA
-  (W 5 um) at L of 0.15 um, and 2.8 pA (W 1 um) and 0.45 pA (W 5 um) at L of
-  0.5 um. The leakage budget uses the widths actually drawn, and a
+  -1.98 V, the leak runs of ``design/review``) gave, per um of width, 31 nA
+  (W 0.42 um), 80 nA (W 1 um) and 26 nA (W 5 um) at L of 0.15 um, and 2.8 pA
+  (W 1 um) and 0.45 pA (W 5 um) at L of 0.5 um. The leakage budget uses the widths actually drawn, and a
   minimum-length PMOS at VDD in the control inverters would cost up to 80 nA
   per um. The supply_avg row uses a 10 us window, and the 28 us two-channel
   frame is the supply_frame stretch row.

@@ -31,8 +31,10 @@ modulator takes charge from it on every cycle as well.
   voltage. Single-device runs at ff, 85 C and 1.98 V with the middle node at
   the hold voltage gave 276 fA (nfet, W 0.42 um) to 523 fA (W 1 um),
   independent of L and of the hold voltage, and 258 fA to 1258 fA for a pfet
-  with its well at VDD. The smallest transmission gate then droops 0.53 mV to
-  1.3 mV in 5 ms on 5 pF. The bodies of the inner devices are therefore driven
+  with its well at VDD. The smallest transmission gate then droops up to
+  1.3 mV in 5 ms on 5 pF with the two leakages added (about 0.75 mV net,
+  because they flow in opposite directions). The hold runs of
+  ``design/review`` give these figures. The bodies of the inner devices are therefore driven
   from the buffer output as well (the pfet in its own n-well, the nfet in a
   p-well inside a deep n-well). With 5 mV of buffer offset the runs gave
   29 fA to 102 fA, so the buffer offset is held to 2 mV to 3 mV, or the hold

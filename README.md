@@ -35,6 +35,8 @@ Every named package is served under its own name, so no stand-in is used.
 | `feltile/` | `tech.py` (layers and rules), `cell.py`, `primitives/`, `library.py` (the test cells) |
 | `schematics/` | SPICE schematics of the test cells, written apart from the layout |
 | `benches/` | ngspice decks |
+| `views/` | committed pin and netlist views of the test cells, held equal to the build |
+| `design/review/` | study decks of the design review (`make review`, outside CI) |
 | `signoff/` | configurations, the locked limits and the open items |
 | `tests/` | pytest, with planted faults under `tests/faults/` |
 | `doc/` | design notes and the review table |
