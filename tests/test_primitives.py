@@ -61,6 +61,10 @@ def test_centroid_tells_a_shifted_finger():
 
 
 # DUMMIES
+def pairs(cells):
+    return [cell for name, cell in cells.items() if name.startswith("pair")]
+
+
 def row_ends(cell):
     rows = {}
     for device in cell.devices:
@@ -69,8 +73,7 @@ def row_ends(cell):
 
 
 def test_pair_rows_end_in_dummies_on_the_rail(cells):
-    for name in [name for name in cells if name.startswith("pair")]:
-        cell = cells[name]
+    for cell in pairs(cells):
         rail = cell.ports[-1]
         rows = row_ends(cell)
         assert len(rows) == 2
@@ -82,8 +85,7 @@ def test_pair_rows_end_in_dummies_on_the_rail(cells):
 
 
 def test_dummy_gates_at_both_ends_of_each_row(cells):
-    for name in [name for name in cells if name.startswith("pair")]:
-        cell = cells[name]
+    for cell in pairs(cells):
         working = cell.fingers["A"] + cell.fingers["B"]
         rows = sorted({box[1] for box in working})
         assert len(rows) == 2

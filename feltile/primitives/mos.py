@@ -18,6 +18,7 @@ BAR_BOTTOM = 0.13       # gate bar above the diffusion (poly.8)
 BAR_HEIGHT = 0.36       # licon, 0.08 of poly above and 0.11 below
 GATE_CUT = 0.24         # gate licon above the diffusion (Magic: licon.9 + psdm.5a)
 CONTACT_TOP = 0.12      # diffusion contacts stop this far below the gate side, to keep li.3
+BAR_INSET = 0.10        # gate licons kept in from the bar ends where the bar is wide enough
 
 
 def check_size(flavour, w, l):
@@ -163,7 +164,7 @@ class Drawer:
         bar_low, bar_high = tech.snap(w + BAR_BOTTOM), tech.snap(w + BAR_BOTTOM + BAR_HEIGHT)
         self.rect("poly", left, bar_low, right, bar_high)
         cut_low, cut_high = tech.snap(w + GATE_CUT), tech.snap(w + GATE_CUT + CUT)
-        inner = 0.1 if right - left - 0.2 >= CUT else R["licon.8"]
+        inner = BAR_INSET if right - left - 2 * BAR_INSET >= CUT else R["licon.8"]
         count = self.cuts("licon", left + inner, cut_low, right - inner, cut_high, CUT, R["licon.2"])
         span = tech.snap(count * CUT + (count - 1) * R["licon.2"])
         middle = tech.snap((left + right) / 2)
