@@ -4,8 +4,9 @@ Design review findings
 These tables keep the findings R1 to R8 of the design review of the plan and
 the five cases of a second reading of the plan, each with its failing case,
 severity, fix and covering test. The only covering runs that exist so far are
-the primitives' own DRC and LVS runs, so every other row names the step of the
-order of work (the plan, section Order of work) that brings its test.
+the primitives' own runs in signoff/primitives.toml, so every other row names
+the step of the order of work (the plan, section Order of work) that brings
+its test.
 
 Findings of the design review
 -----------------------------
@@ -35,7 +36,9 @@ and pfet_01v8_lvt and a common-centroid pair of each of nfet and pfet.
        capacitance.
      - Step 4, sizing as code: gain check at 1.445 V in sizing/ota.py.
        Step 5: linearity bench at ss_hot. Step 7: tt and ss crossings at
-       1.62 V with low capacitance.
+       1.62 V with low capacitance. The drawn bank (cap_bank, ratio bench in
+       signoff/primitives.toml) is 8.937 pF at ss_hot, of which 0.21 pF is
+       wiring to OUT, so the 1.145 V step is an upper bound.
    * - R2
      - pfet_01v8 has a threshold near 1.0 V (1.15 V at -40 C). With a 0.40 V
        input the tail kept only 0.07 V to 0.11 V at ss, -40 C, 1.62 V, and a

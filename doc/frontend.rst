@@ -225,7 +225,12 @@ Budgets
 - Bank mismatch from the kit's MiM model is about 0.03% at 3 sigma. The rest of
   the 0.2% goes to systematic errors, the reset residual among them. A 20 fF
   difference in IN-to-OUT coupling is 0.2% alone, so the bank wiring must be
-  symmetric to a few fF.
+  symmetric to a few fF. The drawn banks (the cap_bank test cell of the
+  primitives) meet both. Their extracted wiring to OUT is 207.6 fF for each
+  bank with no difference in the printed digits, and 20 fixed-seed samples
+  gave -0.028% to +0.025% at 3 sigma (the primitives note, section Capacitor
+  benches). RED and IR couple by 73 fF, which adds to the summing node of the
+  selected bank.
 
 Benches
 -------

@@ -60,6 +60,59 @@ GB     met1   gate of B, right jumper
 S      met1   source and ring (VSS, S or VDD as named)
 =====  =====  ===============================================
 
+MiM capacitor array
+-------------------
+
+``capacitor_array(counts, w, l)`` places cap_mim_m3_1 units of w by l um on a
+grid and assigns them to the nets named in ``counts``, each with its number of
+units. One complete ring of dummy units surrounds the working units, so every
+working unit sees a neighbour at the same distance on every side. The bottom
+plates are one met3 sheet on the bottom net, and a p-tap ring on VSS holds the
+substrate under the array.
+
+The assignment is point-symmetric. A unit and its mirror through the centre of
+the array belong to the same net, so every net's centroid is the centre
+exactly, on the 5 nm grid. Neighbours are given different nets where the
+counts allow, which turns two equal nets on a square grid into a
+checkerboard. A net with an odd count takes the centre unit, so at most one net
+can be odd, and only on a grid with an odd number of rows and of columns. A map
+given by the caller is checked the same way and refused if any centroid
+differs.
+
+Every row of working units carries one met4 line for each net across the whole
+row, and each unit has a row of via3 to its own net's line only. The wiring
+of a net is therefore the same whatever the assignment. Lines of the first net
+leave to a trunk on the left, those of the second to a trunk on the right.
+With two nets the met4 is its own image under a half turn about the centre,
+with the two nets exchanged, so both nets see the same coupling to the bottom
+plate. A third or later net takes a trunk outside the first two and passes
+under them on a met3 jumper, kept 1.34 um from every capm (Magic's capm.11).
+Such a net's wiring is not matched to the others.
+
+Each dummy has both plates on the bottom net. Its top plate is tied by a short
+met4 strap from one via3 on its capm to one via3 on the sheet just outside its
+outer edge, between the lines where it sits in a row of working units.
+
+==========  =====  =====================================================
+Port        Metal  Net
+==========  =====  =====================================================
+each net    met4   top plates, the net's trunk
+bottom      met3   bottom plates, the strip below the array (BOT by default)
+VSS         met1   top side of the tap ring
+==========  =====  =====================================================
+
+Units must be at least 1 um on a side (capm.1) and lie on the 10 nm grid, so
+that their centres lie on the 5 nm grid. L must leave room for the lines and
+the dummy tie at a pitch of 0.8 um, so at least 2.08 um with two nets and
+2.88 um with three. Zero or fractional counts, an odd count that cannot be
+split into common-centroid halves, counts that do not fill whole rows of the
+columns asked for, and a net that is also the bottom or substrate net are
+refused.
+
+The combined models of the kit give a unit 2 fF/um2 over W and L each grown by
+0.15 um at the typical corner, so a 9.85 um unit is 200 fF. The mismatch of one
+unit is sigma(dC/C) = 0.47% over the square root of that area in um2.
+
 Guard rings
 -----------
 
@@ -89,6 +142,18 @@ pair_pfet_min  pfet_01v8_lvt   0.42     0.35    units of 2, source S
 pair_pfet_u4   pfet_01v8       3        1       units of 4, source VDD
 =============  ==============  =======  ======  ===========================
 
+===================  ==========  =============  ===================================
+Cell                 Unit (um)   Units a net    Arrangement
+===================  ==========  =============  ===================================
+cap_array            5 by 5      A 4, B 4       2 by 4, ring of 20 dummies
+cap_array_three      4 by 4      A 2, B 4, C 2  2 by 4, C under A's trunk on met3
+cap_array_centre     3 by 3      A 5, B 4       3 by 3, A in the centre
+cap_bank             9.85        RED 50, IR 50  10 by 10 checkerboard, 44 dummies
+===================  ==========  =============  ===================================
+
+cap_bank is the pair of 10 pF banks of the front end, with OUT as the bottom
+net.
+
 The pair bench (``benches/pair_balance.sp``) biases both sides of pair_nfet
 (gate 0.7 V) and pair_pfet (gate 0.6 V below VDD) equally with the drains at
 half the supply, on netlists extracted with wire resistance. The drain
@@ -96,6 +161,42 @@ currents of A and B differ by at most 0.05% at each corner. In
 ``signoff run signoff/primitives.toml`` at the commit that added this note the
 worst figures were -1.2e-5% (nfet, tt) and -8.0e-5% (pfet, ff_cold), so the
 wiring of the two sides is balanced well below anything the front end needs.
+
+Capacitor benches
+-----------------
+
+The ratio bench (``benches/cap_ratio.sp``) drives the bottom plate of
+cap_array and of cap_bank with 1 V at 100 kHz, holds every top plate at
+ground through its own source, and reads each net's capacitance to the
+bottom plate from its current. That is the capacitance that sets the
+integrator gain, because the unselected bank's top plate sits at VREF and the
+selected one at the virtual ground. Parasitics are extracted as capacitance
+only. The sigma bench (``benches/cap_sigma.sp``) holds 200 copies of cap_array
+in one mismatch run, each with its own draws, and compares the spread of their
+A to B ratios with the hand figure of sqrt(2) x 0.47% / sqrt(4 x 5.15 x 5.15),
+which is 0.0645%.
+
+The rows are held at every corner, and the mismatch rows at tt with fixed
+seeds. The figures below are from ``signoff run signoff/primitives.toml`` at
+the commit that added this note.
+
+=====================  ===================  ============================================
+Row                    Bound                Figure
+=====================  ===================  ============================================
+cap_array_balance      within 0.02%         0 at tt, ss_hot and ff_cold
+cap_bank_balance       within 0.02%         0 at tt, ss_hot and ff_cold
+cap_array_mismatch     within 0.4%, stretch -0.205% to +0.257% (sigma 0.077%)
+cap_bank_mismatch      within 0.05%         -0.0276% to +0.0254% (sigma 0.0088%)
+cap_sigma_check        0.75 to 1.33         0.926 and 1.047 (sigma 0.0598% and 0.0675%)
+=====================  ===================  ============================================
+
+The balance rows read exactly zero because the extracted wiring of the two
+nets is equal to the last printed digit. In cap_bank each bank has 207.6 fF of
+wiring capacitance to OUT, RED and IR couple by 72.7 fF, and OUT has 240 fF to
+VSS. A bank is then 10.205 pF at tt, 8.937 pF at ss_hot (low MiM capacitance)
+and 11.568 pF at ff_cold. The 20-sample sigma of the bank ratio, 0.0088%, lies
+within 6% of its hand figure of 0.0094% (0.47% / sqrt(5000) times sqrt(2)),
+and that of cap_array within 20% of 0.0645%, which is what 20 samples allow.
 
 A planted fault (``tests/faults/pair_poly_gap.patch``) widens one unit's gate
 bar so that the poly gap to its neighbour drops to 0.19 um, and drc must fail

@@ -1,5 +1,3 @@
-"""Cell, Pin and the SPICE subcircuit writer."""
-
 import json
 import math
 from dataclasses import dataclass, field
@@ -39,6 +37,20 @@ class Device:
 
 
 @dataclass
+class Capacitor:
+    name: str
+    model: str          # kit device name without the kit prefix
+    top: str
+    bottom: str
+    w: float
+    l: float
+    dummy: bool = False
+
+    def line(self):
+        return f"X{self.name} {self.top} {self.bottom} {tech.KIT_PREFIX}{self.model} W={self.w:g} L={self.l:g}"
+
+
+@dataclass
 class Cell:
     """A klayout.db cell with its subcircuit and its pins."""
 
@@ -49,6 +61,7 @@ class Cell:
     pins: list = field(default_factory=list)
     devices: list = field(default_factory=list)
     fingers: dict = field(default_factory=dict)     # device label to its gate boxes, for the tests
+    units: dict = field(default_factory=dict)       # capacitor net to its capm boxes, for the tests
 
     def __post_init__(self):
         if self.layout is None:

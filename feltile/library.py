@@ -1,8 +1,7 @@
-"""The test cells that signoff/primitives.toml signs off, by name."""
-
 import argparse
 import sys
 
+from feltile.primitives.capacitor import capacitor_array
 from feltile.primitives.mos import mos_row
 from feltile.primitives.pair import pair
 
@@ -16,6 +15,10 @@ CELLS = {
     "pair_nfet_min": lambda: pair("nfet_01v8", w=0.42, l=0.15, unit_fingers=2, name="pair_nfet_min"),
     "pair_pfet_min": lambda: pair("pfet_01v8_lvt", w=0.42, l=0.35, unit_fingers=2, name="pair_pfet_min"),
     "pair_pfet_u4": lambda: pair("pfet_01v8", w=3.0, l=1.0, unit_fingers=4, source="VDD", name="pair_pfet_u4"),
+    "cap_array": lambda: capacitor_array({"A": 4, "B": 4}, w=5.0, l=5.0, name="cap_array"),
+    "cap_array_three": lambda: capacitor_array({"A": 2, "B": 4, "C": 2}, w=4.0, l=4.0, name="cap_array_three"),
+    "cap_array_centre": lambda: capacitor_array({"A": 5, "B": 4}, w=3.0, l=3.0, name="cap_array_centre"),
+    "cap_bank": lambda: capacitor_array({"RED": 50, "IR": 50}, w=9.85, l=9.85, bottom="OUT", name="cap_bank"),
 }
 
 

@@ -1,5 +1,3 @@
-"""SKY130 layers and the design rules that the generators draw to."""
-
 import os
 from pathlib import Path
 
@@ -92,6 +90,23 @@ RULES = {
     "lvtn.1a": 0.38,        # width
     "lvtn.2": 0.38,         # spacing
     "lvtn.4b": 0.18,        # enclosure of gate
+    "m3.1": 0.3,            # width
+    "m3.2": 0.3,            # spacing
+    "m3.3cd": 0.4,          # spacing to met3 wider than 3 um
+    "via3.1": 0.2,          # size
+    "via3.2": 0.2,          # spacing
+    "via3.4": 0.06,         # met3 enclosure
+    "via3.5": 0.09,         # met3 enclosure, two adjacent sides
+    "m4.1": 0.3,            # width
+    "m4.2": 0.3,            # spacing
+    "m4.3": 0.065,          # via3 enclosure
+    "m4.4a": 0.24,          # area
+    "capm.1": 1.0,          # width
+    "capm.2a": 0.84,        # spacing
+    "capm.3": 0.14,         # met3 enclosure
+    "capm.4": 0.14,         # via3 enclosure
+    "capm.5": 0.14,         # spacing to via3 off the capm
+    "capm.11": 1.34,        # spacing to unrelated met3 (Magic; the KLayout deck asks 0.5 and 1.2 from the grown plate)
 }
 
 # DEVICE FLAVOURS
