@@ -60,6 +60,66 @@ GB     met1   gate of B, right jumper
 S      met1   source and ring (VSS, S or VDD as named)
 =====  =====  ===============================================
 
+Current mirror
+--------------
+
+``mirror(flavour, w, l, ratios, unit_fingers, reference_units)`` draws a
+diode-connected reference REF and one output for each entry of ``ratios`` on
+one diffusion. The reference and the outputs are built of units of
+``unit_fingers`` fingers (an even number, at least 2) whose outer strips are
+sources, as in the pair, and output k has ``ratios[k]`` times the reference's
+units. The row ends in a dummy finger at both sides, with gate, source and
+drain on the rail.
+
+The units are placed in a palindrome, so every output has exactly the
+reference's centroid. Each device is spread evenly along its half of the row,
+and the one device with an odd unit count, if there is one, takes the middle.
+The reference gets one unit when every ratio is even and two otherwise (1:3
+becomes 2:6). A ``reference_units`` that leaves two devices with odd counts is
+refused with a ValueError.
+
+All working gates share one poly bar. Its met2 track above the row runs to a
+met1 jumper at the left end, which drops to the REF track and makes the diode
+connection inside the cell. Below the row lie the met2 tracks of REF, of each
+output and of the source. The source track ends on the ring at both sides.
+The source is the ring's net (VSS for nfets, VDD for pfets in their n-well
+ring), and a different body is refused for the reason given for the pair.
+
+=================  =====  ================================================
+Port               Metal  Net
+=================  =====  ================================================
+REF                met1   reference drain and common gate, left jumper
+OUT (OUT1, OUT2)   met2   output drain track, numbered for several outputs
+rail               met1   source and top side of the ring (VSS or VDD)
+=================  =====  ================================================
+
+The test cells are sized for the OTA's bias chain, where IBIAS (100 nA) feeds
+an NMOS diode whose copies feed a PMOS diode for the 1 uA to 5 uA tail.
+
+- mirror_nfet (W 2 um, L 4 um, units of 2) carries 50 nA a finger, so it
+  runs in weak to moderate inversion (gm/Id near 23 /V at tt) for any
+  sensible W/L. Its current mismatch is then set by the threshold mismatch
+  over the gate area, and the area is put into L. The reference holds
+  16 um2 of gate, with a gate voltage of 0.48 V (ss_hot) to 0.59 V (ss,
+  -40 C). In the sizing runs (single fingers of the kit's models at tt with
+  40 mismatch samples, not kept in the repository), L of 2 um at W of 1 um
+  more than doubled the spread, and W of 1 um at L of 8 um gave the same
+  spread in a row twice as long.
+- mirror_pfet (W 4 um, L 2 um, units of 2, source VDD) is benched at 1 uA,
+  so its 4 uA copy sits at the top of the tail range, where the copy's
+  saturation voltage is largest. That voltage is 0.08 V to 0.10 V over the
+  corners, a small part of the tail's headroom at 1.62 V (see the OTA
+  section of the front-end note), at a source-gate voltage of 0.98 V to
+  1.19 V. L of 4 um at W of 2 um would cut the spread by a third but raise
+  the saturation voltage to 0.14 V to 0.18 V. L is above the 0.5 um that
+  every PMOS at VDD must have.
+
+The schematics give each role one kit device with the finger size and
+``m`` (and ``mult``, which the kit's model uses to scale the mismatch). A
+single device of the summed width also passes LVS, but it simulates 9.6%
+(nfet) and -7.7% (pfet) off the ratio at tt, because the kit's model depends
+on the finger width.
+
 Guard rings
 -----------
 
@@ -67,7 +127,10 @@ Guard rings
 around what is drawn, with licon and mcon rows along each side and none in the
 corners, where Magic's licon.7 would need more tap. Devices of polarity n get
 a p-tap ring in psdm on the substrate. Devices of polarity p get an n-tap ring
-in nsdm and an n-well that covers the ring by 0.18 um.
+in nsdm and an n-well that covers the ring by 0.18 um. The side columns stop
+0.07 um short of the corners, because a column cut at the very end of its
+side would come within 0.17 um of the end cut of the top or bottom row
+(ct.2 is 0.19 um).
 
 Test cells
 ----------
@@ -87,6 +150,8 @@ pair_pfet      pfet_01v8_lvt   2        0.5     units of 2, source S
 pair_nfet_min  nfet_01v8       0.42     0.15    units of 2, source VSS
 pair_pfet_min  pfet_01v8_lvt   0.42     0.35    units of 2, source S
 pair_pfet_u4   pfet_01v8       3        1       units of 4, source VDD
+mirror_nfet    nfet_01v8       2        4       1:4, units of 2, source VSS
+mirror_pfet    pfet_01v8       4        2       1:4, units of 2, source VDD
 =============  ==============  =======  ======  ===========================
 
 The pair bench (``benches/pair_balance.sp``) biases both sides of pair_nfet
@@ -96,6 +161,36 @@ currents of A and B differ by at most 0.05% at each corner. In
 ``signoff run signoff/primitives.toml`` at the commit that added this note the
 worst figures were -1.2e-5% (nfet, tt) and -8.0e-5% (pfet, ff_cold), so the
 wiring of the two sides is balanced well below anything the front end needs.
+
+The mirror bench (``benches/mirror_ratio.sp``) feeds 100 nA into the
+reference of mirror_nfet and draws 1 uA from that of mirror_pfet. Each output
+is held at its own reference's gate voltage by a controlled source, so the
+bench reads the ratio without the output resistance. The error is
+100 (Iout / (4 Iref) - 1) in %, on netlists extracted with wire resistance.
+In ``signoff run signoff/primitives.toml`` at the commit that added this
+note the figures were:
+
+=================  ========  ========  ========  ============
+Row                tt        ss_hot    ff_cold   Limit
+=================  ========  ========  ========  ============
+mirror_n_ratio     0.0037%   0.0032%   0.0045%   -0.1% to 0.1%
+mirror_p_ratio     0.024%    0.021%    0.030%    -0.1% to 0.1%
+=================  ========  ========  ========  ============
+
+With the wire resistance set to zero in a copy of the tt deck, the errors
+fell to 0.0003% (nfet) and -0.0006% (pfet), so the residue comes from the
+wiring. The reference sits in the middle of the row, furthest along the
+source track from the ring, which fits the positive sign.
+
+The mismatch rows take 20 fixed-seed samples at tt. They are stretch rows and
+gate nothing.
+
+=================  ======  =======  ================  ============
+Row                Mean    Sigma    Mean +/- 3 sigma  Limit
+=================  ======  =======  ================  ============
+mirror_n_mismatch  0.70%   2.23%    -5.98% to 7.39%   -25% to 25%
+mirror_p_mismatch  0.58%   2.20%    -6.03% to 7.18%   -25% to 25%
+=================  ======  =======  ================  ============
 
 A planted fault (``tests/faults/pair_poly_gap.patch``) widens one unit's gate
 bar so that the poly gap to its neighbour drops to 0.19 um, and drc must fail

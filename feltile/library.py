@@ -3,6 +3,7 @@
 import argparse
 import sys
 
+from feltile.primitives.mirror import mirror
 from feltile.primitives.mos import mos_row
 from feltile.primitives.pair import pair
 
@@ -16,6 +17,9 @@ CELLS = {
     "pair_nfet_min": lambda: pair("nfet_01v8", w=0.42, l=0.15, unit_fingers=2, name="pair_nfet_min"),
     "pair_pfet_min": lambda: pair("pfet_01v8_lvt", w=0.42, l=0.35, unit_fingers=2, name="pair_pfet_min"),
     "pair_pfet_u4": lambda: pair("pfet_01v8", w=3.0, l=1.0, unit_fingers=4, source="VDD", name="pair_pfet_u4"),
+    "mirror_nfet": lambda: mirror("nfet_01v8", w=2.0, l=4.0, ratios=(4,), unit_fingers=2, name="mirror_nfet"),
+    "mirror_pfet": lambda: mirror("pfet_01v8", w=4.0, l=2.0, ratios=(4,), unit_fingers=2, source="VDD",
+                                  name="mirror_pfet"),
 }
 
 

@@ -145,6 +145,22 @@ def test_row_device_count_and_sizes(flavour, l):
         assert {fields[1], fields[3]} == {"D", "S"} and fields[2] == "G"
 
 
+# CONTACTS
+def layer_region(cell, name):
+    return db.Region(cell.top.begin_shapes_rec(cell.layer(name)))
+
+
+@pytest.mark.parametrize("w", [3.6, 4.0])
+def test_strip_mcon_stays_on_li(w):
+    cell = mos_row("pfet_01v8", w=w, l=0.5, fingers=2)
+    assert (layer_region(cell, "mcon") - layer_region(cell, "li")).is_empty()
+
+
+def test_ring_corners_keep_mcon_spacing(cells):
+    for cell in cells.values():
+        assert layer_region(cell, "mcon").space_check(round(tech.RULES["ct.2"] / tech.DBU)).is_empty(), cell.name
+
+
 # GARBLED INPUTS
 @pytest.mark.parametrize("make, message", [
     (lambda: mos_row("nfet_01v8", w=-1.0), "not positive"),

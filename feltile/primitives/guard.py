@@ -33,10 +33,13 @@ def guard_ring(cell, net, polarity, margin=0.4, inner=None):
 
     # CONTACTS ALONG EACH SIDE
     edge = R["licon.7"]
+    # The columns stop short of the corners. A column cut at the very end of its side can sit
+    # 0.12 um from the row's end cut in x and in y, 0.17 um apart, which is below ct.2.
+    clear = tech.snap(R["ct.2"] - edge)
     sides = [(x0, y1 + edge, x1, y1 + edge + R["licon.1"]),
              (x0, y0 - edge - R["licon.1"], x1, y0 - edge),
-             (x0 - edge - R["licon.1"], y0, x0 - edge, y1),
-             (x1 + edge, y0, x1 + edge + R["licon.1"], y1)]
+             (x0 - edge - R["licon.1"], y0 + clear, x0 - edge, y1 - clear),
+             (x1 + edge, y0 + clear, x1 + edge + R["licon.1"], y1 - clear)]
     for box in sides:
         cell.cuts("licon", *box, R["licon.1"], R["licon.2"])
         cell.cuts("mcon", *box, R["ct.1"], R["ct.2"])

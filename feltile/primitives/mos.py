@@ -135,6 +135,9 @@ class Drawer:
         li_low, li_high = tech.snap(first - R["li.5"]), tech.snap(first + span + R["li.5"])
         li_low = min(li_low, tech.snap(li_high - 0.36))
         self.rect("li", centre - half, li_low, centre + half, li_high)
+        # The mcon and licon pitches differ, so at some widths (4 um among them) the mcon column
+        # would run past the li. The mcon is kept inside the li.
+        low, high = max(low, li_low), min(high, li_high)
         self.cuts("mcon", centre - half, low, centre + half, high, R["ct.1"], R["ct.2"])
         count = int((high - low + R["ct.2"]) / (R["ct.1"] + R["ct.2"]) + 1e-9)
         span = count * R["ct.1"] + (count - 1) * R["ct.2"]
