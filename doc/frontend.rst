@@ -10,9 +10,11 @@ oximetry and transimpedance amplifiers" (sections 2.4.2, 2.5.1 and 2.5.4),
 with the photodiode feeding the summing node directly.
 
 None of the front end is built yet. The only drawn cells are its primitives
-(MOS row, common-centroid pair and guard rings). These notes come from hand
-calculations and from reading the plan and its design review. Nothing of the
-front end was simulated.
+(MOS row, common-centroid pair, current mirror, MiM capacitor array and guard
+rings), among them the two banks as one array. These notes come from hand
+calculations, from reading the plan and its design review, and for the banks
+from their extracted test cell. Nothing else of the front end was
+simulated.
 
 Circuit
 -------

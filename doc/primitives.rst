@@ -293,6 +293,15 @@ and 11.568 pF at ff_cold. The 20-sample sigma of the bank ratio, 0.0088%, lies
 within 6% of its hand figure of 0.0094% (0.47% / sqrt(5000) times sqrt(2)),
 and that of cap_array within 20% of 0.0645%, which is what 20 samples allow.
 
-A planted fault (``tests/faults/pair_poly_gap.patch``) widens one unit's gate
-bar so that the poly gap to its neighbour drops to 0.19 um, and drc must fail
-on the patched copy (the kit's poly.2 is 0.21 um).
+Planted faults
+--------------
+
+- ``tests/faults/pair_poly_gap.patch`` widens one unit's gate bar so that the
+  poly gap to its neighbour drops to 0.19 um, and drc must fail on the patched
+  copy (the kit's poly.2 is 0.21 um).
+- ``tests/faults/cap_line_wide.patch`` draws the first net's met4 lines of
+  every array 0.2 um wider, so only that net gains coupling to the bottom
+  plate, and the cap_bank_balance row must fail. In
+  ``signoff run signoff/primitives.toml`` at the commit that added this note
+  it read 0.190% to 0.246% over the corners, about 20 fF on a bank, which is
+  the whole mismatch budget of the front end.

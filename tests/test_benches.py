@@ -29,6 +29,19 @@ cb b bot 1p
 .ends
 """
 
+# Stand-in mirrors: the nfet copies 1% high, the pfet 1% low, each from a resistor diode with 0.1 V across it.
+MIRRORS = """
+.param vdd=1.8
+.subckt mirror_nfet ref out vss
+rdiode ref vss 1meg
+gcopy out vss ref vss 4.04u
+.ends
+.subckt mirror_pfet ref out vdd
+rdiode vdd ref 100k
+gcopy vdd out vdd ref 39.6u
+.ends
+"""
+
 
 def run_deck(tmp_path, deck, cells):
     lines = (BENCHES / deck).read_text().splitlines()
@@ -44,12 +57,16 @@ def run_deck(tmp_path, deck, cells):
     return done, figures
 
 
-def test_ratio_bench_reads_the_sense_and_size_of_a_known_error(tmp_path):
-    _, figures = run_deck(tmp_path, "cap_ratio.sp", KNOWN)
-    assert figures["cap_array_error_pct"] == pytest.approx(1.0, rel=1e-3)
-    assert figures["cap_bank_error_pct"] == pytest.approx(-1.0, rel=1e-3)
-    assert figures["cap_array_a_pf"] == pytest.approx(1.01, rel=1e-3)
-    assert figures["cap_bank_ir_pf"] == pytest.approx(10.0, rel=1e-3)
+@pytest.mark.parametrize("deck, cells, expected", [
+    ("cap_ratio.sp", KNOWN, {"cap_array_error_pct": 1.0, "cap_bank_error_pct": -1.0, "cap_array_a_pf": 1.01,
+                             "cap_bank_ir_pf": 10.0}),
+    ("mirror_ratio.sp", MIRRORS, {"mirror_n_error_pct": 1.0, "mirror_p_error_pct": -1.0, "mirror_n_ref_na": 100.0,
+                                  "mirror_p_out_ua": 3.96}),
+])
+def test_bench_reads_the_sense_and_size_of_a_known_error(tmp_path, deck, cells, expected):
+    _, figures = run_deck(tmp_path, deck, cells)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-3), name
 
 
 def test_ratio_bench_prints_nothing_without_its_cells(tmp_path):

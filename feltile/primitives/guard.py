@@ -1,5 +1,3 @@
-"""Guard rings: a p-tap ring on the substrate and an n-well with an n-tap ring."""
-
 from feltile import tech
 
 R = tech.RULES

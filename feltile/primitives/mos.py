@@ -1,5 +1,3 @@
-"""MOS rows: gate fingers on one diffusion with shared source and drain strips."""
-
 from dataclasses import dataclass, field
 
 from feltile import tech
