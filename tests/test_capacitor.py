@@ -200,6 +200,7 @@ def test_smallest_units_that_fit_are_drawn():
     (lambda: capacitor_array([4, 4], w=5.0, l=5.0), "at least two nets"),
     (lambda: capacitor_array({"A": 2.5, "B": 4}, w=5.0, l=5.0), "whole number"),
     (lambda: capacitor_array({"A": 4, "BOT": 4}, w=5.0, l=5.0), "also the bottom plate"),
+    (lambda: capacitor_array({"A": 4, "dummy": 4}, w=5.0, l=5.0), "can't be named dummy"),
     (lambda: capacitor_array({"A": 4, "VSS": 4}, w=5.0, l=5.0), "substrate net VSS"),
     (lambda: capacitor_array({"A": 4, "B": 4}, w=5.0, l=5.0, columns=3), "don't fill whole rows"),
     (lambda: capacitor_array({"A": 4, "B": 4}, w=5.0, l=5.0, assignment=[["A", "B"], ["B"]]), "equal length"),

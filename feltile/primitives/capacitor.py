@@ -15,7 +15,7 @@ LINE = 0.5              # met4 line of one net along a row of units
 STUB = 0.4              # met4 tie from a dummy's top plate down to met3
 SLOT = 0.8              # pitch of the lines and the tie across a row
 TRUNK = 1.0             # met4 trunk of one net beside the array
-TRUNK_GAP = 2.0         # met3 edge to the first trunk; leaves room for jumpers that keep capm.11
+TRUNK_GAP = 2.0         # met3 edge to the first trunk, room for jumpers that keep capm.11
 TRUNK_SPACE = 1.0       # between two trunks on one side
 JUMPER = 0.4            # met3 jumper under an inner trunk
 RING_MARGIN = 1.0       # tap ring beyond the trunks and the sheet
@@ -60,6 +60,8 @@ def check_counts(counts, bottom):
             raise ValueError(f"net name {net!r} is not a plain name")
         if net == bottom:
             raise ValueError(f"net {net!r} is also the bottom plate")
+        if net == "dummy":
+            raise ValueError("a net can't be named dummy, which labels the ring's units")
         if not isinstance(units, int) or isinstance(units, bool) or units < 1:
             raise ValueError(f"net {net} needs a whole number of at least one unit, not {units!r}")
 
@@ -146,7 +148,7 @@ def capacitor_array(counts, w, l, columns=None, bottom="BOT", substrate="VSS", n
     are one met3 sheet on the net bottom.  Every row of units carries one met4
     line for each net, over the whole row, so that each net's wiring is the
     same whatever the assignment.  Lines of the first net leave to a trunk on
-    the left and those of the second to the right; further nets take trunks
+    the left and those of the second to the right.  Further nets take trunks
     outside these and pass under the inner ones on met3.  Dummies have both
     plates on the bottom net.  A tap ring on substrate, where one is named,
     holds the substrate under the array.
