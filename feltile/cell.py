@@ -87,6 +87,11 @@ class Cell:
         self.top.shapes(self.layer(layer)).insert(box)
         return (xs[0], ys[0], xs[1], ys[1])
 
+    def square(self, layer, x, y, size):
+        """A square of size um centred on (x, y), such as one via."""
+        half = size / 2
+        return self.rect(layer, tech.snap(x - half), tech.snap(y - half), tech.snap(x + half), tech.snap(y + half))
+
     def cuts(self, layer, x0, y0, x1, y1, size, space):
         """An array of square cuts centred in a box; at least one cut must fit."""
         pitch = size + space

@@ -217,7 +217,7 @@ def tie_dummy(cell, box, row, column, rows, columns, tie):
         edge, sense = (x0, -1) if column == 0 else (x1, 1)
         inside, outside = tech.snap(edge - sense * TIE_REACH), tech.snap(edge + sense * TIE_REACH)
         for x in (inside, outside):
-            square(cell, "via3", x, y, CUT)
+            cell.square("via3", x, y, CUT)
         low, high = sorted((inside, outside))
         cell.rect("met4", tech.snap(low - CUT / 2 - R["m4.3"]), tech.snap(y - STUB / 2),
                   tech.snap(high + CUT / 2 + R["m4.3"]), tech.snap(y + STUB / 2))
@@ -226,15 +226,10 @@ def tie_dummy(cell, box, row, column, rows, columns, tie):
     edge, sense = (y0, -1) if row == 0 else (y1, 1)
     inside, outside = tech.snap(edge - sense * TIE_REACH), tech.snap(edge + sense * TIE_REACH)
     for y in (inside, outside):
-        square(cell, "via3", x, y, CUT)
+        cell.square("via3", x, y, CUT)
     low, high = sorted((inside, outside))
     cell.rect("met4", tech.snap(x - STUB / 2), tech.snap(low - CUT / 2 - R["m4.3"]),
               tech.snap(x + STUB / 2), tech.snap(high + CUT / 2 + R["m4.3"]))
-
-
-def square(cell, layer, x, y, size):
-    half = size / 2
-    return cell.rect(layer, tech.snap(x - half), tech.snap(y - half), tech.snap(x + half), tech.snap(y + half))
 
 
 def trunk_span(sheet, side, depth):
@@ -269,7 +264,7 @@ def draw_net(cell, sheet, side, depth, ys):
         line(cell, far, tech.snap(start + sense * enclose), y)
         line(cell, tech.snap(land - sense * enclose), own_outer, y)
         for x in (start, land):
-            square(cell, "via3", x, y, CUT)
+            cell.square("via3", x, y, CUT)
         low, high = sorted((start, land))
         reach = tech.snap(CUT / 2 + R["via3.5"])
         cell.rect("met3", tech.snap(low - reach), tech.snap(y - JUMPER / 2),

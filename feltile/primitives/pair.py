@@ -130,9 +130,7 @@ def pair(flavour="nfet_01v8", w=1.0, l=0.5, unit_fingers=2, name=None, source=No
 
 
 def via(cell, x, y):
-    half = R["via.1a"] / 2
-    cell.rect("via", tech.snap(x - half), tech.snap(y - half), tech.snap(x + half), tech.snap(y + half))
-    return y
+    return cell.square("via", x, y, R["via.1a"])
 
 
 def centroid(boxes):
