@@ -173,6 +173,65 @@ The combined models of the kit give a unit 2 fF/um2 over W and L each grown by
 0.15 um at the typical corner, so a 9.85 um unit is 200 fF. The mismatch of one
 unit is sigma(dC/C) = 0.47% over the square root of that area in um2.
 
+Port exits
+----------
+
+A pair or mirror that is to be joined by the channel router takes
+``exit_pitch``, the router's column pitch (0.46 um). Every port then leaves
+the ring on met2 at a column k ``exit_pitch`` from the cell's origin and runs
+to the cell's edge, where the channel's branch continues it. Note that the
+ports are then these stubs, not the jumpers and tracks of the tables above.
+
+- The pair's ports leave across the top. The jumpers move onto the columns
+  (DA and GA at one and two pitches left of the row, DB and GB at the first
+  columns 0.5 um or more beyond its right end) and run on up past the top gate
+  track in met1, to a via 0.43 um above it. The source leaves three pitches
+  left of the row, from a via on the ring. The ring stands 0.65 um clear of
+  the top gate track instead of 0.40 um.
+- The mirror's ports leave across the bottom. The REF jumper moves to one
+  pitch left of the row and runs down past the source track. Each output
+  drops in met1 from its track at a column that keeps 0.40 um from every strip
+  running past it to a lower track, and that either meets one of its own
+  strips or keeps 0.40 um from them too. Where no column does, as with short
+  fingers, the riser is its own strip nearest the middle, with a met2 jog to
+  the column. ``exit_columns`` can ask for an output's column, to meet a
+  partner's pin, and a column that breaks these rules is refused. The source
+  leaves two pitches left of the row.
+
+Channel router
+--------------
+
+``route_channel(cell, top, bottom, y_bottom)`` joins the pins of two facing
+rows across a horizontal channel. Pins are given as (x, net) on the channel's
+upper and lower edges, on the branch metal, on the columns ``origin`` + k
+``pitch``. Trunks run on met1 and branches on met2 by default, and
+``trunk="met2", branch="met1"`` swaps them. Nets named in ``left`` and
+``right`` also run out to the channel's ends, where the block can take them
+as ports. The channel is made as high as its tracks need, (tracks + 1) times
+0.46 um, unless ``y_top`` is given.
+
+The planning works on column numbers.
+
+- Each net starts as one trunk segment over its span. Every column where two
+  different nets face each other asks for the top net's segment to lie above
+  the bottom net's.
+- A cycle of these constraints is broken by a dogleg. The router splits a
+  segment of the cycle first at a pin column of its own net and otherwise at a
+  column that holds no pin and no other dogleg, taking the split that leaves
+  the fewest segments on cycles. A cycle with no such column inside its spans
+  is refused.
+- Tracks are filled from the top by the left-edge rule. A segment waits until
+  every segment that must lie above it has a track, and segments of different
+  nets on one track keep at least one column apart.
+
+With 0.46 um between tracks and between columns, 0.26 um wires and ends
+0.16 um past the via centre keep 0.14 um of spacing on both metals. The
+router returns the number of tracks, the channel's height, the shapes it
+drew, the trunk ends at the channel's ends and the doglegs. A pin off the
+column grid or the 5 nm grid, two pins on one column of one edge, a net with
+one pin and no exit, and a channel lower than its tracks need are each
+refused with an Unroutable error.
+
 Guard rings
 -----------
 
@@ -215,6 +274,21 @@ cap_array_three      4 by 4      A 2, B 4, C 2  2 by 4, C under A's trunk on met
 cap_array_centre     3 by 3      A 5, B 4       3 by 3, A in the centre
 cap_bank             9.85        RED 50, IR 50  10 by 10 checkerboard, 44 dummies
 ===================  ==========  =============  ===================================
+
+=============  ======================================================================
+Cell           Arrangement
+=============  ======================================================================
+channel_stage  pair of pfet_01v8_lvt (W 2 um, L 0.5 um, source S) under a 1:1 mirror
+               of nfet_01v8 (W 2 um, L 2 um) shifted three columns right, DA on the
+               diode; six nets and three tracks
+channel_cross  the same pair under a 1:1 mirror with L of 1.25 um straight above it,
+               the diode on DB and the mirror's OUT asked for on the DB column; the
+               drain nets face each other both ways, so the channel takes a dogleg
+               and four tracks
+=============  ======================================================================
+
+In both, GA and S leave the channel on the left and GB, OUT and VSS on the
+right, so the block's ports are the trunk ends.
 
 cap_bank is the pair of 10 pF banks of the front end, with OUT as the bottom
 net.

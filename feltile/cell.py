@@ -1,6 +1,6 @@
 import json
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import klayout.db as db
@@ -121,6 +121,33 @@ class Cell:
 
     def add_device(self, device):
         self.devices.append(device)
+
+    def place(self, other, x, y, prefix, nets=None):
+        """Copy another cell's drawing moved by (x, y) um, with its devices renamed and their nets mapped.
+
+        Labels and pin shapes stay behind, so that the ports are this cell's
+        own.  A net that nets does not map takes the prefix.
+        """
+        for value in (x, y):
+            if not tech.on_grid(value):
+                raise ValueError(f"{self.name}: {other.name} placed at {value} um, off the 5 nm grid")
+        shift = db.Trans(int(round(x / tech.DBU)), int(round(y / tech.DBU)))
+        marks = {pair for name, pair in tech.LAYERS.items() if name.endswith((".label", ".pin"))}
+        for index in other.layout.layer_indexes():
+            info = other.layout.get_info(index)
+            if (info.layer, info.datatype) in marks:
+                continue
+            self.top.shapes(self.layout.layer(info.layer, info.datatype)).insert(other.top.shapes(index), shift)
+        nets = nets or {}
+        rename = lambda net: nets.get(net, f"{prefix}{net}")
+        for device in other.devices:
+            if isinstance(device, Device):
+                moved = replace(device, name=f"{prefix}{device.name}", drain=rename(device.drain),
+                                gate=rename(device.gate), source=rename(device.source), body=rename(device.body))
+            else:
+                moved = replace(device, name=f"{prefix}{device.name}", top=rename(device.top),
+                                bottom=rename(device.bottom))
+            self.add_device(moved)
 
     def bbox(self):
         box = self.top.dbbox()

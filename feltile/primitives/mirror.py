@@ -5,7 +5,10 @@ from feltile.cell import Cell
 from feltile.primitives.guard import RING, guard_ring
 from feltile.primitives.mos import (METAL, STRIP, TRACK_OFFSET, TRACK_PITCH, VIA_END, Drawer, Row,
                                     check_size, implants, track)
-from feltile.primitives.pair import GATE_TRACK, JUMPER, MARGIN, unit_layout, via
+from feltile.primitives.pair import (EXIT_GAP, EXIT_MARGIN, GATE_TRACK, JUMPER, MARGIN, check_pitch, exit_stub,
+                                     unit_layout, via)
+
+R = tech.RULES
 
 
 def check_ratios(ratios):
@@ -47,15 +50,19 @@ def centroid_offsets(sequence, reference="REF"):
     return {label: mean - means[reference] for label, mean in means.items()}
 
 
-def mirror(flavour, w, l, ratios=(4,), unit_fingers=2, reference_units=None, name=None, source=None, body=None):
+def mirror(flavour, w, l, ratios=(4,), unit_fingers=2, reference_units=None, name=None, source=None, body=None,
+           exit_pitch=None, exit_columns=None):
     """Diode-connected reference REF and outputs of ratios[k] times its units, on one row in one guard ring.
 
     Each unit has unit_fingers fingers with sources outside, and the unit
     order is a palindrome, so every output shares the reference's centroid.
     Ports are REF, OUT (OUT1, OUT2 ... for several outputs) and the source,
-    which is also the ring's net.
+    which is also the ring's net.  With exit_pitch every port leaves across
+    the bottom of the ring on met2, on columns k exit_pitch from the origin.
+    exit_columns may name the x of an output's exit, to meet a partner's pin.
     """
     spec = check_size(flavour, w, l)
+    pitch = check_pitch(exit_pitch)
     if isinstance(unit_fingers, bool) or not isinstance(unit_fingers, int) or unit_fingers < 2 or unit_fingers % 2:
         raise ValueError(f"unit_fingers must be an even whole number of at least 2, not {unit_fingers!r}")
     ratios = check_ratios(ratios)
@@ -91,12 +98,14 @@ def mirror(flavour, w, l, ratios=(4,), unit_fingers=2, reference_units=None, nam
     order = ["REF", *outputs, source]
     tracks = {net: tech.snap(-TRACK_OFFSET - index * TRACK_PITCH) for index, net in enumerate(order)}
     gate_y = tech.snap(w + GATE_TRACK)
+    jumper_x = -pitch if pitch else -JUMPER
+    exit_y = tech.snap(tracks[source] - EXIT_GAP)
 
     # RING PLACE
-    left = tech.snap(-JUMPER - METAL / 2 - MARGIN)
+    left = tech.snap(jumper_x - METAL / 2 - MARGIN)
     right = tech.snap(length + JUMPER + METAL / 2 + MARGIN)
     ring_top = tech.snap(gate_y + METAL / 2 + MARGIN)
-    ring_bottom = tech.snap(tracks[source] - METAL / 2 - MARGIN)
+    ring_bottom = tech.snap(tracks[source] - METAL / 2 - (EXIT_MARGIN if pitch else MARGIN))
     inner = (left, ring_bottom, right, ring_top)
 
     # DRAW ROW
@@ -112,17 +121,18 @@ def mirror(flavour, w, l, ratios=(4,), unit_fingers=2, reference_units=None, nam
     # DIODE JUMPER FROM THE GATE TRACK TO THE REF TRACK
     first, last = row.groups[1]
     middle = tech.snap((row.gate_x(first) + tech.snap(row.gate_x(last - 1) + l)) / 2)
-    track(cell, tech.snap(-JUMPER - VIA_END), tech.snap(middle + VIA_END), gate_y)
-    via(cell, -JUMPER, gate_y)
-    via(cell, -JUMPER, tracks["REF"])
-    jumper = cell.rect("met1", tech.snap(-JUMPER - METAL / 2), tech.snap(tracks["REF"] - VIA_END),
-                       tech.snap(-JUMPER + METAL / 2), tech.snap(gate_y + VIA_END))
+    track(cell, tech.snap(jumper_x - VIA_END), tech.snap(middle + VIA_END), gate_y)
+    via(cell, jumper_x, gate_y)
+    via(cell, jumper_x, tracks["REF"])
+    jumper_low = exit_y if pitch else tracks["REF"]
+    jumper = cell.rect("met1", tech.snap(jumper_x - METAL / 2), tech.snap(jumper_low - VIA_END),
+                       tech.snap(jumper_x + METAL / 2), tech.snap(gate_y + VIA_END))
 
     # DRAIN AND SOURCE TRACKS
     spans = {net: [] for net in order}
     for index, net in enumerate(row.strips):
         spans[net].append(tech.snap(row.strip_x(index) + STRIP / 2))
-    spans["REF"].append(-JUMPER)
+    spans["REF"].append(jumper_x)
     ring_left, ring_right = tech.snap(left - RING / 2), tech.snap(right + RING / 2)
     spans[source] += [ring_left, ring_right]
     for x in (ring_left, ring_right):
@@ -131,7 +141,68 @@ def mirror(flavour, w, l, ratios=(4,), unit_fingers=2, reference_units=None, nam
              for net, xs in spans.items()}
 
     guard_ring(cell, source, spec["polarity"], inner=inner)
-    cell.add_pin("REF", "met1", jumper)
+    if not pitch:
+        cell.add_pin("REF", "met1", jumper)
+        for out in outputs:
+            cell.add_pin(out, "met2", lines[out])
+        return cell
+
+    # PORT EXITS
+    edge = cell.bbox()[1]
+    cell.add_pin("REF", "met2", exit_stub(cell, jumper_x, exit_y, edge))
+    taken = set()
     for out in outputs:
-        cell.add_pin(out, "met2", lines[out])
+        x, riser = riser_column(row, order, out, pitch, taken, (exit_columns or {}).get(out))
+        taken.add(x)
+        via(cell, riser, tracks[out])
+        via(cell, riser, exit_y)
+        cell.rect("met1", tech.snap(riser - METAL / 2), tech.snap(exit_y - VIA_END),
+                  tech.snap(riser + METAL / 2), tech.snap(tracks[out] + VIA_END))
+        if riser != x:
+            low, high = sorted((riser, x))
+            cell.rect("met2", tech.snap(low - VIA_END), tech.snap(exit_y - METAL / 2),
+                      tech.snap(high + VIA_END), tech.snap(exit_y + METAL / 2))
+        cell.add_pin(out, "met2", exit_stub(cell, x, exit_y, edge, with_via=riser == x))
+    source_x = tech.snap(-2 * pitch)
+    cell.add_pin(source, "met2", exit_stub(cell, source_x, tech.snap(ring_bottom - RING / 2), edge))
     return cell
+
+
+def riser_column(row, order, net, pitch, taken=(), wanted=None):
+    """Column of a port's exit stub and x of the met1 riser from the track of net down past the lower tracks.
+
+    The riser must keep clear of the strips that run down to a lower track,
+    and either sit on one of its own net's strips or keep clear of them too,
+    because its via would crowd theirs.  Where no column clears them, the
+    riser is the own strip nearest the middle, with a met2 jog to its column.
+    Columns in taken, and those beside them for a jog, are left alone.  A
+    wanted x is taken as it is or refused.
+    """
+    clear = METAL + R["m1.2"]
+    level = order.index(net)
+    centres = [tech.snap(row.strip_x(index) + STRIP / 2) for index in range(len(row.strips))]
+    own = [x for x, strip in zip(centres, row.strips) if strip == net]
+    lower = [x for x, strip in zip(centres, row.strips) if order.index(strip) > level]
+    middle = (min(own) + max(own)) / 2
+
+    def fits(x):
+        return (min(own) <= x <= max(own) and x not in taken
+                and not any(abs(x - other) < clear - 1e-9 for other in lower)
+                and not any(1e-9 < abs(x - other) < clear - 1e-9 for other in own))
+
+    if wanted is not None:
+        if not tech.on_grid(wanted) or abs(wanted / pitch - round(wanted / pitch)) > 1e-6 or not fits(wanted):
+            raise ValueError(f"the {net} exit can't leave at x = {wanted} um: it must be a column of the {pitch} um "
+                             "grid under the track, clear of the strips that run past it")
+        return wanted, wanted
+    columns = range(int(min(own) // pitch), int(max(own) // pitch) + 2)
+    for column in sorted(columns, key=lambda index: abs(index * pitch - middle)):
+        x = tech.snap(column * pitch)
+        if fits(x):
+            return x, x
+    near = lambda x: any(abs(x - other) < 1.5 * pitch for other in taken)
+    for riser in sorted(own, key=lambda x: (abs(x - middle), x)):
+        x = tech.snap(round(riser / pitch) * pitch)
+        if not near(x):
+            return x, riser
+    raise ValueError(f"no column of the {pitch} um grid is left for the {net} riser")

@@ -1,4 +1,4 @@
-"""Common-centroid pair: ABBA over BAAB, dummy fingers at both row ends, one guard ring."""
+import math
 
 from feltile import tech
 from feltile.cell import Cell
@@ -13,6 +13,8 @@ GATE_TRACK = 0.80       # first gate track beyond the diffusion's gate side
 JUMPER = 0.50           # drain jumpers beside the rows
 GATE_JUMPER = 1.00      # gate jumpers outside the drain jumpers
 MARGIN = 0.40           # ring inside edge beyond the outermost metal
+EXIT_GAP = 0.43         # last track to the via of a port leaving across the ring
+EXIT_MARGIN = 0.65      # ring inside edge beyond the last track on a side with port exits
 
 TOP = "ABBA"
 BOTTOM = "BAAB"
@@ -34,14 +36,40 @@ def unit_layout(pattern, unit_fingers, source, rail, nets):
     return strips, gates, groups
 
 
-def pair(flavour="nfet_01v8", w=1.0, l=0.5, unit_fingers=2, name=None, source=None, body=None):
+def check_pitch(pitch):
+    if pitch is None:
+        return None
+    least = METAL + R["m2.2"]
+    if not isinstance(pitch, (int, float)) or not tech.on_grid(pitch) or pitch < least - 1e-9:
+        raise ValueError(f"exit pitch must be a length on the 5 nm grid of at least {least:g} um, not {pitch!r}")
+    return pitch
+
+
+def column_up(value, pitch):
+    """The first column of the grid k pitch at or beyond value."""
+    return tech.snap(math.ceil(round(value / pitch, 6)) * pitch)
+
+
+def exit_stub(cell, x, y, edge, with_via=True):
+    """met2 from a via at (x, y) straight out to the cell's edge."""
+    if with_via:
+        via(cell, x, y)
+    sense = 1 if edge > y else -1
+    return cell.rect("met2", tech.snap(x - METAL / 2), tech.snap(y - sense * VIA_END),
+                     tech.snap(x + METAL / 2), tech.snap(edge))
+
+
+def pair(flavour="nfet_01v8", w=1.0, l=0.5, unit_fingers=2, name=None, source=None, body=None, exit_pitch=None):
     """Two matched devices A and B as ABBA columns over BAAB, in one guard ring.
 
     Each letter is a unit of unit_fingers fingers.  Ports are DA DB GA GB and
     the source, which is also the ring's net, so the dummies at the row ends
-    have gate, source and drain on the rail.
+    have gate, source and drain on the rail.  With exit_pitch every port
+    leaves across the top of the ring on met2, on columns k exit_pitch from
+    the origin, for a channel router above.
     """
     spec = check_size(flavour, w, l)
+    pitch = check_pitch(exit_pitch)
     if not isinstance(unit_fingers, int) or unit_fingers < 2 or unit_fingers % 2:
         raise ValueError(f"unit_fingers must be an even whole number of at least 2, not {unit_fingers!r}")
     source = source or ("VSS" if spec["polarity"] == "n" else "S")
@@ -69,11 +97,18 @@ def pair(flavour="nfet_01v8", w=1.0, l=0.5, unit_fingers=2, name=None, source=No
         row = Row(flavour, w, l, strips, gates, groups, source, body, dummy_net=source)
         rows.append((row, Drawer(cell, row, 0.0, y0, flip), pattern, end))
     length = rows[0][0].length
+    if pitch:
+        right_jumper = column_up(length + JUMPER, pitch)
+        jumper_x = {"DA": -pitch, "GA": tech.snap(-2 * pitch), "DB": right_jumper,
+                    "GB": tech.snap(right_jumper + pitch)}
+    else:
+        jumper_x = {"DA": -JUMPER, "GA": -GATE_JUMPER,
+                    "DB": tech.snap(length + JUMPER), "GB": tech.snap(length + GATE_JUMPER)}
 
     # RING PLACE
-    left = tech.snap(-GATE_JUMPER - METAL / 2 - MARGIN)
-    right = tech.snap(length + GATE_JUMPER + METAL / 2 + MARGIN)
-    ring_top = tech.snap(gate_y["GB_t"] + METAL / 2 + MARGIN)
+    left = tech.snap(jumper_x["GA"] - METAL / 2 - MARGIN)
+    right = tech.snap(jumper_x["GB"] + METAL / 2 + MARGIN)
+    ring_top = tech.snap(gate_y["GB_t"] + METAL / 2 + (EXIT_MARGIN if pitch else MARGIN))
     ring_bottom = tech.snap(gate_y["GB_b"] - METAL / 2 - MARGIN)
     inner = (left, ring_bottom, right, ring_top)
 
@@ -102,8 +137,8 @@ def pair(flavour="nfet_01v8", w=1.0, l=0.5, unit_fingers=2, name=None, source=No
             cell.add_device(device)
 
     # JUMPERS
-    jumper_x = {"DA": -JUMPER, "GA": -GATE_JUMPER,
-                "DB": tech.snap(length + JUMPER), "GB": tech.snap(length + GATE_JUMPER)}
+    # With exits every jumper runs on up past the top gate track, to a via clear of that track.
+    exit_y = tech.snap(gate_y["GB_t"] + EXIT_GAP)
     lines = {**tracks, **gate_y}
     jumpers = {}
     for net, x in jumper_x.items():
@@ -112,7 +147,7 @@ def pair(flavour="nfet_01v8", w=1.0, l=0.5, unit_fingers=2, name=None, source=No
             spans[f"{net}_{end}"].append(x)
             via(cell, x, lines[f"{net}_{end}"])
         jumpers[net] = cell.rect("met1", tech.snap(x - METAL / 2), tech.snap(lower - VIA_END),
-                                 tech.snap(x + METAL / 2), tech.snap(upper + VIA_END))
+                                 tech.snap(x + METAL / 2), tech.snap((exit_y if pitch else upper) + VIA_END))
 
     # SOURCE TRACK TO THE RING
     ring_left, ring_right = tech.snap(left - RING / 2), tech.snap(right + RING / 2)
@@ -124,8 +159,17 @@ def pair(flavour="nfet_01v8", w=1.0, l=0.5, unit_fingers=2, name=None, source=No
         track(cell, tech.snap(min(xs) - VIA_END), tech.snap(max(xs) + VIA_END), lines[key])
 
     guard_ring(cell, source, spec["polarity"], inner=inner)
+    if not pitch:
+        for net in ("DA", "DB", "GA", "GB"):
+            cell.add_pin(net, "met1", jumpers[net])
+        return cell
+
+    # PORT EXITS
+    edge = cell.bbox()[3]
     for net in ("DA", "DB", "GA", "GB"):
-        cell.add_pin(net, "met1", jumpers[net])
+        cell.add_pin(net, "met2", exit_stub(cell, jumper_x[net], exit_y, edge))
+    source_x = tech.snap(-3 * pitch)
+    cell.add_pin(source, "met2", exit_stub(cell, source_x, tech.snap(ring_top + RING / 2), edge))
     return cell
 
 
