@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := primitives frontend modulator
 
-.PHONY: all gds views check test signoff review clean
+.PHONY: all gds views check check-layout test signoff review clean
 
 all: gds
 
@@ -33,9 +33,14 @@ signoff: gds
 	done; \
 	exit $$status
 
+# Rings, dummies and capacitor centroids of every test cell, read back from its GDS
+check-layout: gds
+	$(PYTHON) -m feltile.query --library build/gds
+
 check: all
 	@status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
+	$(MAKE) --no-print-directory check-layout || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo; echo "signoff/pending:"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
 	exit $$status

@@ -6,7 +6,7 @@ feltile draws matched layout primitives for SKY130 with `klayout.db` and builds 
 
 ```
 make            # .venv with the Python packages, then every GDS, netlist and pin file under build/
-make check      # pytest, signoff run on every configuration, then signoff/pending
+make check      # pytest, the layout query, signoff run on every configuration, then signoff/pending
 ```
 
 `.ci/run` runs `make check` after installing what it uses.
@@ -35,7 +35,7 @@ Every named package is served under its own name, so no stand-in is used.
 | `feltile/` | `tech.py` (layers and rules), `cell.py`, `primitives/`, `library.py` (the test cells) |
 | `schematics/` | SPICE schematics of the test cells, written apart from the layout |
 | `benches/` | ngspice decks |
-| `views/` | committed pin and netlist views of the test cells, held equal to the build |
+| `views/` | committed pin and netlist views of the test cells, held equal to the build, and the layout query's expectation (`layout.toml`, written by hand) |
 | `design/review/` | study decks of the design review (`make review`, outside CI) |
 | `signoff/` | configurations, the locked limits and the open items |
 | `tests/` | pytest, with planted faults under `tests/faults/` |
