@@ -210,7 +210,7 @@ mirror_pfet    pfet_01v8       4        2       1:4, units of 2, source VDD
 ===================  ==========  =============  ===================================
 Cell                 Unit (um)   Units a net    Arrangement
 ===================  ==========  =============  ===================================
-cap_array            5 by 5      A 4, B 4       2 by 4, ring of 20 dummies
+cap_array            5 by 5      A 4, B 4       2 by 4, ring of 16 dummies
 cap_array_three      4 by 4      A 2, B 4, C 2  2 by 4, C under A's trunk on met3
 cap_array_centre     3 by 3      A 5, B 4       3 by 3, A in the centre
 cap_bank             9.85        RED 50, IR 50  10 by 10 checkerboard, 44 dummies
@@ -293,6 +293,76 @@ and 11.568 pF at ff_cold. The 20-sample sigma of the bank ratio, 0.0088%, lies
 within 6% of its hand figure of 0.0094% (0.47% / sqrt(5000) times sqrt(2)),
 and that of cap_array within 20% of 0.0645%, which is what 20 samples allow.
 
+Layout query
+------------
+
+``python -m feltile.query`` reads built GDS files with ``klayout.db`` and
+checks, without simulation, the parts of the layout that matching rests on:
+the guard rings, the dummy gates at the row ends, the dummy ring of each
+capacitor array and the centroids of its nets. ``make check-layout`` runs it
+on the GDS of every test cell, and ``make check`` includes that step. What
+each cell must hold is written by hand in ``views/layout.toml``, one table a
+cell, from what each generator is meant to draw.
+
+The cell is flattened and its nets are traced with ``LayoutToNetlist``. The
+source and drain diffusion (diff outside the poly), the tap and the poly join
+li through licon, and li joins met1, met2 and met3 through mcon, via and via2.
+A via3 over capm joins that capm, the unit's top plate, to met4, and a via3
+anywhere else joins met3 to met4. The capm is not joined to the met3 under it,
+which is the unit's bottom plate. Labels are the texts on the label and pin
+layers of li to met4, and each names the net of the metal at its origin. Net
+names come only from these texts in the GDS.
+
+=============  ================================================================
+Check          Passes when
+=============  ================================================================
+rings          the closed tap rings of each type match the expectation. A
+               ring is a tap polygon with a hole. A p-tap ring lies in psdm
+               off the nwell, an n-tap ring in nsdm inside the nwell.
+gates          every nfet gate (poly over diff off the nwell) lies in a hole
+               of a p-tap ring, every pfet gate (in the nwell) in a hole of an
+               n-tap ring, and the gates of each type match the expectation
+ring nets      every ring's net carries a label
+dummy gates    the gates whose gate, source and drain are all on the net of
+               their own ring match the expectation in number
+row ends       in a matched cell, the first and the last gate along each
+               diffusion (ordered along its longer side) are such dummies
+units          the units (capm rectangles, all of one size) on each labelled
+               top-plate net match the expectation, and so do the dummies,
+               which are the units whose top plate is on their bottom net
+dummy ring     the units over each met3 sheet fill a whole grid, every unit
+               on its outer rows and columns is a dummy, and no inner unit is
+centroids      the area-weighted centroids of the two named nets are equal,
+               computed exactly as fractions of the database unit, and lie
+               on the 5 nm grid
+=============  ================================================================
+
+The query prints one line per finding, ``CELL: ok ...`` or ``CELL: MISS ...``,
+then a count of the misses, and exits with 1 on any miss. The centroids are
+printed in um, and on a miss so is the offset of the second net's centroid
+from the first's. The text for gates without their ring is kept as it is
+(``N nfet gates outside a closed p-tap ring``), because the planted fault
+below is judged by it. A check that cannot run prints a MISS line that says
+why: a missing or unreadable GDS, a file with more than one top cell, a cell
+missing from the expectation, a label on no metal, units on a net with no
+label, a named net with no units, an unknown key in the expectation, or a
+crash of the query.
+
+The query does not check:
+
+- design rules, device sizes or the netlist, which DRC and LVS cover
+- the implant of a gate's diffusion, because a gate's type is taken from the
+  nwell alone
+- that a ring is tied anywhere, or that its label is the right supply, only
+  that it carries one
+- the wiring of the capacitor nets beyond connectivity (coupling and
+  resistance are judged by the benches)
+- several arrays in one cell apart. Each met3 sheet gets its own dummy ring
+  check, but unit counts and centroids are taken over the whole cell, and
+  only one pair of nets is compared.
+- a via3 across a capm edge, which it reads as joining both plates (such a
+  via3 breaks capm.4)
+
 Planted faults
 --------------
 
@@ -305,3 +375,7 @@ Planted faults
   ``signoff run signoff/primitives.toml`` at the commit that added this note
   it read 0.190% to 0.246% over the corners, about 20 fF on a bank, which is
   the whole mismatch budget of the front end.
+- ``tests/faults/ring_deleted.patch`` makes ``mos_row`` draw its guard ring
+  for pfets only, so row_nfet and row_nfet_lvt lose their p-tap ring, and
+  ``make check-layout`` must fail with "nfet gates outside a closed p-tap
+  ring".
