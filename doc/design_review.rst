@@ -4,9 +4,9 @@ Design review findings
 These tables keep the findings R1 to R8 of the design review of the plan and
 the five cases of a second reading of the plan, each with its failing case,
 severity, fix and covering test. The only covering runs that exist so far are
-the primitives' own runs in signoff/primitives.toml, so every other row names
-the step of the order of work (the plan, section Order of work) that brings
-its test.
+the primitives' own runs in signoff/primitives.toml and the layout query of
+their GDS (``make check-layout``), so every other row names the step of the
+order of work (the plan, section Order of work) that brings its test.
 
 Findings of the design review
 -----------------------------

@@ -10,8 +10,8 @@ oximetry and transimpedance amplifiers" (sections 2.4.2, 2.5.1 and 2.5.4),
 with the photodiode feeding the summing node directly.
 
 None of the front end is built yet. The only drawn cells are its primitives
-(MOS row, common-centroid pair, current mirror, MiM capacitor array and guard
-rings), among them the two banks as one array. These notes come from hand
+(MOS row, common-centroid pair, current mirror, MiM capacitor array, guard
+rings and the channel router), among them the two banks as one array. These notes come from hand
 calculations, from reading the plan and its design review, and for the banks
 from their extracted test cell. Nothing else of the front end was
 simulated.
@@ -232,7 +232,9 @@ Budgets
   bank with no difference in the printed digits, and 20 fixed-seed samples
   gave -0.028% to +0.025% at 3 sigma (the primitives note, section Capacitor
   benches). RED and IR couple by 73 fF, which adds to the summing node of the
-  selected bank.
+  selected bank. The layout query traces each unit of the drawn banks to its
+  label and finds the RED and IR centroids equal, with the full ring of 44
+  dummy units (``make check-layout``).
 
 Benches
 -------

@@ -349,15 +349,15 @@ The rows are held at every corner, and the mismatch rows at tt with fixed
 seeds. The figures below are from ``signoff run signoff/primitives.toml`` at
 the commit that added this note.
 
-=====================  ===================  ============================================
-Row                    Bound                Figure
-=====================  ===================  ============================================
-cap_array_balance      within 0.02%         0 at tt, ss_hot and ff_cold
-cap_bank_balance       within 0.02%         0 at tt, ss_hot and ff_cold
-cap_array_mismatch     within 0.4%, stretch -0.205% to +0.257% (sigma 0.077%)
-cap_bank_mismatch      within 0.05%         -0.0276% to +0.0254% (sigma 0.0088%)
-cap_sigma_check        0.75 to 1.33         0.926 and 1.047 (sigma 0.0598% and 0.0675%)
-=====================  ===================  ============================================
+======================  ======================  ============================================
+Row                     Bound                   Figure
+======================  ======================  ============================================
+cap_array_balance       within 0.02%            0 at tt, ss_hot and ff_cold
+cap_bank_balance        within 0.02%            0 at tt, ss_hot and ff_cold
+cap_array_mismatch      within 0.4%, stretch    -0.205% to +0.257% (sigma 0.077%)
+cap_bank_mismatch       within 0.05%            -0.0276% to +0.0254% (sigma 0.0088%)
+cap_sigma_check         0.75 to 1.33            0.926 and 1.047 (sigma 0.0598% and 0.0675%)
+======================  ======================  ============================================
 
 The balance rows read exactly zero because the extracted wiring of the two
 nets is equal to the last printed digit. In cap_bank each bank has 207.6 fF of
