@@ -174,3 +174,9 @@ def test_cross_needs_its_dogleg():
     cell = channel_cross()
     assert len(cell.route.doglegs) == 1
     assert cell.route.tracks == 4
+
+
+def test_column_pitch_below_wire_and_space_is_refused():
+    drawn([(0.0, "a")], [(0.4, "a")], pitch=0.4)
+    with pytest.raises(ValueError, match="pitch must be"):
+        drawn([(0.0, "a")], [(0.395, "a")], pitch=0.395)

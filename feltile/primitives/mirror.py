@@ -5,8 +5,8 @@ from feltile.cell import Cell
 from feltile.primitives.guard import RING, guard_ring
 from feltile.primitives.mos import (METAL, STRIP, TRACK_OFFSET, TRACK_PITCH, VIA_END, Drawer, Row,
                                     check_size, implants, track)
-from feltile.primitives.pair import (EXIT_GAP, EXIT_MARGIN, GATE_TRACK, JUMPER, MARGIN, check_pitch, exit_stub,
-                                     unit_layout, via)
+from feltile.primitives.pair import EXIT_GAP, EXIT_MARGIN, GATE_TRACK, JUMPER, MARGIN, exit_stub, unit_layout, via
+from feltile.primitives.router import check_pitch
 
 R = tech.RULES
 
@@ -62,7 +62,7 @@ def mirror(flavour, w, l, ratios=(4,), unit_fingers=2, reference_units=None, nam
     exit_columns may name the x of an output's exit, to meet a partner's pin.
     """
     spec = check_size(flavour, w, l)
-    pitch = check_pitch(exit_pitch)
+    pitch = None if exit_pitch is None else check_pitch(exit_pitch, "exit pitch")
     if isinstance(unit_fingers, bool) or not isinstance(unit_fingers, int) or unit_fingers < 2 or unit_fingers % 2:
         raise ValueError(f"unit_fingers must be an even whole number of at least 2, not {unit_fingers!r}")
     ratios = check_ratios(ratios)

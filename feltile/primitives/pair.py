@@ -5,6 +5,7 @@ from feltile.cell import Cell
 from feltile.primitives.guard import RING, guard_ring
 from feltile.primitives.mos import (METAL, STRIP, TRACK_OFFSET, TRACK_PITCH, VIA_END, Drawer, Row,
                                     check_size, implants, track)
+from feltile.primitives.router import check_pitch
 
 R = tech.RULES
 
@@ -36,15 +37,6 @@ def unit_layout(pattern, unit_fingers, source, rail, nets):
     return strips, gates, groups
 
 
-def check_pitch(pitch):
-    if pitch is None:
-        return None
-    least = METAL + R["m2.2"]
-    if not isinstance(pitch, (int, float)) or not tech.on_grid(pitch) or pitch < least - 1e-9:
-        raise ValueError(f"exit pitch must be a length on the 5 nm grid of at least {least:g} um, not {pitch!r}")
-    return pitch
-
-
 def column_up(value, pitch):
     """The first column of the grid k pitch at or beyond value."""
     return tech.snap(math.ceil(round(value / pitch, 6)) * pitch)
@@ -69,7 +61,7 @@ def pair(flavour="nfet_01v8", w=1.0, l=0.5, unit_fingers=2, name=None, source=No
     the origin, for a channel router above.
     """
     spec = check_size(flavour, w, l)
-    pitch = check_pitch(exit_pitch)
+    pitch = None if exit_pitch is None else check_pitch(exit_pitch, "exit pitch")
     if not isinstance(unit_fingers, int) or unit_fingers < 2 or unit_fingers % 2:
         raise ValueError(f"unit_fingers must be an even whole number of at least 2, not {unit_fingers!r}")
     source = source or ("VSS" if spec["polarity"] == "n" else "S")

@@ -51,6 +51,15 @@ class Route:
     doglegs: list = field(default_factory=list)
 
 
+def check_pitch(pitch, what="pitch"):
+    """A pitch of wires 0.26 um wide on met1 or met2, which must keep their 0.14 um of spacing."""
+    least = METAL + max(R["m1.2"], R["m2.2"])
+    if isinstance(pitch, bool) or not isinstance(pitch, (int, float)) or not tech.on_grid(pitch) \
+            or pitch < least - 1e-9:
+        raise ValueError(f"{what} must be a length on the 5 nm grid of at least {least:g} um, not {pitch!r}")
+    return pitch
+
+
 # PLANNING ON COLUMN INDICES
 def constraints(segments, top, bottom):
     """Segments that must lie above each segment, from the columns where two different nets face."""
@@ -223,9 +232,8 @@ def route_channel(cell, top, bottom, y_bottom, y_top=None, origin=0.0, pitch=PIT
     """
     if {trunk, branch} != {"met1", "met2"}:
         raise ValueError(f"trunk and branch metals must be met1 and met2 in either order, not {trunk} and {branch}")
-    for name, value in (("pitch", pitch), ("track pitch", track_pitch)):
-        if value < METAL + R["m1.2"] - 1e-9 or not tech.on_grid(value):
-            raise ValueError(f"{name} {value} um must be on the 5 nm grid and at least {METAL + R['m1.2']:g} um")
+    check_pitch(pitch)
+    check_pitch(track_pitch, "track pitch")
     grid = int(round(pitch / tech.DBU))
     start = int(round(origin / tech.DBU))
 
