@@ -1,7 +1,7 @@
 PYTHON_SYSTEM ?= $(shell command -v python3.11 || echo python3)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CONFIGS := primitives frontend modulator
+CONFIGS := primitives ota frontend modulator
 
 .PHONY: all gds views check check-layout test signoff review clean
 
