@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := primitives ota frontend modulator
 
-.PHONY: all gds views check check-layout test signoff review clean
+.PHONY: all gds views sizes check check-layout test signoff review clean
 
 all: gds
 
@@ -21,6 +21,10 @@ views: gds
 	mkdir -p views/pins views/netlist
 	cp build/pins/*.json views/pins/
 	cp build/netlist/*.spice views/netlist/
+
+# Sizes of the OTA from the rules, checked at the corners and crossings; writes design/sizes.toml
+sizes: $(VENV)/installed
+	$(PYTHON) -m feltile.sizing
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q

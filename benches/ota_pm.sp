@@ -3,7 +3,7 @@ ota phase margin: loop gain in reset (unity gain through the reset switch) and i
 * Each case is its own copy of the OTA with the loop broken at INM. The photodiode is 10 pF with 1 GOhm on IN,
 * the bank is 50 units of cap_mim_m3_1 behind an IN-side select switch, and cload stands for the unselected bank
 * and the wiring on OUT. In integration the 5 pF hold is on OUT as well, and OUT is held at mid-swing or at the top.
-.param wsel=2 lsel=0.15 wrn=2 wrp=4 lrst=0.15
+.param wsel=0.42 lsel=0.15 wrn=0.42 wrp=0.84 lrst=0.15
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vpark park 0 0

@@ -1,16 +1,18 @@
 ota start-up: 20 us powered down in unity gain with OUT parked at VREF, then EN rises
 
-* 20 nA flows into OUT from the enable, so an OTA that never wakes drifts out of the 1 mV band.
+* OUT stays parked and PARK clamps n1 and CZ for the first 0.7 us after EN rises, as in the front
+* end's start-up. 20 nA flows into OUT from the enable, so an OTA that never wakes drifts out of the
+* 1 mV band.
 .param cload=25p
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 20u 0 20.01u {vdd})
-venb enb 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
-vpark park 0 0
+venb enb 0 pwl(0 {vdd} 20.7u {vdd} 20.71u 0)
+vpark park 0 pwl(0 0 20u 0 20.01u {vdd} 20.7u {vdd} 20.71u 0)
 vref vref 0 0.3
 ib vdd ib 100n
 xo out vref out en park ib vdd 0 ota
 cl out 0 {cload}
-xpk out enb vref 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15
+xpk out enb vref 0 sky130_fd_pr__nfet_01v8 W=8 L=0.15
 idrift 0 out pwl(0 0 20u 0 20.01u 20n)
 
 .control

@@ -1,0 +1,156 @@
+import math
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from feltile.sizing import ota
+from feltile.sizing.__main__ import main as sizing_main
+from feltile.sizing.kt_c import BOLTZMANN
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "design" / "sizes.toml"
+SCHEMATIC = ROOT / "schematics" / "ota.spice"
+
+
+def point(gm, gds, **more):
+    return {"gm": gm, "gds": gds, "id": more.get("id", 1e-6), "vds": more.get("vds", 0.5),
+            "vdsat": more.get("vdsat", 0.1)}
+
+
+def stages(first, second):
+    """Operating points whose stage gains are first and second."""
+    return {"XB": point(1e-5, 0.5e-5 / first), "XNB": point(1e-5, 0.5e-5 / first),
+            "XN2": point(1e-4, 0.5e-4 / second), "XP2": point(1e-4, 0.5e-4 / second)}
+
+
+# CHECKS
+def test_gain_just_under_66_db_fails():
+    first = 100.0
+    for decibels, ok in ((65.9, False), (66.0, True), (66.1, True)):
+        second = 10 ** (decibels / 20) / first
+        value = ota.gain_db(stages(first, second))
+        assert value == pytest.approx(decibels, abs=1e-9)
+        assert ota.Check("gain_db", value, ota.GAIN_DB, "min", "dB").ok is ok
+
+
+def test_gain_by_hand():
+    # 40 dB from the first stage and 30 dB from the second
+    assert ota.gain_db(stages(100.0, 10 ** 1.5)) == pytest.approx(70.0)
+
+
+def test_nan_never_passes():
+    assert not ota.Check("gain_db", float("nan"), 66, "min", "dB").ok
+    assert not ota.Check("startup_us", float("nan"), 2, "max", "us").ok
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_check_picks_the_least_or_greatest_in_either_order(order):
+    values = [("tt", 70.0), ("ss_hot", 65.9), ("ff_cold", 72.0)][::order]
+    least = ota.worst_check("gain_db", values, 66, "min", "dB")
+    assert (least.where, least.value, least.ok) == ("ss_hot", 65.9, False)
+    greatest = ota.worst_check("startup_us", values, 71, "max", "us")
+    assert (greatest.where, greatest.value, greatest.ok) == ("ff_cold", 72.0, False)
+
+
+def test_worst_check_of_nothing_fails():
+    with pytest.raises(ota.SizingError):
+        ota.worst_check("gain_db", [], 66, "min", "dB")
+
+
+def test_headroom_just_under_the_limit_fails():
+    tail = {"XT": point(1e-5, 1e-7, vds=-0.149, vdsat=-0.1)}
+    assert not ota.Check("tail", ota.headroom(tail), ota.HEADROOM, "min", "V").ok
+    tail["XT"]["vds"] = -0.151
+    assert ota.Check("tail", ota.headroom(tail), ota.HEADROOM, "min", "V").ok
+
+
+def test_phase_margin_with_the_second_pole_at_the_crossing():
+    # Rz of 1/gm6 puts the zero at infinity, and Rz of zero leaves no third pole: PM = 90 - atan(ugf/p2).
+    gm1, gm6, cc, c1, load = 2e-5, 3e-4, 8e-12, 1e-12, 25e-12
+    ugf = gm1 / (2 * math.pi * cc)
+    p2 = gm6 * cc / (2 * math.pi * (c1 * load + cc * (c1 + load)))
+    margin = ota.pole_zero_pm(gm1, gm6, cc, c1, load, 1.0, 1 / gm6)
+    p3 = gm6 / (2 * math.pi * c1)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(ugf / p2)) - math.degrees(math.atan(ugf / p3)))
+    assert ota.pole_zero_pm(gm1, gm6 * 100, cc, c1, load, 1.0, 1 / (gm6 * 100)) > 85
+
+
+def test_startup_by_hand():
+    # 0.5 MHz in unity gain is tau = 0.318 us; 30 mV to 1 mV is ln 30 = 3.40 of them, after 0.3 us of bias.
+    assert ota.startup_us(0.5e6) == pytest.approx(0.3 + 0.3183 * 3.4012, rel=1e-3)
+    assert ota.startup_us(0.25e6) > ota.startup_us(0.5e6)
+
+
+def test_excess_factor_and_noise_split_by_hand():
+    gm = 20e-6
+    white = 4 * BOLTZMANN * 300.15 * 3 / gm
+    assert ota.excess_factor(white, gm, 27) == pytest.approx(3.0)
+    coefficient = white * 400
+    at_1k = math.sqrt(white + coefficient / 1e3)
+    at_100k = math.sqrt(white + coefficient / 1e5)
+    found_white, found_coefficient = ota.split_noise(at_1k, at_100k)
+    assert found_white == pytest.approx(white)
+    assert found_coefficient == pytest.approx(coefficient)
+    with pytest.raises(ota.SizingError):
+        ota.split_noise(float("nan"), at_100k)
+
+
+@pytest.mark.parametrize("bad", [0, -1.0, float("nan"), None])
+def test_size_refuses_garbled_inputs(bad):
+    with pytest.raises(ota.SizingError):
+        ota.size(bad, 13.0, 20.0)
+
+
+def test_more_excess_takes_more_cc():
+    assert ota.least_cc_units(8.0, 85, 400) > ota.least_cc_units(4.0, 85, 400)
+
+
+# SCHEMATIC AGAINST THE SIZES
+def test_schematic_holds_the_sizes():
+    sizes = tomllib.loads(SIZES.read_text())
+    assert ota.differences(sizes, SCHEMATIC.read_text()) == []
+
+
+def test_a_changed_finger_count_is_found():
+    sizes = tomllib.loads(SIZES.read_text())
+    text = SCHEMATIC.read_text().replace("mult=10 m=10", "mult=11 m=11", 1)
+    assert any("mult" in line for line in ota.differences(sizes, text))
+
+
+def test_a_device_without_w_is_refused():
+    with pytest.raises(ota.SizingError, match="W or L"):
+        ota.schematic_sizes("XA D G S B sky130_fd_pr__nfet_01v8 L=1\n")
+
+
+def test_pmos_at_vdd_below_half_a_micron_is_found():
+    short = "XP D G VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.45 mult=1 m=1\n"
+    long = "XP D G VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 mult=1 m=1\n"
+    inside = "XP D G S VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 mult=1 m=1\n"
+    assert ota.pmos_at_vdd_short(short) == ["XP"]
+    assert ota.pmos_at_vdd_short(long) == []
+    assert ota.pmos_at_vdd_short(inside) == []
+
+
+def test_sizes_file_says_it_is_generated():
+    assert SIZES.read_text().splitlines()[0].startswith("# Generated by python -m feltile.sizing")
+
+
+def test_regenerated_sizes_equal_the_committed_file(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    written = tmp_path / "sizes.toml"
+    assert sizing_main(["--out", str(tmp_path / "runs"), "--sizes", str(written), "--sizes-only"]) == 0
+    assert written.read_text() == SIZES.read_text()
+
+
+def test_benches_hold_the_sized_switches():
+    sizes = tomllib.loads(SIZES.read_text())["switches"]
+    deck = (ROOT / "benches" / "ota_pm.sp").read_text()
+    params = dict(token.split("=") for line in deck.splitlines() if line.startswith(".param")
+                  for token in line.split()[1:])
+    assert float(params["wsel"]) == sizes["select"]["w"] and float(params["lsel"]) == sizes["select"]["l"]
+    assert float(params["wrn"]) == sizes["reset"]["w_n"] and float(params["wrp"]) == sizes["reset"]["w_p"]
+    assert float(params["lrst"]) == sizes["reset"]["l"]
+    startup = (ROOT / "benches" / "ota_startup.sp").read_text()
+    park = next(line for line in startup.splitlines() if line.startswith("xpk"))
+    assert f"W={sizes['park_out']['w']:g} L={sizes['park_out']['l']:g}" in park
