@@ -25,6 +25,7 @@ views: gds
 # Sizes of the OTA from the rules, checked at the corners and crossings; writes design/sizes.toml
 sizes: $(VENV)/installed
 	$(PYTHON) -m feltile.sizing
+	$(PYTHON) -m feltile.sizing.opoint --out build/sizing
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q

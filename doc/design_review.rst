@@ -3,10 +3,11 @@ Design review findings
 
 These tables keep the findings R1 to R8 of the design review of the plan and
 the five cases of a second reading of the plan, each with its failing case,
-severity, fix and covering test. The only covering runs that exist so far are
-the primitives' own runs in signoff/primitives.toml and the layout query of
-their GDS (``make check-layout``), so every other row names the step of the
-order of work (the plan, section Order of work) that brings its test.
+severity, fix and covering test. The covering runs that exist so far are the
+primitives' own runs in signoff/primitives.toml, the layout query of their GDS
+(``make check-layout``), ``make sizes`` and the OTA's own rows on its schematic
+in signoff/ota.toml. Every other row names the step of the order of work (the
+plan, section Order of work) that brings its test.
 
 Findings of the design review
 -----------------------------
@@ -34,7 +35,10 @@ and pfet_01v8_lvt and a common-centroid pair of each of nfet and pfet.
      - VREF of 0.30 V (top 1.445 V, 0.175 V of headroom). Gain of 66 dB or
        more up to 1.445 V at 1.62 V. The slow corner takes low resistance and
        capacitance.
-     - Step 4, sizing as code: gain check at 1.445 V in sizing/ota.py.
+     - ``make sizes``: gain from the operating points at 0.25 V and 1.445 V
+       at every 1.62 V crossing and the sign-off corners (least 66.9 dB, at
+       ff, 85 C, 1.62 V). Rows ota_gain_low and ota_gain_high of
+       signoff/ota.toml on the schematic (least 71.8 dB, ss_hot).
        Step 5: linearity bench at ss_hot. Step 7: tt and ss crossings at
        1.62 V with low capacitance. The drawn bank (cap_bank, ratio bench in
        signoff/primitives.toml) is 8.937 pF at ss_hot, of which 0.21 pF is
@@ -47,9 +51,9 @@ and pfet_01v8_lvt and a common-centroid pair of each of nfet and pfet.
      - VREF of 0.30 V and a pair of pfet_01v8_lvt or a wide pfet_01v8 in weak
        inversion. The sizing code fails where the tail has less than its
        saturation voltage plus 50 mV.
-     - Step 4, sizing as code: sizing/opoint.py headroom check at ss, -40 C,
-       1.62 V. Step 7: ss cold crossing. The pfet_01v8_lvt row passes DRC and
-       LVS in signoff/primitives.toml, which shows only that it can be drawn.
+     - ``make sizes``: tail headroom at every corner and crossing, least
+       0.57 V over Vdsat at ss, -40 C, 1.62 V against 0.05 V. The pair is
+       pfet_01v8_lvt with an nfet_01v8_lvt load.
    * - R3
      - The OUT-side select switch is in series with the bank in the feedback
        path. A standard-Vt transmission gate reaches 89 kOhm at mid-swing at
@@ -60,9 +64,11 @@ and pfet_01v8_lvt and a common-centroid pair of each of nfet and pfet.
        OUT-side switch. Select resistance below 1/(2 pi 3.7 beta GBW Cs) from
        0.25 V to 1.45 V at every corner and crossing. OUT is read after the
        current stops.
-     - Step 4, sizing as code: select-resistance sweep in sizing/kt_c.py at
-       every corner and crossing, and phase margin of 45 degrees or more in
-       integration at ss_hot (OUT at mid-swing and top) in sizing/ota.py.
+     - ``make sizes``: select sweep in sizing/switches.py at every corner and
+       crossing. An IN-side nfet of 0.42/0.15 has a margin of 5.2 on the
+       bound from 0.25 V to 0.35 V, and fails it over the whole swing, so the
+       select stays on the IN side. Row ota_pm_int (81 degrees or more with
+       the select switch, the bank and the hold, OUT at mid-swing and top).
    * - R4
      - With a 2 MHz to 4 MHz GBW start-up was 0.3 us to 0.9 us. Halving the
        tail of a strong-inversion pair cuts GBW by only 29%, so the faulty
@@ -72,8 +78,10 @@ and pfet_01v8_lvt and a common-centroid pair of each of nfet and pfet.
        weak inversion (1.3 us to 1.5 us, halved tail 2.4 us to 2.8 us at
        ss_hot). A fault that still passes is listed as a miss. The fix of
        case 1 below leaves the tail where start-up puts it.
-     - Step 4, sizing as code: halved-tail start-up predicted in
-       sizing/ota.py. Step 6: the tail fault in the faults check.
+     - ``make sizes`` predicts 1.87 us to 2.34 us with the tail halved. The
+       fault tests/faults/tail_halved.patch fails ota_startup/schematic in
+       signoff/ota.toml at tt (2.09 us) and ss_hot (2.15 us) and passes at
+       ff_cold (1.86 us). The front end's own form of the fault is pending.
    * - R5
      - At 85 C with an excess factor near 2 the noise was 126 uV against
        150 uV. A 40-cycle rms of trnoise has an 11% standard error, so a met
@@ -81,8 +89,12 @@ and pfet_01v8_lvt and a common-centroid pair of each of nfet and pfet.
      - major
      - Cc of 3 pF or more (about 110 uV), flicker terms in the trnoise
        sources, 200 cycles (5% standard error) and a margin of 25% or more.
-     - Step 5: noise bench run twice at ss_hot (within 10%), and at tt
-       against the integrated .noise result (within 20%).
+     - ``make sizes`` chooses Cc of 8 pF for 118.6 uV with the schematic's
+       own input noise (6.5 times 4 kT/gm of the pair) and a 25% margin; the
+       SNR study gives 123 uV for a dark sample. Row ota_noise (69 nV/rtHz at
+       100 kHz or less). Step 5: noise bench of the front end, run twice at
+       ss_hot (within 10%) and at tt against the integrated .noise result
+       (within 20%).
    * - R6
      - The real frame is enabled for 24 us, not 10 us, so the average was
        1.6 uA and not 0.75 uA. A minimum-length PMOS leaks 26 nA/um at ff,
@@ -91,9 +103,9 @@ and pfet_01v8_lvt and a common-centroid pair of each of nfet and pfet.
      - The locked 10 us row stays and the real frame is the supply_frame
        stretch row. ff, 85 C, 1.98 V joins the crossings. Every PMOS whose
        source stays at VDD through power-down has L of 0.5 um or more.
-     - Step 4, sizing as code: single-device leakage run in sizing/opoint.py
-       against the hand figure. Step 7: supply bench with the real sequence
-       at ff, 85 C, 1.98 V.
+     - ``make sizes`` finds no PMOS at VDD with L below 0.5 um in the
+       schematic. Row ota_pd_current (0.09 nA or less powered down). Step 7:
+       supply bench with the real sequence at ff, 85 C, 1.98 V.
    * - R7
      - With IN and OUT parked a dead OTA leaves OUT within the 1 mV band for
        30 us, so start-up read 0. A zero-gain integrator gives a flat line
@@ -146,10 +158,12 @@ notes.
        pair fast enough to slew 1 V in 2 us would make the halved-tail fault
        of R4 pass. Linearity and mismatch benches use this reset, and the
        supply bench's real frame the same sequence.
-     - Step 4: park and settle run of the OTA at ss_hot and the ss cold
+     - Row ota_park of signoff/ota.toml: OUT within 0.042 mV at RST fall at
+       the three corners, with the replica clamp of the review below. Step 4
+       was the park and settle run of the OTA at ss_hot and the ss cold
        crossing. Step 5: a reset-settling bench after a full-scale red
        reading, and the mismatch and linearity benches. Step 7: crossings.
-     - not built yet; listed as pending
+     - OTA part met on the schematic; the crosstalk case is pending
    * - 2
      - In power-down Cc holds the gate of the second-stage NMOS, which stays on
        and draws microamps from VREF through the parking switch, IN, the reset
@@ -159,9 +173,10 @@ notes.
      - A switch in series with the NMOS source opens while EN is low. The mean
        VREF current is printed beside the VDD figures, and the supply bench
        adds a dark frame with OUT near 0.30 V when EN falls.
-     - Step 4: OTA schematic with the source switch. Step 5: supply bench
+     - OTA schematic with the source switch, whose drop (3.7 mV at ss_hot) is
+       in row ota_gain_low. Step 5: supply bench
        with the VREF current and the dark frame.
-     - not built yet; listed as pending
+     - source switch built; the VREF current and dark frame are pending
    * - 3
      - No block holds OUT for the 5 ms of a conversion, while OUT is parked
        again within every 1 ms frame. A passive hold on 2 pF loses 2.5 mV
@@ -240,9 +255,9 @@ ac_ss_cold_25p).
        (park_clamp_ss_hot, crosstalk_clamp_ss_hot).
      - Step 5: a crosstalk case in the mismatch bench (dark red and
        full-scale red, each followed by the same infrared current, within
-       0.05% at ss_hot and at ss, -40 C, 1.62 V). The replica has not been
-       run.
-     - not built yet; listed as pending
+       0.05% at ss_hot and at ss, -40 C, 1.62 V). Row ota_park runs the
+       replica of O1 below.
+     - OTA part met (O1, O2); the crosstalk case is pending
    * - F2
      - A 0.5 us sample is shorter than the integrator settles (time constant
        near 0.5 us at ss_hot). OUT was 24.7 mV short 0.55 us after 1 uA
@@ -254,9 +269,10 @@ ac_ss_cold_25p).
        when 1.9 mV of a 62.6 mV shortfall was left (sample_ss_hot).
        The linearity and mismatch benches read the hold at the sample
        instant. The OUT load includes the hold during a sample.
-     - Step 5: linearity and mismatch benches through the hold. Step 4: phase
+     - Step 5: linearity and mismatch benches through the hold. Row
+       ota_pm_int has the 5 pF hold on OUT. Step 4: phase
        margin with the hold on OUT.
-     - not built yet; listed as pending
+     - phase margin with the hold met; the benches through the hold are pending
    * - F3
      - A T-switch removes the voltage across the inner devices but not the
        hold diffusion's junction voltage. At ff, 85 C, 1.98 V the hold node
@@ -308,3 +324,73 @@ Cases that held in these runs:
   0.0005 mV (15 pF) to 0.0055 mV (25 pF) at RST fall at ss_hot.
 - Phase margin was 80 to 90 degrees with 15 pF and 25 pF on OUT at ss_hot,
   ss, -40 C, tt and ff_cold (ac_* runs).
+
+Review of the sized OTA
+-----------------------
+
+The sized OTA was reviewed on its schematic with transient, AC and operating
+point runs in ngspice 45 at the corners and crossings, with the reset between
+channels of ``design/review/park.sp`` around it. The design then held n1 on the
+IBIAS diode during the park and through power-down. The faults below were
+shown on it, and the fixes are in the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 19 14
+
+   * - Find
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - O1
+     - The park must recharge Cc by 9 pC in 0.7 us, but the IBIAS diode can
+       only sink current, so n1 dragged the IBIAS node to -0.18 V and the tail
+       fell from 3.4 uA to 0.03 uA. OUT was 13.6 mV to 42.5 mV off at RST
+       fall and an infrared reading after full-scale red 4% low (ss_hot).
+     - blocker
+     - A replica that runs only in the park: a pfet copy of the bias switched
+       by PARK into an nfet_01v8_lvt diode at the second stage's density, with
+       the copy sized for twice Cc times the step over the park.
+     - Row ota_park (0.042 mV or less at the three corners).
+     - fixed
+   * - O2
+     - Clamping n1 alone leaves Cc behind the nulling device, so CZ settled
+       with about 0.25 us after the park and OUT was 2.1 mV off even with an
+       ideal clamp level.
+     - blocker
+     - Clamp CZ as well as n1.
+     - Row ota_park.
+     - fixed
+   * - O3
+     - Power-down 20 us after a full-scale reading dumped the same charge on
+       IBIAS through the power-down clamp, and start-up took 3.1 us to 4.2 us.
+       The start-up bench starts from a DC point and did not see it.
+     - major
+     - No clamp in power-down. PARK is high for the first 0.7 us after EN
+       rises, so start-up begins from the replica level.
+     - Row ota_startup (0.80 us to 1.35 us). The case after a reading is
+       left to the front end's start-up bench.
+     - fixed; after-reading case pending in the front end
+   * - O4
+     - The tail-halved fault met 2 us at every corner (1.25 us to 1.62 us).
+     - major
+     - With the start-up park the fault fails at tt and ss_hot.
+     - Fault tail_halved in signoff/ota.toml.
+     - passes at ff_cold (1.86 us)
+   * - O5
+     - The clamp level on the IBIAS diode was 12 mV below n1 at ff, 85 C,
+       1.98 V.
+     - minor
+     - The replica's diode is trimmed to the second stage's gate level by
+       ``make sizes``.
+     - Row ota_clamp (-1.0 mV to 7.6 mV).
+     - fixed at the corners; crossings not run through the bench
+   * - O6
+     - Gain at OUT 1.445 V was 65.7 dB at ff, 85 C, 1.62 V.
+     - minor
+     - PMOS units of 12/1.5 instead of 8/1.
+     - ``make sizes`` gain check, 66.9 dB there.
+     - fixed
+

@@ -66,7 +66,7 @@ A frame is 1 ms and measures both channels in one enabled window of 28 us.
 Phase                 EN  RST  SEL     Duration    Action
 ====================  ==  ===  ======  ==========  ======================================
 power-down            0   1    any     rest        bias off, IN and OUT parked at VREF
-start-up              1   1    0       2 us        OTA settles in unity gain
+start-up              1   1    0       2 us        n1 and CZ clamped 0.7 us, then settle
 red integration       1   0    0       10 us       photocurrent charges the red bank
 red sample            1   0    0       2 us        OUT settles, the red hold samples it
 reset                 1   1    0 to 1  2 us        OUT and n1 parked for 0.7 us, then settle
@@ -108,10 +108,12 @@ settling to the OTA. For the first 0.7 us of the reset, RST and both parking
 switches are closed, so IN and OUT are pulled to VREF. The OUT parking switch
 moves only the output plate of Cc. The gate of the second-stage NMOS (n1) is
 then pushed down by the same step through Cc (from 0.62 V to -0.20 V at
-ss_hot in the run below) and only the first stage can recharge it, so a third
-switch clamps n1 to the second stage's reset-state gate level during the park.
-That level comes from a replica NMOS diode at the second stage's current
-density. The parking switches and the clamp then open and the OTA settles in
+ss_hot in the run below) and only the first stage can recharge it, so two more
+switches clamp n1 and CZ (the node between the nulling device and Cc) to the
+second stage's reset-state gate level during the park. That level comes from
+a replica that runs only during the park: a PMOS copy of the bias into an
+NMOS diode at the second stage's current density, sized to recharge Cc within
+the park (see the sizing note and finding O1 of the design review). The parking switches and the clamp then open and the OTA settles in
 unity gain for 1.3 us from an error of its own offset and the switches' charge
 injection. The rules are:
 
@@ -178,11 +180,16 @@ Compensation is a MiM capacitor with a triode MOS as the nulling resistor.
 
 The bias follows the thesis, section 2.7.1. IBIAS feeds an always-on NMOS
 diode whose mirror copies, gated in their drains, bias a PMOS diode for the
-tail and the second-stage load. Start-up then only charges the PMOS bias node
-(below 0.1 us).
+tail and the second-stage load. PARK is also high for the first 0.7 us after
+EN rises, so start-up begins with n1 and CZ at their level whatever came
+before the power-down.
 
-First cut for the least power that meets every row, to be replaced by the
-sizing code:
+The sizing code now sets the sizes (the sizing note, ``make sizes``). The
+nfets of the mirror load and the second stage are nfet_01v8_lvt, because a
+standard-Vt load left the lvt pair no Vds at a 0.30 V input. With the kit's
+noise model the pair and its mirror have an excess factor near 6.5, so Cc is
+8 pF, the tail 3.8 uA and the second stage 12.9 uA. The first cut below was
+the plan before the sizing code:
 
 ==============  ===============================  ==============================================
 Item            Value                            Reason
@@ -218,7 +225,9 @@ Budgets
 - Output noise at 85 C, with an excess factor of 2 for the pair and its
   mirror, is about 82 uV rms from the integration (Cc 3 pF, beta 0.49), 57 uV
   from the reset sample and 32 uV from the reset switch's kT/C on the 20 pF
-  summing node, near 110 uV against 150 uV. The reset does not cancel flicker
+  summing node, near 110 uV against 150 uV. The kit's noise model gives the
+  sized pair and mirror an excess factor near 6.5, so the sizing code took Cc
+  of 8 pF, which gives 119 uV to 123 uV (the sizing note). The reset does not cancel flicker
   noise, so the pair must be large. Shot noise belongs to the SNR study.
 - INL comes mainly from the virtual-ground error Vout/A, a relative error of
   about (Cpd + Cin)/(A Cint), hence the 66 dB up to 1.445 V. Reset charge

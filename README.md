@@ -7,6 +7,7 @@ feltile draws matched layout primitives for SKY130 with `klayout.db` and builds 
 ```
 make            # .venv with the Python packages, then every GDS, netlist and pin file under build/
 make check      # pytest, the layout query, signoff run on every configuration, then signoff/pending
+make sizes      # sizing of the OTA and its switches at the corners; writes design/sizes.toml (outside CI)
 ```
 
 `.ci/run` runs `make check` after installing what it uses.
@@ -36,6 +37,7 @@ Every named package is served under its own name, so no stand-in is used.
 | `schematics/` | SPICE schematics of the test cells, written apart from the layout |
 | `benches/` | ngspice decks |
 | `views/` | committed pin and netlist views of the test cells, held equal to the build, and the layout query's expectation (`layout.toml`, written by hand) |
+| `design/sizes.toml` | OTA and switch sizes written by `make sizes`, held equal to `schematics/ota.spice` by a test |
 | `design/review/` | study decks of the design review (`make review`, outside CI) |
 | `signoff/` | configurations, the locked limits and the open items |
 | `tests/` | pytest, with planted faults under `tests/faults/` |
