@@ -165,6 +165,12 @@ bank on IN.
   third of a microsecond or more to spare.
 - The gain prediction from gm and gds agrees within 0.5 dB.
 
+``make sizes`` also predicts the reset between channels from the park switch's
+residual (4.1 mV after 0.7 us) settling in unity gain for 1.3 us: 0.015 mV to
+0.063 mV at OUT over the corners and crossings, against 0.042 mV or less in the
+park bench. Its start-up prediction over the crossings is 1.36 us at most
+(ff, 85 C, 1.62 V).
+
 Other rows of ``signoff/ota.toml`` on the schematic, from the same run: input
 noise 46.5 to 69.4 nV/rtHz at 100 kHz (80 at most), OUT within 0.042 mV of
 its level at the end of the reset after a full-scale reading (1 mV at most), replica level -1.0 mV to +7.6 mV from the second stage's gate

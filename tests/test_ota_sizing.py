@@ -154,3 +154,22 @@ def test_benches_hold_the_sized_switches():
     startup = (ROOT / "benches" / "ota_startup.sp").read_text()
     park = next(line for line in startup.splitlines() if line.startswith("xpk"))
     assert f"W={sizes['park_out']['w']:g} L={sizes['park_out']['l']:g}" in park
+
+
+@pytest.mark.parametrize("name, limit, kind, inside, outside", [
+    ("phase_margin_deg", ota.PM_DEG, "min", 45.0, 44.9),
+    ("startup_us", ota.STARTUP_US, "max", 2.0, 2.01),
+    ("sample_noise_uv", ota.NOISE_UV / ota.NOISE_MARGIN, "max", 120.0, 120.1),
+    ("switch_drop_at_0.25_v", ota.SWITCH_DROP, "max", 0.005, 0.0051),
+    ("reset_error_mv", 1.0, "max", 1.0, 1.01),
+])
+def test_each_check_fails_just_past_its_limit(name, limit, kind, inside, outside):
+    assert ota.Check(name, inside, limit, kind, "").ok
+    assert not ota.Check(name, outside, limit, kind, "").ok
+
+
+def test_settling_by_hand():
+    # 4.11 mV after the park, 1.3 us at 0.53 MHz: exp(-2 pi 0.53e6 1.3e-6) = 0.01325
+    assert 1e3 * ota.settled(4.11e-3, 0.53e6, 1.3e-6) == pytest.approx(0.0545, rel=1e-2)
+    with pytest.raises(ota.SizingError):
+        ota.settled(1e-3, 0.0, 1e-6)

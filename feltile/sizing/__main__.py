@@ -194,12 +194,13 @@ def check_design(netlist, sizes, excess, flicker_corner, out, reset):
     checks.append(ota.worst_check("tail_headroom_v", [(name, ota.headroom(points)) for name, points in
                                                       reset.items()], ota.HEADROOM, "min", "V"))
 
-    # GAIN AT THE ENDS OF THE SWING, AT 1.62 V AND AT THE SIGN-OFF CORNERS
-    gains, drops = [], []
+    # GAIN OVER THE SWING, AT 1.62 V AND AT THE SIGN-OFF CORNERS
+    gains, drops, held = [], [], {}
     for name in ("ss_hot", "ss_cold", "tt_low", "ff_hot_low", "tt", "ff_cold"):
-        for level, label in ((ota.OUT_LOW, "low"), (ota.OUT_HIGH, "high")):
+        for level, label in ((ota.OUT_LOW, "low"), (ota.OUT_MID, "mid"), (ota.OUT_HIGH, "high")):
             extra = HELD.format(shift=f"{level - ota.VREF:.4f}")
             points = operating_points(netlist, name, out / f"held_{label}_{name}", extra)
+            held[name, label] = points
             gains.append((f"{name}, OUT {level} V", ota.gain_db(points)))
             if label == "low":
                 drops.append((name, abs(points["XS2"]["vds"])))
@@ -207,24 +208,35 @@ def check_design(netlist, sizes, excess, flicker_corner, out, reset):
     checks.append(ota.worst_check("gain_db", gains, ota.GAIN_DB, "min", "dB"))
     checks.append(ota.worst_check("switch_drop_at_0.25_v", drops, ota.SWITCH_DROP, "max", "V"))
 
-    # PHASE MARGIN, GBW AND START-UP AT THE SIGN-OFF CORNERS
-    margins, starts, halved = [], [], []
+    # PHASE MARGIN IN RESET AND IN INTEGRATION, GBW
+    margins = []
     for name in opoint.SIGNOFF:
         points = reset[name]
-        gm1, gm6 = points["XB"]["gm"], points["XN2"]["gm"]
+        gm1 = points["XB"]["gm"]
         rz = 1 / points["XRZ"]["gds"]
-        gbw = gm1 / (2 * math.pi * cc)
-        predictions.append((f"gbw_mhz[{name}]", gbw / 1e6))
-        for case, feedback, load in (("reset", 1.0, ota.CLOAD), ("integration", beta, ota.CLOAD + ota.HOLD)):
-            margin = ota.pole_zero_pm(gm1, gm6, cc, c1, load, feedback, rz)
+        predictions.append((f"gbw_mhz[{name}]", gm1 / (2 * math.pi * cc) / 1e6))
+        cases = [(f"reset, {1e12 * load:g} pF", 1.0, load, points) for load in ota.CLOADS]
+        cases += [(f"integration, OUT {label}, {1e12 * load:g} pF and the hold", beta, load + ota.HOLD,
+                   held[name, label]) for label in ("mid", "high") for load in ota.CLOADS]
+        for case, feedback, load, state in cases:
+            margin = ota.pole_zero_pm(gm1, state["XN2"]["gm"], cc, c1, load, feedback, rz)
             margins.append((f"{name}, {case}", margin))
             predictions.append((f"pm_deg[{name}, {case}]", margin))
+    checks.append(ota.worst_check("phase_margin_deg", margins, ota.PM_DEG, "min", "degrees"))
+
+    # START-UP AND THE RESET BETWEEN CHANNELS AT EVERY CORNER AND CROSSING
+    starts, halved, recovery = [], [], []
+    park = sizes["switches"]["park_out"]["park_error_mv"] * 1e-3
+    for name, points in reset.items():
+        gbw = points["XB"]["gm"] / (2 * math.pi * cc)
         starts.append((name, ota.startup_us(gbw)))
         halved.append((name, ota.startup_us(gbw / 2)))
-    checks.append(ota.worst_check("phase_margin_deg", margins, ota.PM_DEG, "min", "degrees"))
+        recovery.append((name, 1e3 * ota.settled(park, gbw, ota.RESET_TIME - ota.PARK_TIME)))
     checks.append(ota.worst_check("startup_us", starts, ota.STARTUP_US, "max", "us"))
+    checks.append(ota.worst_check("reset_error_mv", recovery, 1.0, "max", "mV"))
     predictions += [(f"startup_us[{name}]", value) for name, value in starts]
     predictions += [(f"startup_tail_halved_us[{name}]", value) for name, value in halved]
+    predictions += [(f"reset_error_mv[{name}]", value) for name, value in recovery]
 
     # NOISE AND LEAKAGE RULES
     noise = ota.sample_noise(cc, excess, opoint.CORNERS["ss_hot"].temp, flicker_corner)

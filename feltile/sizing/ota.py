@@ -14,12 +14,14 @@ IBIAS = 100e-9          # A, from the chip reference
 VREF = 0.30
 OUT_LOW = 0.25          # bottom of the swing, through the second-stage source switch
 OUT_HIGH = 1.445        # top of the low-capacitance full-scale step at 1.62 V
+OUT_MID = 0.87          # mid-swing
 GAIN_DB = 66.0
 PM_DEG = 45.0
 STARTUP_US = 2.0
 HEADROOM = 0.05         # tail Vds above its Vdsat
 SWITCH_DROP = 5e-3      # second-stage source switch at full current
 CLOAD = 25e-12          # OUT with the unselected bank
+CLOADS = (15e-12, 25e-12)
 HOLD = 5e-12            # the hold during a sample
 CINT = 10e-12
 CPD = 10e-12
@@ -53,6 +55,7 @@ MIM_GROW = 0.15
 C1_PER_UM2 = 5e-15      # gate capacitance of the second stage in weak inversion, per um2 of gate
 STEP = 1.145            # full scale at the low MiM corner
 PARK_TIME = 0.7e-6
+RESET_TIME = 2e-6
 
 
 class SizingError(ValueError):
@@ -289,6 +292,13 @@ def startup_us(gbw, beta=1.0, step=0.03, bias_us=0.3):
     """Bias start plus small-signal settling of a step to 1 mV in unity gain."""
     tau = 1 / (2 * math.pi * beta * gbw)
     return bias_us + 1e6 * tau * math.log(step / 1e-3)
+
+
+def settled(error, gbw, time):
+    """What is left of an error after settling in unity gain for a time."""
+    if not (gbw > 0 and time >= 0):
+        raise SizingError(f"settling needs a positive GBW and time, not {gbw!r} and {time!r}")
+    return abs(error) * math.exp(-2 * math.pi * gbw * time)
 
 
 def sample_noise(cc, excess, temp_c, flicker_corner):
