@@ -142,7 +142,7 @@ crossover, bench    0.57 MHz           0.67 MHz           0.57 MHz
 gain at 1.445 V     76.2 / 76.1 dB     72.2 / 71.8 dB     76.7 / 76.6 dB
 gain at 0.25 V      74.7 / 74.5 dB     74.6 / 74.5 dB     74.5 / 74.2 dB
 PM reset            90.1 / 78.3 deg    99.1 / 78.4 deg    82.0 / 74.7 deg
-PM integration      88.8 / 84.9 deg    95.2 / 88.9 deg    84.3 / 81.4 deg
+PM integration      88.1 / 84.9 deg    94.4 / 88.9 deg    83.7 / 81.4 deg
 start-up            1.22 / 1.26 us     1.32 / 0.80 us     1.08 / 1.35 us
 start-up, tail      2.15 / 2.09 us     2.34 / 2.15 us     1.87 / 1.86 us
 halved
@@ -150,7 +150,8 @@ halved
 
 Each cell after the first two rows is prediction / simulation. The bench's
 crossover is the unity-gain loop's, with 25 pF on OUT, the reset switch and the
-bank on IN.
+bank on IN. The phase margins are the least of the cases (15 pF and 25 pF, and
+in integration OUT at 0.87 V and 1.445 V with the 5 pF hold).
 
 - GBW at ss_hot is 25% above the prediction, and the phase margin in reset is
   21% below it. The bench's crossover includes the nulling zero of the triode
