@@ -239,7 +239,7 @@ def check_design(netlist, sizes, excess, flicker_corner, out, reset):
     predictions += [(f"reset_error_mv[{name}]", value) for name, value in recovery]
 
     # NOISE AND LEAKAGE RULES
-    noise = ota.sample_noise(cc, excess, opoint.CORNERS["ss_hot"].temp, flicker_corner)
+    noise = ota.noise_uv(cc, excess, opoint.CORNERS["ss_hot"].temp, flicker_corner)
     checks.append(ota.Check("sample_noise_uv", noise, ota.NOISE_UV / ota.NOISE_MARGIN, "max", "uV", "ss_hot"))
     short = ota.pmos_at_vdd_short(netlist)
     checks.append(ota.Check("pmos_at_vdd_below_least_l", len(short), 0, "max", "devices", ", ".join(short)))

@@ -165,8 +165,7 @@ def size(excess, pair_gm_id, second_gm_id, temp_c=85.0, flicker_corner=1e3, repl
         "generator": "python -m feltile.sizing",
         "currents": {"ibias_na": round(IBIAS * 1e9, 3), "tail_ua": round(tail * 1e6, 4),
                      "second_ua": round(load_units * unit_current * 1e6, 4)},
-        "compensation": {"cc_pf": round(cc * 1e12, 4), "cc_units": cc_units, "cc_unit_um": MIM_UNIT,
-                         "rz_w": 0.42, "rz_l": 1.25},
+        "compensation": {"cc_pf": round(cc * 1e12, 4), "cc_units": cc_units, "cc_unit_um": MIM_UNIT},
         "devices": {
             "XB0": device(diode_flavour, diode_w, diode_l, 1),
             "XB1": device(diode_flavour, diode_w, diode_l, copies),
@@ -299,10 +298,6 @@ def settled(error, gbw, time):
     if not (gbw > 0 and time >= 0):
         raise SizingError(f"settling needs a positive GBW and time, not {gbw!r} and {time!r}")
     return abs(error) * math.exp(-2 * math.pi * gbw * time)
-
-
-def sample_noise(cc, excess, temp_c, flicker_corner):
-    return noise_uv(cc, excess, temp_c, flicker_corner)
 
 
 def excess_factor(density_v2, gm1, temp_c):
