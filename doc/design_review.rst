@@ -328,9 +328,9 @@ Cases that held in these runs:
 Review of the sized OTA
 -----------------------
 
-The sized OTA was reviewed on its schematic with transient, AC and operating
-point runs in ngspice 45 at the corners and crossings, with the reset between
-channels of ``design/review/park.sp`` around it. The design then held n1 on the
+105 transient, AC and operating-point runs in ngspice 45 worked cases on the
+schematic of the sized OTA at the corners and crossings, with the reset
+between channels of ``design/review/park.sp`` around it. The design then held n1 on the
 IBIAS diode during the park and through power-down. The faults below were
 shown on it, and the fixes are in the schematic.
 
