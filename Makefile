@@ -5,7 +5,7 @@ CONFIGS := primitives ota frontend modulator
 
 .PHONY: all gds views sizes check check-layout test signoff review clean
 
-all: gds
+all: gds build/xschem/frontend.spice
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_SYSTEM) -m venv $(VENV)
@@ -15,6 +15,13 @@ $(VENV)/installed: pyproject.toml
 
 gds: $(VENV)/installed
 	$(PYTHON) -m feltile.library build
+
+# Front-end schematic netlisted by xschem, with the OTA's subcircuit after it
+build/xschem/frontend.spice: xschem/frontend.sch xschem/ota.sym xschem/xschemrc schematics/ota.spice
+	mkdir -p build/xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl "set lvs_netlist 1" -o build/xschem xschem/frontend.sch
+	test -s $@
+	cat schematics/ota.spice >> $@
 
 # Committed copies of the small views, held equal to the build by [[rebuilt]]
 views: gds
