@@ -1,10 +1,9 @@
-import argparse
-import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
+
+import waveform
+from waveform import NoFigure
 
 FILE = "swing.txt"
 RESET_LEAD = 0.05e-6        # s before RST falls
@@ -14,61 +13,6 @@ BEND = 0.99                 # of the mid-span slope
 
 # The smoothed slope is the chord of OUT over WINDOW centred on each point. It is exact on a straight ramp and
 # on a smooth knee, but it reads a hard clip early by about WINDOW/2, which is 12 mV low at 0.25 V/us.
-
-
-class WaveformError(Exception):
-    pass
-
-
-class NoFigure(Exception):
-    pass
-
-
-# WAVEFORM FILE
-def is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
-
-
-def read_waveform(path, vectors):
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise WaveformError(f"{path}: cannot read ({error})") from None
-
-    rows = []
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            # wrdata writes the vector names as a first line when wr_vecnames is set
-            if number == 1 and not any(is_number(field) for field in fields):
-                continue
-            raise WaveformError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
-        if len(row) != 2 * vectors:
-            raise WaveformError(f"{path}:{number}: {len(row)} columns, expected {2 * vectors}")
-        if not all(math.isfinite(value) for value in row):
-            raise WaveformError(f"{path}:{number}: value is not finite: {line.strip()[:60]}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise WaveformError(f"{path}: no waveform ({len(rows)} rows of data)")
-
-    data = np.array(rows)
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        row = int(np.argmax(np.diff(time) <= 0)) + 2
-        raise WaveformError(f"{path}: time does not increase at data row {row}")
-    for column in range(2, 2 * vectors, 2):
-        if not np.allclose(data[:, column], time, rtol=1e-9, atol=0):
-            raise WaveformError(f"{path}: time column {column + 1} differs from column 1")
-    return (time,) + tuple(data[:, column] for column in range(1, 2 * vectors, 2))
 
 
 def interpolate_edge(time, values, k, level):
@@ -127,33 +71,8 @@ def measure(time, out, reset):
     return {"swing_v": float(np.interp(bend_time, time, out)) - level}
 
 
-# COMMAND LINE
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Linear output swing from the swing bench's waveform.")
-    parser.add_argument("--file", type=Path, help=f"waveform file (default: $SIGNOFF_DIR/{FILE})")
-    args = parser.parse_args(argv)
-
-    name = Path(__file__).name
-    path = args.file
-    if path is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            print(f"{name}: SIGNOFF_DIR is not set and no --file was given", file=sys.stderr)
-            return 2
-        path = Path(os.environ["SIGNOFF_DIR"]) / FILE
-
-    try:
-        figures = measure(*read_waveform(path, 2))
-    except WaveformError as error:
-        print(f"{name}: {error}", file=sys.stderr)
-        return 1
-    except NoFigure as reason:
-        print(f"no swing_v: {reason}")
-        return 0
-
-    for figure, value in figures.items():
-        print(f"{figure} = {value:.6g}")
-    return 0
-
+    return waveform.main(argv, "Linear output swing from the swing bench's waveform.", FILE, 2, measure, "swing_v")
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -38,7 +38,9 @@ and pfet_01v8_lvt and a common-centroid pair of each of nfet and pfet.
      - ``make sizes``: gain from the operating points at 0.25 V and 1.445 V
        at every 1.62 V crossing and the sign-off corners (least 66.9 dB, at
        ff, 85 C, 1.62 V). Rows ota_gain_low and ota_gain_high of
-       signoff/ota.toml on the schematic (least 71.8 dB, ss_hot).
+       signoff/ota.toml on the schematic (least 71.8 dB, ss_hot). The
+       linearity bench of signoff/frontend.toml carries the 1.141 V step at
+       ss_hot (INL 0.023%), and the tt, 1.62 V crossing 0.005%.
        Step 5: linearity bench at ss_hot. Step 7: tt and ss crossings at
        1.62 V with low capacitance. The drawn bank (cap_bank, ratio bench in
        signoff/primitives.toml) is 8.937 pF at ss_hot, of which 0.21 pF is
@@ -114,8 +116,12 @@ and pfet_01v8_lvt and a common-centroid pair of each of nfet and pfet.
      - 20 nA into IN from the enable (a dead loop ramps 1.6 mV/us). No
        start-up figure until OUT settles, and no INL figure unless the 1 uA
        step lies between 0.7 V and 1.3 V.
-     - Step 5: post-script tests with a flat waveform (must fail) and a
-       one-sided glitch, and the start-up bench with IBIAS open (must fail).
+     - tests/test_post.py: a dead OTA (a ramp of 1.6 mV/us) gives no
+       start-up figure, and a flat integrator or a 1 uA step outside 0.7 V to
+       1.3 V gives no INL figure. The startup bench of signoff/frontend.toml
+       has the 20 nA from the enable. Run once at tt with IBIAS open, it gave
+       no figure: the park one-shot also runs from IBIAS, so IN and OUT stayed
+       parked and OUT never left the band, which the script refuses.
    * - R8
      - After RST falls the slope reaches 1% of its final value only after
        4.6 loop time constants (0.75 us), which took 0.17 V to 0.19 V off the
@@ -123,8 +129,9 @@ and pfet_01v8_lvt and a common-centroid pair of each of nfet and pfet.
      - major
      - The swing runs from the reset level to the first output where the
        slope falls 1% below its mid-span value.
-     - Step 5: post-script test on a synthetic ramp with an exponential start
-       (must read the full span), and the swing bench at ss_hot at 1.8 V.
+     - tests/test_post.py: a ramp with an exponential start reads its full
+       span, and a ramp that never bends gives no figure. The swing bench of
+       signoff/frontend.toml reads 1.338 V to 1.345 V at 1.8 V.
 
 Second reading of the plan
 --------------------------
@@ -163,7 +170,9 @@ notes.
        was the park and settle run of the OTA at ss_hot and the ss cold
        crossing. Step 5: a reset-settling bench after a full-scale red
        reading, and the mismatch and linearity benches. Step 7: crossings.
-     - OTA part met on the schematic; the crosstalk case is pending
+     - OTA part met on the schematic, and the front end's linearity bench
+       runs its steps through this reset (the park is the front end's own
+       one-shot); the crosstalk case is pending
    * - 2
      - In power-down Cc holds the gate of the second-stage NMOS, which stays on
        and draws microamps from VREF through the parking switch, IN, the reset

@@ -9,12 +9,12 @@ follows the integrating transimpedance analysis of the thesis "Low-power pulse
 oximetry and transimpedance amplifiers" (sections 2.4.2, 2.5.1 and 2.5.4),
 with the photodiode feeding the summing node directly.
 
-None of the front end is built yet. The only drawn cells are its primitives
-(MOS row, common-centroid pair, current mirror, MiM capacitor array, guard
-rings and the channel router), among them the two banks as one array. These notes come from hand
-calculations, from reading the plan and its design review, and for the banks
-from their extracted test cell. Nothing else of the front end was
-simulated.
+The front end exists as a schematic and is judged on it in
+signoff/frontend.toml. It has no layout yet. The drawn cells are its
+primitives (MOS row, common-centroid pair, current mirror, MiM capacitor
+array, guard rings and the channel router), among them the two banks as one
+array. The OTA and the switches are sized by the sizing code (the sizing
+note).
 
 Circuit
 -------
@@ -245,6 +245,40 @@ Budgets
   label and finds the RED and IR centroids equal, with the full ring of 44
   dummy units (``make check-layout``).
 
+Schematic
+---------
+
+``python -m feltile.xschem`` writes ``xschem/frontend.sch`` (and the OTA's
+symbol) from the sizes in ``design/sizes.toml``, and ``make`` netlists it with
+xschem to ``build/xschem/frontend.spice`` with the OTA's subcircuit after it.
+Every device is a kit device. Each bank is 50 cap_mim_m3_1 of 9.85 um, drawn as
+an instance bus, with the top plates on RT or IT and the bottom plates on OUT.
+
+=========  ================  ============  ===============================================
+Switch     Device            W/L (um)      Between, closed when
+=========  ================  ============  ===============================================
+reset      nfet and pfet     0.42 and      OUT and IN, RST high
+                             0.84 / 0.15
+select     nfet              0.42/0.15     IN and RT (SR) or IT (SI), on the IN side (R3)
+tie        nfet              0.42/0.15     the unselected bank's top plate and VREF
+park IN    nfet              2/0.15        IN and VREF, in the park and while EN is low
+park OUT   nfet              8/0.15        OUT and VREF, in the park and while EN is low
+=========  ================  ============  ===============================================
+
+The control logic is static CMOS on VDD, with every PMOS at L of 0.5 um.
+
+- The park is a one-shot that starts whenever RST and EN are both high, so it
+  runs at the start of every reset and of the start-up. A PMOS copy of four
+  IBIAS copies charges 0.59 pF (one cap_mim_m3_1 of 17 um) from VSS, and the
+  park ends when that node passes the next inverter's threshold. The delay has
+  its own small mirror, because a timing node that swings by VDD on a copy of
+  the IBIAS diode kicked the whole bias. The park lasts 0.65 us (ss_hot) to
+  0.88 us (ff_cold).
+- PARK drives the OTA's clamp of n1 and CZ. The parking switches take PARK or
+  the inverse of EN, so IN and OUT are also parked through power-down.
+- SEL goes through a pair of cross-coupled NOR gates with two inverters of
+  delay in each feedback path, so SR and SI never overlap.
+
 Benches
 -------
 
@@ -291,6 +325,27 @@ Every bench is an ngspice deck that prints ``name = number``.
      - Reset state, AC on VDD.
      - psrr_db at 10 kHz. Stretch row, 60 dB.
 
+Results on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff run signoff/frontend.toml`` at the commit that added this note,
+on the schematic (items ROW/schematic). The layout rows stay open.
+
+==========  =========  =========  =========  ============
+Row         tt         ss_hot     ff_cold    Limit
+==========  =========  =========  =========  ============
+startup     1.29 us    0.77 us    1.57 us    2.0 us
+inl         0.017%     0.023%     0.053%     0.1%
+swing       1.340 V    1.338 V    1.345 V    1.0 V at 1.8 V
+psrr        76.3 dB    78.6 dB    75.3 dB    60 dB (stretch)
+==========  =========  =========  =========  ============
+
+The 1 uA step of the linearity bench is 0.998 V (tt), 1.141 V (ss_hot, the
+low-capacitance step of finding R1) and 0.880 V (ff_cold). The planted fault
+``tests/faults/tail_halved.patch`` makes start-up 2.19 us at ss_hot (1.82 us at
+tt and 1.90 us at ff_cold), so the startup row fails with it, as the faults
+check of the same run shows.
+
 Corners and crossings
 ---------------------
 
@@ -316,6 +371,43 @@ The swing row is specified at 1.8 V only, so at the 1.62 V crossings swing_v
 is recorded beside the 1.145 V step the linearity bench must carry. A block
 that stops working or misses a row at a crossing is mended, and the case is
 kept as a row or listed as pending.
+
+Crossings run once
+~~~~~~~~~~~~~~~~~~
+
+``signoff sim`` on a configuration kept under build/ ran the startup,
+linearity and swing benches once, on the schematic at the commit that added
+this note. Swing is recorded at 1.62 V beside the 1.145 V step the linearity
+bench must carry.
+
+=================================  =========  =========  ==========
+Crossing                           startup    inl        swing
+=================================  =========  =========  ==========
+ss, -40 C, 1.62 V, low MiM         0.97 us    0.023%     1.179 V
+tt, 1.62 V, low MiM                1.42 us    0.005%     1.176 V
+ss, 85 C, 1.62 V, high MiM         1.03 us    0.042%     1.170 V
+ff, 85 C, 1.62 V, high MiM         1.88 us    0.161%     1.167 V
+=================================  =========  =========  ==========
+
+The ff, 85 C, 1.62 V crossing misses the INL row, and it is listed as
+pending. There the replica of the second stage sits 9.0 mV above the gate
+level that the second stage needs in reset (against -2.5 mV to +2.7 mV at the
+other crossings and the sign-off corners except ff_cold, +7.6 mV), because its
+copy is a short 4/0.5 PMOS beside the 12/1.5 bias diode. Releasing the clamp
+then kicks OUT by about 6 mV, and with the lowest GBW of the range (0.46 MHz)
+about 0.9 mV is left when RST falls. Every step after a reset carries that
+residual, and the first step, which follows the start-up, does not. Three
+changes were tried on the same benches and undone:
+
+- Centring the replica's trim over all corners and crossings (82 fingers) gave
+  0.065% at this crossing but 0.172% at ss, 85 C, 1.62 V with high MiM and
+  0.077% at ss_hot.
+- A replica copy of 66 PMOS units of 12/1.5 tracked within -1.7 mV to +0.3 mV
+  everywhere, but its gate load on the bias made start-up 2.7 us to 3.3 us and
+  INL up to 0.52%.
+- With that copy and the bias diode at twice the current, start-up came back
+  to 1.6 us to 2.3 us, and INL was still 0.13% to 0.18% at the slow and fast
+  hot crossings.
 
 Open points
 -----------

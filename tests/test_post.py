@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
+sys.path.insert(0, str(BENCHES))
 SCRIPTS = {"post_startup": "startup.txt", "post_linearity": "linearity.txt", "post_swing": "swing.txt"}
 US = 1e-6
 
@@ -20,6 +21,7 @@ def load(name):
     return module
 
 
+waveform = load("waveform")
 startup = load("post_startup")
 linearity = load("post_linearity")
 swing = load("post_swing")
@@ -231,8 +233,8 @@ def test_script_fails_on_a_bad_file(tmp_path, script, kind):
 @pytest.mark.parametrize("kind, message", [("columns", "3 columns"), ("time", "does not increase"),
                                            ("first", "not a row of numbers")])
 def test_reader_rejects_bad_rows(tmp_path, module, kind, message):
-    with pytest.raises(module.WaveformError, match=message):
-        module.read_waveform(bad_file(tmp_path, kind), 2)
+    with pytest.raises(waveform.WaveformError, match=message):
+        waveform.read_waveform(bad_file(tmp_path, kind), 2)
 
 
 def test_script_reads_its_file_from_the_run_folder(tmp_path):
