@@ -34,7 +34,8 @@ Every named package is served under its own name, so no stand-in is used.
 | folder | contents |
 |---|---|
 | `feltile/` | `tech.py` (layers and rules), `cell.py`, `primitives/`, `library.py` (the test cells) |
-| `schematics/` | SPICE schematics of the test cells, written apart from the layout |
+| `schematics/` | SPICE schematics of the test cells and of the OTA, written apart from the layout |
+| `xschem/` | the front end's xschem schematic, written by `python -m feltile.xschem` from `design/sizes.toml` and netlisted by `make` |
 | `benches/` | ngspice decks |
 | `views/` | committed pin and netlist views of the test cells, held equal to the build, and the layout query's expectation (`layout.toml`, written by hand) |
 | `design/sizes.toml` | OTA and switch sizes written by `make sizes`, held equal to `schematics/ota.spice` by a test |
