@@ -390,13 +390,14 @@ ff, 85 C, 1.62 V, high MiM         1.88 us    0.161%     1.167 V
 =================================  =========  =========  ==========
 
 The ff, 85 C, 1.62 V crossing misses the INL row, and it is listed as
-pending. There the replica of the second stage sits 9.0 mV above the gate
+pending with its best figure. There the replica of the second stage sits
+9.0 mV above the gate
 level that the second stage needs in reset (against -2.5 mV to +2.7 mV at the
 other crossings and the sign-off corners except ff_cold, +7.6 mV), because its
 copy is a short 4/0.5 PMOS beside the 12/1.5 bias diode. Releasing the clamp
 then kicks OUT by about 6 mV, and with the lowest GBW of the range (0.46 MHz)
 about 0.9 mV is left when RST falls. Every step after a reset carries that
-residual, and the first step, which follows the start-up, does not. Three
+residual, and the first step, which follows the start-up, does not. Four
 changes were tried on the same benches and undone:
 
 - Centring the replica's trim over all corners and crossings (82 fingers) gave
@@ -408,6 +409,11 @@ changes were tried on the same benches and undone:
 - With that copy and the bias diode at twice the current, start-up came back
   to 1.6 us to 2.3 us, and INL was still 0.13% to 0.18% at the slow and fast
   hot crossings.
+- The same copy on a PMOS diode of its own, fed by 38 more IBIAS copies,
+  tracked within -1.7 mV to +0.3 mV and kept INL at 0.098% or less, but
+  start-up took up to 2.36 us (ss, 85 C, 1.62 V, high MiM), and with 76 copies
+  and twice the diode it took up to 2.9 us. The extra copies load the IBIAS
+  node, which every bias current hangs on.
 
 Open points
 -----------
