@@ -391,10 +391,9 @@ ff, 85 C, 1.62 V, high MiM         1.88 us    0.161%     1.167 V
 
 The ff, 85 C, 1.62 V crossing misses the INL row, and it is listed as
 pending with its best figure. There the replica of the second stage sits
-9.0 mV above the gate level that the second stage needs in reset (against
--2.5 mV to +2.7 mV at the
-other crossings and the sign-off corners except ff_cold, +7.6 mV), because its
-copy is a short 4/0.5 PMOS beside the 12/1.5 bias diode. Releasing the clamp
+9.0 mV above the gate level that the second stage needs in reset, against
+-2.5 mV to +2.7 mV at the other crossings and the sign-off corners (ff_cold
++7.6 mV), because its copy is a short 4/0.5 PMOS beside the 12/1.5 bias diode. Releasing the clamp
 then kicks OUT by about 6 mV, and with the lowest GBW of the range (0.46 MHz)
 about 0.9 mV is left when RST falls. Every step after a reset carries that
 residual, and the first step, which follows the start-up, does not. Four

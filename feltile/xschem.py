@@ -25,7 +25,7 @@ LOGIC_P = (0.84, 0.5)   # PMOS at VDD through power-down keep L of 0.5 um (findi
 # The park lasts while a MiM node charges from VSS to the next inverter's threshold from a PMOS
 # copy of four IBIAS copies: 0.6 pF, 0.4 uA and about half of VDD give near 0.75 us.
 DELAY_COPIES = 4
-DELAY_CAP = 17        # um, one cap_mim_m3_1
+DELAY_CAP = 17          # um, one cap_mim_m3_1
 BANK_UNITS = 50
 BANK_UNIT = 9.85        # um
 
