@@ -32,7 +32,6 @@ BANK_UNIT = 9.85        # um
 
 @dataclass
 class Schematic:
-    name: str
     lines: list = field(default_factory=list)
     count: int = 0
     pins: int = 0
@@ -103,7 +102,7 @@ def frontend(sizes):
     """The two-channel front end: OTA, banks, switches and their logic."""
     switches = sizes["switches"]
     diode = sizes["devices"]["XB0"]
-    sheet = Schematic("frontend")
+    sheet = Schematic()
     for net, kind in PORTS:
         sheet.port(net, kind)
 

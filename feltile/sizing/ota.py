@@ -5,13 +5,13 @@ from pathlib import Path
 
 from feltile import tech
 from feltile.sizing import opoint, snr
+from feltile.sizing.switches import BANK as CINT, OUT_LOADS as CLOADS, PARK_TIME, PHOTODIODE as CPD, STEP, VREF
 from feltile.sizing.kt_c import BOLTZMANN, KELVIN
 
 SCHEMATIC = Path("schematics/ota.spice")
 
 # REQUIREMENTS OF THE PLAN
 IBIAS = 100e-9          # A, from the chip reference
-VREF = 0.30
 OUT_LOW = 0.25          # bottom of the swing, through the second-stage source switch
 OUT_HIGH = 1.445        # top of the low-capacitance full-scale step at 1.62 V
 OUT_MID = 0.87          # mid-swing
@@ -21,10 +21,7 @@ STARTUP_US = 2.0
 HEADROOM = 0.05         # tail Vds above its Vdsat
 SWITCH_DROP = 5e-3      # second-stage source switch at full current
 CLOAD = 25e-12          # OUT with the unselected bank
-CLOADS = (15e-12, 25e-12)
 HOLD = 5e-12            # the hold during a sample
-CINT = 10e-12
-CPD = 10e-12
 C_IN = 1.2e-12          # pair gates and wiring on IN
 NOISE_UV = 150.0
 NOISE_MARGIN = 1.25     # finding R5
@@ -53,8 +50,6 @@ MIM_UNIT = 22.2         # um, one cap_mim_m3_1 of Cc
 MIM_DENSITY = 2e-15     # F/um2 over W and L grown by 0.15 um, typical
 MIM_GROW = 0.15
 C1_PER_UM2 = 5e-15      # gate capacitance of the second stage in weak inversion, per um2 of gate
-STEP = 1.145            # full scale at the low MiM corner
-PARK_TIME = 0.7e-6
 RESET_TIME = 2e-6
 
 
@@ -86,10 +81,6 @@ class Check:
 # SIZES FROM THE RULES
 def mim_cap(units):
     return units * MIM_DENSITY * (MIM_UNIT + MIM_GROW) ** 2
-
-
-def snap(value):
-    return tech.snap(value)
 
 
 def noise_uv(cc, excess, temp_c, flicker_corner):
@@ -130,7 +121,7 @@ def size(excess, pair_gm_id, second_gm_id, temp_c=85.0, flicker_corner=1e3, repl
     pair_flavour, pair_w, pair_l = UNITS["pair"]
     pair_units = math.ceil(tail / 2 / PAIR_DENSITY / (pair_w / pair_l))
     load_flavour, _, load_l = UNITS["load"]
-    load_w = snap(tail / 2 / NMOS_DENSITY * load_l / LOAD_FINGERS)
+    load_w = tech.snap(tail / 2 / NMOS_DENSITY * load_l / LOAD_FINGERS)
 
     # SECOND STAGE
     second_flavour, second_w, second_l = UNITS["second"]
@@ -152,7 +143,7 @@ def size(excess, pair_gm_id, second_gm_id, temp_c=85.0, flicker_corner=1e3, repl
     else:
         raise SizingError("the second stage did not converge on its current")
     diode_flavour, _, diode_l = UNITS["diode"]
-    diode_w = snap(IBIAS / NMOS_DENSITY * diode_l)
+    diode_w = tech.snap(IBIAS / NMOS_DENSITY * diode_l)
 
     # PARK REPLICA
     copy_flavour, copy_w, copy_l = UNITS["replica_copy"]
