@@ -14,19 +14,31 @@ the schematic at tt, ss_hot and ff_cold.
 Circuit
 -------
 
-- The input pair is pfet_01v8_lvt (12 fingers of 4/4 a side) in weak
-  inversion. A standard-Vt pfet would leave the tail no headroom at 1.62 V.
-- The first-stage mirror load and the second-stage NMOS are nfet_01v8_lvt.
-  With a standard-Vt load the lvt pair kept only 0.04 V to 0.08 V of Vds at a
-  0.30 V input and the first stage had a gain of 7, so the load sits in weak
-  inversion at 0.15 uA a square.
-- The second stage is the nfet_01v8_lvt common source (43 fingers of 4/2) with a
-  pfet_01v8 load and the power-down source switch (nfet_01v8 4/0.15) below it.
-- Cc is eight cap_mim_m3_1 of 22.2 um (8.0 pF). The nulling resistor is a
-  triode nfet_01v8 (0.42/1.25) with its gate on VDD, between n1 and Cc.
+- The input pair is pfet_01v8_lvt (24 fingers of 4/4 a side) in weak
+  inversion, in an n-well on VDD. A standard-Vt pfet would leave the tail no
+  headroom at 1.62 V. The body effect lifts the tail by about 0.15 V, which
+  leaves the load room to run in moderate inversion.
+- The first-stage mirror load is nfet_01v8_lvt, two fingers of 7.79/4 a side
+  at 0.95 uA a square. In the kit's noise model an nfet carries about 1.7
+  times 2 q Id of drain noise and the lvt pfet about 0.6, so the load is the
+  largest noise source, and moderate inversion cuts its gm for the current.
+- The second stage is the nfet_01v8_lvt common source (39 fingers of 4/2) with a
+  pfet_01v8 load (31 units of 12/1.5) and the power-down source switch
+  (nfet_01v8 4/0.15) below it.
+- Cc is seventeen cap_mim_m3_1 of 22.2 um (17.0 pF). The nulling resistor is a
+  triode nfet_01v8 (1.5/1.25, about 8.7 kOhm at ss_hot) with its gate on VDD,
+  between n1 and Cc.
 - IBIAS (100 nA) feeds an always-on nfet_01v8_lvt diode. Its 38 copies, gated
-  in their drains by EN, feed the pfet_01v8 diode that biases the tail and the
-  second-stage load. A pull-up holds that diode's gate at VDD while EN is low.
+  in their drains by EN, feed the pfet_01v8 diode (10 units) that biases the
+  tail (19 units, 7.22 uA) and the second-stage load. A pull-up holds that
+  diode's gate at VDD while EN is low.
+- The second-stage load takes its gate from PB2, a filtered copy of PB: an
+  nfet_01v8_lvt of 0.42/20 with its gate on VDD (near 1 MOhm) into the load's
+  gate capacitance. A transmission gate bypasses it while PARK is high, so PB2
+  follows PB during every park, and a pull-up holds PB2 at VDD while EN is
+  low. The filter keeps the noise of the IBIAS diode, which the 38 copies and
+  the 3.1 to 1 mirror carry into the second stage, out of OUT above the loop's
+  crossover.
 - During the park (PARK high) a replica of the second stage runs: a pfet copy
   switched in its drain by PARK into an nfet_01v8_lvt diode at the second
   stage's current density. Switches clamp both n1 and CZ (the node between the
@@ -40,7 +52,8 @@ Port        Kind       Function
 INM, INP    in         inverting and non-inverting inputs
 OUT         out        output
 EN          digital    high enables the bias
-PARK        digital    high clamps n1 and CZ to the replica
+PARK        digital    high clamps n1 and CZ to the replica and bypasses
+                       the PB2 filter
 IBIAS       in         100 nA into the always-on diode
 VDD, VSS    supply
 ==========  =========  ===============================================
@@ -49,31 +62,76 @@ Rules
 -----
 
 The sizes come out of these rules, in this order. The measured inputs are the
-gm/id of the pair (13.3 /V) and of the second stage (20.6 /V) and the input
-noise at ss_hot, read from the schematic by ``make sizes``.
+gm/id of the pair (14.5 /V) and of the second stage (20.6 /V), read from the
+schematic by ``make sizes``, and the noise figures of the noise model below.
 
-- GBW is 0.5 MHz, the low end of the plan's range, for the least power and
-  noise.
-- Cc is the least whole number of 1 pF units whose dark-sample noise meets
-  150 uV with the 25% margin of finding R5 (120 uV), at a GBW held at 0.5 MHz.
-  The input noise of the schematic at ss_hot is 6.5 times 4 kT/gm of the pair
-  (the pair and its mirror in the kit's noise model), with a flicker corner
-  near 410 Hz. That takes 8 units, 118.6 uV.
-- The tail carries twice gm1/(gm/id) with gm1 = 2 pi GBW Cc, rounded to whole
-  copies of IBIAS: 3.8 uA.
-- The pair runs at 0.17 uA a square or less, the NMOS load and second stage at
-  0.15 uA a square (the load's fingers widened to suit), and the PMOS at
-  0.05 uA a square, which keeps the second-stage load in saturation at
-  1.445 V on a 1.62 V supply. PMOS units are 12/1.5, because 8/1 left 65.7 dB at
-  ff, 85 C, 1.62 V.
+- GBW is 0.5 MHz, the low end of the plan's range, for the least power.
+- Cc is the least whole number of 1 pF units whose dark-sample noise in the
+  noise model meets 150 uV with the 25% margin of finding R5 and a further
+  factor of 1.2 for the model's spread and three standard errors of the
+  200-cycle noise bench (100 uV), at a GBW held at 0.5 MHz. The model scales
+  the schematic's first stage with Cc. That takes 17 units, 99.6 uV.
+- The tail carries twice gm1/(gm/id) with gm1 = 2 pi GBW Cc, in units of the
+  PMOS diode's unit current: 7.22 uA. The PMOS diode carries 38 IBIAS copies
+  (3.8 uA), whatever the tail, because its current sets how fast PB settles at
+  enable.
+- The pair runs at 0.17 uA a square or less, in multiples of four fingers for
+  the common-centroid rows. The first-stage load runs at 0.95 uA a square, the
+  second stage at 0.15 uA a square and the PMOS at 0.05 uA a square, which
+  keeps the second-stage load in saturation at 1.445 V on a 1.62 V supply.
+  PMOS units are 12/1.5, because 8/1 left 65.7 dB at ff, 85 C, 1.62 V.
 - The second stage carries the least current whose gm puts the second pole at
   2.2 GBW with 25 pF and the 5 pF hold on OUT and the gate of the second stage
-  at 5 fF/um2: 12.9 uA.
+  at 5 fF/um2: 11.8 uA.
 - The replica's copy carries twice Cc times 1.145 V over the 0.7 us park, and
   its diode's finger count is trimmed on the operating points until its level
   meets the second stage's gate in reset at ss_hot.
 - Every PMOS whose source stays at VDD through power-down has L of 0.5 um or
   more (finding R6).
+
+Noise model
+-----------
+
+``feltile/sizing/noise.py`` gives the variance of one dark sample at OUT as a
+sum of terms, each with a reset part (noise frozen on the summing node when
+RST opens, carried to OUT by g = (Cpd + Cin)/Cint) and an integration part.
+Drain noise is taken from the kit at each device's own operating point, as a
+factor kappa on 2 q Id (``opoint.drain_noise``). At ss_hot kappa is 0.62 for
+the pair, 1.67 for the load, 1.74 for the second stage and the IBIAS diode and
+its copies, and 0.61 for the PMOS load.
+
+- The pair and the load are white at the input. Their reset part is g^2 times
+  the density over pi/2 GBW, their integration part (1 + g) times it.
+- The nulling device, the second stage and the bias reach OUT directly
+  between the loop's crossover (GBW in reset, beta GBW in integration) and
+  the second pole. The bias is shaped by the IBIAS node's pole and the PB2
+  filter, the filter's own resistor by the filter.
+- The reset switch leaves kT/Cint on the bank.
+
+The model against the two-part ``.noise`` of the noise bench (``noise_lti_uv``),
+at ss_hot on the committed schematic, in uV rms:
+
+=================  =======  ========  =============================================
+Term               model    .noise    Difference over 20%
+=================  =======  ========  =============================================
+pair               42.5     40.2
+load               70.2     65.5
+nulling device     35.7     25.8      the model puts the whole reset part above GBW
+                                      at OUT; in reset IN follows OUT through the
+                                      reset switch and the frozen charge sees less
+second stage       32.2     31.9
+bias               11.0     18.6      the model leaves out the tail, whose common-
+                                      mode noise reaches IN through the pair's Cgs
+PB2 filter         13.4     24.3      not traced; the filter pole (59 kHz, from the
+                                      load's gate at 5 fF/um2) is the model's least
+                                      certain figure
+reset switch       23.8     26.8
+select and tie     (none)   23.1      not modelled
+total              99.6     98.8
+=================  =======  ========  =============================================
+
+The differences largely cancel, and the total agrees within 1%. The bench's
+transient figure is given in the front-end notes.
 
 Switches
 --------
@@ -114,18 +172,19 @@ from ``make sizes`` at the commit that added this note. The plot is
 =========  ============  =============  ============  ============  =====================
 Duty (%)   On-time (us)  100 nA (dB)    1 uA (dB)     1 uA step     past the 1.145 V step
 =========  ============  =============  ============  ============  =====================
-0.1        1             21.6           41.2          0.10 V        no
-0.2        2             27.5           46.8          0.20 V        no
-0.5        5             35.4           53.8          0.50 V        no
-1          10            41.2           58.5          1.00 V        no
-2          20            46.8           62.7          2.00 V        yes
-5          50            53.8           67.6          5.00 V        yes
-10         100           58.5           71.0          10.0 V        yes
+0.1        1             24.4           43.7          0.10 V        no
+0.2        2             30.3           49.0          0.20 V        no
+0.5        5             38.0           55.4          0.50 V        no
+1          10            43.7           59.7          1.00 V        no
+2          20            49.0           63.5          2.00 V        yes
+5          50            55.4           68.0          5.00 V        yes
+10         100           59.7           71.2          10.0 V        yes
 =========  ============  =============  ============  ============  =====================
 
-At 100 nA the least duty that reaches 39 dB is 0.77%. At 1 uA every duty from
-0.1% does. The dark-sample noise of this OTA is 123 uV against the 150 uV
-row.
+At 100 nA the least duty that reaches 39 dB is 0.56%. At 1 uA every duty from
+0.1% does. The SNR study takes a white input density and one bandwidth, so its
+dark-sample figure (86.6 uV) lies below the noise model's 99.6 uV, which has
+the terms above the crossover. The table is therefore slightly optimistic.
 
 Prediction against simulation
 -----------------------------
@@ -137,14 +196,14 @@ formulas on the schematic's operating points). The simulated figures are
 ==================  =================  =================  =================
 Figure              tt                 ss_hot             ff_cold
 ==================  =================  =================  =================
-GBW, predicted      0.59 MHz           0.53 MHz           0.69 MHz
-crossover, bench    0.57 MHz           0.67 MHz           0.57 MHz
-gain at 1.445 V     76.2 / 76.1 dB     72.2 / 71.8 dB     76.7 / 76.6 dB
-gain at 0.25 V      74.7 / 74.5 dB     74.6 / 74.5 dB     74.5 / 74.2 dB
-PM reset            90.1 / 78.3 deg    99.1 / 78.4 deg    82.0 / 74.7 deg
-PM integration      88.1 / 84.9 deg    94.4 / 88.9 deg    83.7 / 81.4 deg
-start-up            1.22 / 1.26 us     1.32 / 0.80 us     1.08 / 1.35 us
-start-up, tail      2.15 / 2.09 us     2.34 / 2.15 us     1.87 / 1.86 us
+GBW, predicted      0.59 MHz           0.51 MHz           0.73 MHz
+crossover, bench    0.52 MHz           0.49 MHz           0.58 MHz
+gain at 1.445 V     80.5 / 80.4 dB     76.3 / 75.9 dB     81.2 / 81.1 dB
+gain at 0.25 V      79.1 / 78.9 dB     78.8 / 78.6 dB     79.2 / 78.9 dB
+PM reset            75.7 / 64.9 deg    82.7 / 64.7 deg    69.4 / 63.2 deg
+PM integration      80.5 / 76.2 deg    83.7 / 77.4 deg    77.4 / 74.1 deg
+start-up            1.22 / 1.00 us     1.35 / 1.04 us     1.04 / 1.22 us
+start-up, tail      2.14 / 1.25 us     2.40 / 1.19 us     1.78 / 1.54 us
 halved
 ==================  =================  =================  =================
 
@@ -153,48 +212,53 @@ crossover is the unity-gain loop's, with 25 pF on OUT, the reset switch and the
 bank on IN. The phase margins are the least of the cases (15 pF and 25 pF, and
 in integration OUT at 0.87 V and 1.445 V with the 5 pF hold).
 
-- GBW at ss_hot is 25% above the prediction, and the phase margin in reset is
-  21% below it. The bench's crossover includes the nulling zero of the triode
-  nulling device (about 50 kOhm with 8 pF), which sits near 0.4 MHz and lifts the
-  crossover, and the pole
-  of the reset switch with the bank and the photodiode on IN, which the
-  prediction leaves out.
-- Start-up at ss_hot is 40% below the prediction and at ff_cold 25% above it.
-  The prediction is a fixed 0.3 us of bias start and a settle from 30 mV, while
-  the bench parks n1 and CZ for 0.7 us, and the error left at the release
-  differs from corner to corner. Both agree that start-up meets 2 us with a
-  third of a microsecond or more to spare.
+- The phase margin in reset is 9% to 22% below the prediction. The prediction
+  leaves out the pole of the reset switch with the bank and the photodiode on
+  IN, and the triode nulling device (8.7 kOhm at ss_hot) now puts its zero
+  well above the crossover, so it no longer lifts the phase as the earlier
+  50 kOhm did.
+- Start-up is 15% to 30% off the prediction in either direction. The
+  prediction is a fixed 0.3 us of bias start and a settle from 30 mV, while
+  the bench parks n1 and CZ for 0.7 us.
+- With the tail halved the prediction (a GBW-limited settle) is 16% to 100%
+  above the bench. The bench's start-up is now set by how far PB and PB2 have
+  settled when the 0.7 us park ends, and the halved tail takes gate load off
+  PB, so the halved OTA is hardly slower than the good one (see the planted
+  fault below).
 - The gain prediction from gm and gds agrees within 0.5 dB.
 
 ``make sizes`` also predicts the reset between channels from the park switch's
-residual (4.1 mV after 0.7 us) settling in unity gain for 1.3 us: 0.015 mV to
-0.063 mV at OUT over the corners and crossings, against 0.042 mV or less in the
+residual (4.1 mV after 0.7 us) settling in unity gain for 1.3 us: 0.011 mV to
+0.063 mV at OUT over the corners and crossings, against 0.11 mV or less in the
 park bench. Its start-up prediction over the crossings is 1.36 us at most
 (ff, 85 C, 1.62 V).
 
 Other rows of ``signoff/ota.toml`` on the schematic, from the same run: input
-noise 46.5 to 69.4 nV/rtHz at 100 kHz (80 at most), OUT within 0.042 mV of
-its level at the end of the reset after a full-scale reading (1 mV at most), replica level -1.0 mV to +7.6 mV from the second stage's gate
-in reset (10 mV at most), 0.07 nA to 0.09 nA of VDD current powered down.
+noise 30.7 to 46.7 nV/rtHz at 100 kHz (80 at most), OUT within 0.11 mV of its
+level at the end of the reset after a full-scale reading (1 mV at most),
+replica level -1.2 mV to +7.3 mV from the second stage's gate in reset (10 mV
+at most), 0.21 nA to 0.25 nA of VDD current powered down.
 
 Planted fault
 -------------
 
 ``tests/faults/tail_halved.patch`` halves the tail's W in the schematic and
-in the sizes. It must fail the start-up row on the schematic, and it does at
-tt (2.09 us) and ss_hot (2.15 us), while ff_cold still meets 2 us (1.86 us). The
-margin is small: a tenth of a microsecond at ss_hot.
+in the sizes. It must fail the start-up row on the schematic, and with the
+present OTA it does not: 1.25 us (tt), 1.19 us (ss_hot) and 1.54 us
+(ff_cold) against 2 us. It is listed as a miss in signoff/pending. Start-up is
+set by PB's settling in the park, and the halved tail loads PB less, so the
+fault needs a row that sees the tail itself. That rework belongs with the park
+timing under mismatch.
 
 Not covered here
 ----------------
 
 - The OTA has no layout yet, so every row holds only on the schematic.
 - The start-up bench starts from a DC point. The case where the OTA is powered
-  down 20 us after a full-scale reading is covered by the start-up park only
-  in the design review's runs, and the front end's start-up bench must repeat
-  it.
-- The replica level moves by 8.6 mV over the corners, because its copy is a
+  down 20 us after a full-scale reading was run only once outside CI (the
+  design review's noise-change table).
+- The replica level moves by 8.5 mV over the corners, because its copy is a
   short 4/0.5 pfet next to the 12/1.5 bias diode. The park bench leaves at most
-  0.042 mV at OUT with it.
-- The crossings run only in ``make sizes`` (operating points and gain), not
-  through the benches.
+  0.11 mV at OUT with it.
+- The crossings run in ``make sizes`` (operating points and gain) and once
+  through the benches outside CI (the front-end notes).

@@ -4,7 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from feltile.sizing import ota
+import test_noise_model
+
+from feltile.sizing import noise, ota
 from feltile.sizing.__main__ import main as sizing_main
 from feltile.sizing.kt_c import BOLTZMANN
 
@@ -102,8 +104,18 @@ def test_size_refuses_garbled_inputs(bad):
         ota.size(bad, 13.0, 20.0)
 
 
-def test_more_excess_takes_more_cc():
-    assert ota.least_cc_units(8.0, 85, 400) > ota.least_cc_units(4.0, 85, 400)
+def test_noisier_load_takes_more_cc():
+    quiet = test_noise_model.design()
+    noisy = test_noise_model.design(kappa_load=4.0)
+    assert ota.least_cc_units(noisy, 16) > ota.least_cc_units(quiet, 16)
+
+
+def test_least_cc_units_stops_just_past_the_budget():
+    found = test_noise_model.design()
+    units = ota.least_cc_units(found, 16)
+    budget = ota.NOISE_UV / ota.NOISE_MARGIN / ota.SPREAD_MARGIN
+    total = lambda count: noise.total_uv(noise.terms(found.scaled(count / 16), ota.noise_front()))
+    assert total(units) <= budget < total(units - 1)
 
 
 # SCHEMATIC AGAINST THE SIZES

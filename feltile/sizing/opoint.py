@@ -354,6 +354,42 @@ def device_op(netlist_text, instances, corner, folder, extra=""):
     return result
 
 
+# DRAIN NOISE
+
+def drain_noise_deck(flavour, corner, w, l, mult, current, vds=0.5, frequency=1e5):
+    """Drain-current noise of a device at a current, read through a 0 V source as a voltage.
+
+    A diode copy sets the gate, and 1 F on its gate keeps the copy's own noise out of the result.
+    """
+    corner = corner_of(corner)
+    spec = tech.flavour(flavour)
+    model = tech.KIT_PREFIX + flavour
+    size = f"W={w} L={l} mult={mult} m={mult}"
+    if spec["polarity"] == "n":
+        circuit = [f"iref vdd g1 {current:.6g}", f"xcopy g1 g1 0 0 {model} {size}", f"vdrain d 0 {vds}",
+                   f"vprobe d dd 0", f"xdut dd g 0 0 {model} {size}"]
+    else:
+        circuit = [f"iref g1 0 {current:.6g}", f"xcopy g1 g1 s s {model} {size}", "vsource s 0 {vdd}",
+                   f"vdrain s d {vds}", f"vprobe dd d 0", f"xdut dd g s s {model} {size}"]
+    circuit += ["vdd vdd 0 {vdd}", "cgate g1 0 1", "egate g 0 g1 0 1", "vin in 0 0 ac 1", "hprobe o 0 vprobe 1"]
+    device = f"@m.xdut.m{model}"
+    return "\n".join([f"drain noise of {flavour} {size} at {corner.name}", header(corner), *circuit,
+                      ".control", "set num_threads=1", "op", f"let id = {device}[id]", f"let gm = {device}[gm]",
+                      f"noise v(o) vin lin 1 {frequency:g} {frequency:g}", "let density = onoise_spectrum^2",
+                      f"write {RAW} density", "setplot op1", f"write op_{RAW} id gm", ".endc", ".end", ""])
+
+
+def drain_noise(flavour, corner, w, l, mult, current, folder):
+    """Drain-current density over 2 q Id (kappa) and gm of a device at a current."""
+    deck = drain_noise_deck(flavour, corner, w, l, mult, current)
+    density = float(run(deck, folder, ["density"])["density"][0])
+    point = read_raw(Path(folder) / f"op_{RAW}", ["id", "gm"])
+    drain = abs(float(point["id"][0]))
+    if not (drain > 0 and math.isclose(drain, current, rel_tol=0.1)):
+        raise OpointError(f"{Path(folder) / DECK}: the device carries {drain:.4g} A, not {current:.4g} A")
+    return {"kappa": density / (2 * 1.602176634e-19 * drain), "gm": abs(float(point["gm"][0])), "id": drain}
+
+
 # GM/ID
 
 def gm_id_deck(flavour, corner, l, w, vds, points):

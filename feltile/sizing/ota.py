@@ -4,8 +4,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from feltile import tech
-from feltile.sizing import opoint, snr
-from feltile.sizing.switches import BANK as CINT, OUT_LOADS as CLOADS, PARK_TIME, PHOTODIODE as CPD, STEP, VREF
+from feltile.sizing import noise, opoint, snr
+from feltile.sizing.switches import BANK as CINT, BANK_LOW, OUT_LOADS as CLOADS, PARK_TIME, PHOTODIODE as CPD, STEP, VREF
 from feltile.sizing.kt_c import BOLTZMANN, KELVIN
 
 SCHEMATIC = Path("schematics/ota.spice")
@@ -25,17 +25,22 @@ HOLD = 5e-12            # the hold during a sample
 C_IN = 1.2e-12          # pair gates and wiring on IN
 NOISE_UV = 150.0
 NOISE_MARGIN = 1.25     # finding R5
+SPREAD_MARGIN = 1.2     # the model's spread and three standard errors of the 200-cycle noise bench
 GBW = 0.5e6             # least of the plan's range, for the noise and the power
 P2_RATIO = 2.2          # second pole over GBW
 LEAST_PMOS_L = 0.5      # PMOS at VDD through power-down, finding R6
 
 # CHOICES
-# Current densities are per square (A for W/L of 1). The nfets sit in weak inversion, so that the load
-# leaves the lvt pair its Vds at a 0.30 V input and the second stage reaches 0.25 V. The PMOS density
-# keeps the second-stage load in saturation 0.175 V below a 1.62 V supply.
+# Current densities are per square (A for W/L of 1). The second stage sits in weak inversion, so that it
+# reaches 0.25 V. The first-stage load runs in moderate inversion for less drain noise; the pair's
+# n-well on VDD lifts the tail by the body effect to leave it that room. The PMOS density keeps the
+# second-stage load in saturation 0.175 V below a 1.62 V supply.
 NMOS_DENSITY = 0.15e-6
+LOAD_DENSITY = 0.95e-6
 PMOS_DENSITY = 0.05e-6
 PAIR_DENSITY = 0.17e-6
+PAIR_STEP = 4           # pair units come in fours for the ABBA and BAAB rows
+BIAS_COPIES = 38        # IBIAS copies into the PMOS diode; its current sets how fast PB settles at enable
 UNITS = {               # flavour, W, L of one repeated finger
     "pair": ("pfet_01v8_lvt", 4.0, 4.0),
     "load": ("nfet_01v8_lvt", None, 4.0),
@@ -45,11 +50,14 @@ UNITS = {               # flavour, W, L of one repeated finger
     "replica_copy": ("pfet_01v8", 4.0, 0.5),
     "replica": ("nfet_01v8_lvt", 4.0, 2.0),
 }
-LOAD_FINGERS = 4
+LOAD_FINGERS = 2
+NULLING = (1.5, 1.25)   # nfet_01v8 on VDD, near 2.5/gm6
+FILTER = (0.42, 20.0)   # nfet_01v8_lvt on VDD from PB to PB2, near 1 MOhm
+C_GATE = 5e-15          # gate capacitance in weak inversion, per um2
 MIM_UNIT = 22.2         # um, one cap_mim_m3_1 of Cc
 MIM_DENSITY = 2e-15     # F/um2 over W and L grown by 0.15 um, typical
 MIM_GROW = 0.15
-C1_PER_UM2 = 5e-15      # gate capacitance of the second stage in weak inversion, per um2 of gate
+C1_PER_UM2 = C_GATE      # gate of the second stage
 RESET_TIME = 2e-6
 
 
@@ -83,35 +91,36 @@ def mim_cap(units):
     return units * MIM_DENSITY * (MIM_UNIT + MIM_GROW) ** 2
 
 
-def noise_uv(cc, excess, temp_c, flicker_corner):
-    """Dark sample noise at OUT for a pair whose gm holds GBW with this Cc."""
-    gm = 2 * math.pi * GBW * cc
-    white = snr.white_density(gm, excess, temp_c)
-    ota = snr.OtaNoise(white=white, flicker=white * flicker_corner, temp_c=temp_c)
-    return snr.sample_noise_uv(ota, front=snr.FrontEnd(gbw=GBW))
+def noise_front(units=None):
+    """The front end around the OTA at the low MiM corner, with the pair's gates for a number of Cc units."""
+    return noise.Front(cint=BANK_LOW, cpd=CPD, cin=C_IN)
 
 
-def least_cc_units(excess, temp_c, flicker_corner, most=32):
-    budget = NOISE_UV / NOISE_MARGIN
-    for units in range(1, most + 1):
-        if noise_uv(mim_cap(units), excess, temp_c, flicker_corner) <= budget:
-            return units
-    raise SizingError(f"no Cc of up to {most} units meets {budget:g} uV with an excess factor of {excess:.3g}")
+def least_cc_units(design, units, most=48):
+    """Least Cc units whose dark sample meets the noise row with the margin of finding R5.
+
+    design holds the schematic's own figures at ss_hot with units of Cc; other counts scale Cc and the
+    first stage's current together, so the GBW holds.
+    """
+    budget = NOISE_UV / NOISE_MARGIN / SPREAD_MARGIN
+    front = noise_front()
+    for count in range(1, most + 1):
+        if noise.total_uv(noise.terms(design.scaled(count / units), front)) <= budget:
+            return count
+    raise SizingError(f"no Cc of up to {most} units meets {budget:g} uV")
 
 
-def size(excess, pair_gm_id, second_gm_id, temp_c=85.0, flicker_corner=1e3, replica_unit=1e-6, clamp=(2.0, 0.15),
-         replica_fingers=None):
-    """Every device of the OTA from the rules, for the measured excess factor, gm/id and replica unit current.
+def size(cc_units, pair_gm_id, second_gm_id, replica_unit=1e-6, clamp=(2.0, 0.15), replica_fingers=None):
+    """Every device of the OTA from the rules, for the Cc units, measured gm/id and replica unit current.
 
     The replica must recharge Cc through the clamp by the full step within half the park, so its copy
     carries twice Cc STEP over PARK_TIME. Its diode sits at the second stage's density, or has
     replica_fingers where the operating points have trimmed it to the second stage's gate level.
     """
-    for name, value in (("excess", excess), ("pair gm/id", pair_gm_id), ("second-stage gm/id", second_gm_id),
+    for name, value in (("Cc units", cc_units), ("pair gm/id", pair_gm_id), ("second-stage gm/id", second_gm_id),
                         ("replica unit current", replica_unit)):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise SizingError(f"{name} must be a positive number, not {value!r}")
-    cc_units = least_cc_units(excess, temp_c, flicker_corner)
     cc = mim_cap(cc_units)
 
     # FIRST STAGE
@@ -119,15 +128,17 @@ def size(excess, pair_gm_id, second_gm_id, temp_c=85.0, flicker_corner=1e3, repl
     copies = max(1, round(2 * gm1 / pair_gm_id / IBIAS))
     tail = copies * IBIAS
     pair_flavour, pair_w, pair_l = UNITS["pair"]
-    pair_units = math.ceil(tail / 2 / PAIR_DENSITY / (pair_w / pair_l))
+    pair_units = PAIR_STEP * math.ceil(tail / 2 / PAIR_DENSITY / (pair_w / pair_l) / PAIR_STEP)
     load_flavour, _, load_l = UNITS["load"]
-    load_w = tech.snap(tail / 2 / NMOS_DENSITY * load_l / LOAD_FINGERS)
+    load_w = tech.snap(tail / 2 / LOAD_DENSITY * load_l / LOAD_FINGERS)
 
     # SECOND STAGE
     second_flavour, second_w, second_l = UNITS["second"]
     pmos_flavour, pmos_w, pmos_l = UNITS["pmos"]
-    pmos_units = max(1, round(tail / (PMOS_DENSITY * pmos_w / pmos_l)))
-    unit_current = tail / pmos_units
+    bias = BIAS_COPIES * IBIAS
+    pmos_units = max(1, round(bias / (PMOS_DENSITY * pmos_w / pmos_l)))
+    unit_current = bias / pmos_units
+    tail_units = max(1, round(tail / unit_current))
     gm6 = 0.0
     load_units = pmos_units
     for _ in range(400):
@@ -154,14 +165,15 @@ def size(excess, pair_gm_id, second_gm_id, temp_c=85.0, flicker_corner=1e3, repl
 
     return {
         "generator": "python -m feltile.sizing",
-        "currents": {"ibias_na": round(IBIAS * 1e9, 3), "tail_ua": round(tail * 1e6, 4),
+        "currents": {"ibias_na": round(IBIAS * 1e9, 3), "bias_ua": round(bias * 1e6, 4),
+                     "tail_ua": round(tail_units * unit_current * 1e6, 4),
                      "second_ua": round(load_units * unit_current * 1e6, 4)},
         "compensation": {"cc_pf": round(cc * 1e12, 4), "cc_units": cc_units, "cc_unit_um": MIM_UNIT},
         "devices": {
             "XB0": device(diode_flavour, diode_w, diode_l, 1),
-            "XB1": device(diode_flavour, diode_w, diode_l, copies),
+            "XB1": device(diode_flavour, diode_w, diode_l, BIAS_COPIES),
             "XBP": device(pmos_flavour, pmos_w, pmos_l, pmos_units),
-            "XT": device(pmos_flavour, pmos_w, pmos_l, pmos_units),
+            "XT": device(pmos_flavour, pmos_w, pmos_l, tail_units),
             "XA": device(pair_flavour, pair_w, pair_l, pair_units),
             "XB": device(pair_flavour, pair_w, pair_l, pair_units),
             "XNA": device(load_flavour, load_w, load_l, LOAD_FINGERS),
@@ -169,7 +181,11 @@ def size(excess, pair_gm_id, second_gm_id, temp_c=85.0, flicker_corner=1e3, repl
             "XP2": device(pmos_flavour, pmos_w, pmos_l, load_units),
             "XN2": device(second_flavour, second_w, second_l, second_units),
             "XS2": device("nfet_01v8", 4.0, 0.15, 1),
-            "XRZ": device("nfet_01v8", 0.42, 1.25, 1),
+            "XRZ": device("nfet_01v8", *NULLING, 1),
+            "XRF": device("nfet_01v8_lvt", *FILTER, 1),
+            "XFU": device("pfet_01v8", 0.42, 0.5, 1),
+            "XFN": device("nfet_01v8", 1.0, 0.15, 1),
+            "XFP": device("pfet_01v8", 1.0, 0.5, 1),
             "XBS": device("nfet_01v8", 1.0, 0.5, 1),
             "XBU": device("pfet_01v8", 0.42, 0.5, 1),
             "XPI": device("pfet_01v8", 0.42, 0.5, 1),

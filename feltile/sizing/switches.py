@@ -260,7 +260,7 @@ def worst_injection(w, corners, capacitance, folder, kind="n", level=VREF):
     return dict(entry, corner=corner)
 
 
-def size_switches(gbw_by_corner, folder=RUNS, workers=opoint.MAX_WORKERS):
+def size_switches(gbw_by_corner, folder=RUNS, workers=opoint.MAX_WORKERS, cc=CC):
     """W and L of the reset, select, parking and n1 clamp switches, each with its reason."""
     missing = [name for name in opoint.CORNERS if name not in gbw_by_corner]
     if missing:
@@ -390,7 +390,7 @@ def size_switches(gbw_by_corner, folder=RUNS, workers=opoint.MAX_WORKERS):
     }
 
     # N1 CLAMP
-    clamp_node = CC + N1_GATE
+    clamp_node = cc + N1_GATE
 
     def clamp_check(w, where):
         resistance = switch_resistance("n", w, L_SWITCH, corners, N1_LEVELS, where, workers=workers)
