@@ -86,17 +86,18 @@ and pfet_01v8_lvt and a common-centroid pair of each of nfet and pfet.
        ff_cold (1.86 us). The front end's own form of the fault is pending.
    * - R5
      - At 85 C with an excess factor near 2 the noise was 126 uV against
-       150 uV. A 40-cycle rms of trnoise has an 11% standard error, so a met
-       row would fail about one run in twenty.
+       150 uV. A 40-cycle rms of a noise transient has an 11% standard
+       error, so a met row would fail about one run in twenty.
      - major
-     - Cc of 3 pF or more (about 110 uV), flicker terms in the trnoise
+     - Cc of 3 pF or more (about 110 uV), flicker terms in the noise
        sources, 200 cycles (5% standard error) and a margin of 25% or more.
-     - ``make sizes`` chooses Cc of 8 pF for 118.6 uV with the schematic's
-       own input noise (6.5 times 4 kT/gm of the pair) and a 25% margin; the
-       SNR study gives 123 uV for a dark sample. Row ota_noise (69 nV/rtHz at
-       100 kHz or less). Step 5: noise bench of the front end, run twice at
-       ss_hot (within 10%) and at tt against the integrated .noise result
-       (within 20%).
+     - ``make sizes`` chooses Cc of 17 pF for 99.6 uV in its noise model,
+       which leaves the margin of 25% and a further factor of 1.2 for the
+       model's spread and the bench's standard error. The noise bench of
+       signoff/frontend.toml prints the 200-cycle transient (noise_uv) and the
+       two-part ``.noise`` figure (noise_lti_uv), with its own row holding
+       them within 20% of each other (finding N0 below). Row ota_noise
+       (46.7 nV/rtHz at 100 kHz or less).
    * - R6
      - The real frame is enabled for 24 us, not 10 us, so the average was
        1.6 uA and not 0.75 uA. A minimum-length PMOS leaks 26 nA/um at ff,
@@ -403,3 +404,87 @@ shown on it, and the fixes are in the schematic.
      - ``make sizes`` gain check, 66.9 dB there.
      - fixed
 
+
+Review of the noise change
+--------------------------
+
+The two-part ``.noise`` of the front end missed the noise row with the first
+sized OTA (N0). The OTA was changed for it, and a review that had no part in
+the change then worked cases on the changed schematic in ngspice 45 with
+``ngbehavior=hsa`` at the corners and crossings (decks under
+``build/review_noise``, outside CI). The rows below hold the failing cases it
+showed, with the figures re-run on the committed OTA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 19 14
+
+   * - Find
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - N0
+     - The two-part ``.noise`` at ss_hot (charge frozen at the reset's
+       release and OUT in integration, 15 pF on OUT) gave 189 uV against the
+       150 uV row (177 uV with the bench's 7 pF). The mirror load, the IBIAS
+       diode carried into the second stage by 38 copies and the 3.4 to 1
+       mirror, the pair and the nulling device gave most of it. The sizing
+       model had predicted 119 uV to 123 uV with a white input noise.
+     - blocker
+     - Cc and the tail scaled together to 17 pF and 7.2 uA (GBW held near
+       0.5 MHz), the load in moderate inversion with the pair's n-well on
+       VDD, the nulling device at 1.5/1.25, and the second-stage load's gate
+       behind a 1 MOhm filter bypassed in the park. The sizing code models
+       each term (the sizing note, Noise model).
+     - Noise bench of signoff/frontend.toml, row noise and own row
+       noise_agreement at tt, ss_hot and ff_cold. ``.noise`` gives 83.1 uV,
+       98.8 uV and 70.2 uV.
+     - met on the schematic
+   * - N1
+     - The planted halved tail no longer fails start-up: 1.25 us, 1.19 us
+       and 1.54 us (OTA) and 1.42 us, 1.15 us and 1.74 us (front end) at tt,
+       ss_hot and ff_cold. Start-up is set by PB's settling in the 0.7 us
+       park, and the halved tail loads PB less.
+     - major
+     - None yet. The fault needs a row that sees the tail itself, which
+       belongs with the park timing under mismatch.
+     - Faults checks of signoff/ota.toml and signoff/frontend.toml, listed
+       as misses in signoff/pending.
+     - open
+   * - N2
+     - The OTA's own start-up bench (25 pF, OUT parked) at ss, -40 C, 1.62 V
+       with high MiM takes 2.14 us against 2 us (1.66 us with low MiM). PB is
+       still about 13 mV from its level when the park ends, and PB2 then
+       follows through the filter. The front end's start-up there is
+       1.62 us.
+     - minor
+     - None yet: less gate load on PB, or more diode current during the
+       start-up park.
+     - Run outside CI (``ota_startup_ss_cold_hi_final`` under
+       ``build/review_noise``). The OTA's row is judged at the three corners
+       only (1.00 us to 1.22 us).
+     - open
+   * - N3
+     - At 1.62 V the linear swing is 0.98 V to 1.05 V at the crossings,
+       short of the 1.145 V low-MiM step (1.17 V before the change). The
+       second-stage load's gate-drain capacitance pulls PB2 up behind the
+       filter while OUT ramps. The swing row at 1.8 V holds (1.18 V to
+       1.25 V), and INL holds because OUT is read after PB2 recovers.
+     - minor
+     - A capacitor from PB2 to VDD, tried at 2 pF, slowed start-up to 5.8 us
+       to 9.1 us, so it was not taken.
+     - Swing and linearity benches at the crossings, run once outside CI
+       (the front-end notes, Crossings run once).
+     - open
+
+Cases that held in the review's runs: gain of 74.7 dB or more at OUT 1.445 V
+and 77.3 dB at 0.25 V at ff, 85 C, 1.62 V; pair Vds 0.35 V against a Vdsat of
+0.11 V there; phase margin of 63 degrees or more in reset and 74 degrees in
+integration at every corner and crossing; start-up after a full-scale reading
+and 20 us of power-down 1.62 us at most; OUT within 0.23 mV at RST fall after
+a full-scale reading with the front end's own park, and PB2 within 0.08 mV of
+PB there, so the bypass adds no error; 0.50 nA of VDD current powered down at
+ff, 85 C, 1.98 V. These were run on the schematic as it stood one sizing step
+before the committed one (tail of 20 units, Cc of 16 pF).

@@ -186,10 +186,25 @@ before the power-down.
 
 The sizing code now sets the sizes (the sizing note, ``make sizes``). The
 nfets of the mirror load and the second stage are nfet_01v8_lvt, because a
-standard-Vt load left the lvt pair no Vds at a 0.30 V input. With the kit's
-noise model the pair and its mirror have an excess factor near 6.5, so Cc is
-8 pF, the tail 3.8 uA and the second stage 12.9 uA. The first cut below was
-the plan before the sizing code:
+standard-Vt load left the lvt pair no Vds at a 0.30 V input. The sizes are
+set by the noise row:
+
+- In the kit's noise model an nfet carries about 1.7 times 2 q Id of drain
+  noise and the lvt pfet about 0.6, so the mirror load is the largest source.
+  It runs in moderate inversion (0.95 uA a square), and the pair sits in an
+  n-well on VDD so that the body effect lifts the tail and leaves the load
+  that room.
+- Cc and the tail are scaled together, which holds the GBW near 0.5 MHz and
+  lowers the first stage's share of the output noise. Cc is 17 pF, the tail
+  7.2 uA and the second stage 11.8 uA.
+- The 38 IBIAS copies and the 3.1 to 1 mirror into the second-stage load
+  multiplied the IBIAS diode's noise into OUT above the loop's crossover. The
+  load's gate (PB2) therefore sits behind a filter of about 1 MOhm (an
+  nfet_01v8_lvt of 0.42/20 with its gate on VDD). A transmission gate bypasses
+  the filter while PARK is high, so PB2 follows PB in every park and start-up
+  is not slowed, and a pull-up holds PB2 at VDD while EN is low.
+
+The first cut below was the plan before the sizing code:
 
 ==============  ===============================  ==============================================
 Item            Value                            Reason
@@ -222,13 +237,13 @@ Budgets
   minimum-length PMOS at VDD in the control inverters would cost up to 80 nA
   per um. The supply_avg row uses a 10 us window, and the 28 us two-channel
   frame is the supply_frame stretch row.
-- Output noise at 85 C, with an excess factor of 2 for the pair and its
-  mirror, is about 82 uV rms from the integration (Cc 3 pF, beta 0.49), 57 uV
-  from the reset sample and 32 uV from the reset switch's kT/C on the 20 pF
-  summing node, near 110 uV against 150 uV. The kit's noise model gives the
-  sized pair and mirror an excess factor near 6.5, so the sizing code took Cc
-  of 8 pF, which gives 119 uV to 123 uV (the sizing note). The reset does not cancel flicker
-  noise, so the pair must be large. Shot noise belongs to the SNR study.
+- Output noise was first budgeted at 85 C with an excess factor of 2 for the
+  pair and its mirror, near 110 uV against 150 uV. The kit's noise model gives
+  more (see the OTA section), and the two-part ``.noise`` of the first sized
+  OTA gave 177 uV at ss_hot. The sizing code's noise model now sets Cc for
+  100 uV at ss_hot, and the noise bench reads the design against the row
+  (results below). The reset does not cancel flicker noise, so the pair must
+  be large.
 - INL comes mainly from the virtual-ground error Vout/A, a relative error of
   about (Cpd + Cin)/(A Cint), hence the 66 dB up to 1.445 V. Reset charge
   injection drops out of the endpoint fit. OUT is read after the current
@@ -302,10 +317,15 @@ Every bench is an ngspice deck that prints ``name = number``.
      - inl_pct against the line through the 10 nA and 1 uA points, in % of
        1 V. No figure unless the 1 uA step is 0.7 V to 1.3 V. Row inl, 0.1%.
    * - noise
-     - .noise in reset sizes trnoise sources (white and 1/f) at VREF and IN,
-       then 200 reset and integrate cycles in the dark.
-     - noise_uv, the rms spread of OUT at the end of the integrations (5%
-       standard error). Row noise, 150 uV.
+     - Two static ``.noise`` runs (reset, and integration with the bank in
+       feedback), 7 pF on OUT. Noise current sources, sized from each
+       device's own ``.noise`` contribution, at the devices that carry nine
+       tenths of the output noise power or more, then 200 reset and
+       integrate cycles in the dark (section Noise bench).
+     - noise_uv, the rms of OUT at the end of the integrations (5% standard
+       error). Row noise, 150 uV. noise_lti_uv, the two parts added in
+       power, and noise_ratio, their quotient, own row noise_agreement
+       (0.8 to 1.2).
    * - mismatch
      - 1 uA for 10 us onto the red bank, the 2 us reset with SEL changing,
        1 uA for 10 us onto the infrared bank. 40 samples.
@@ -325,26 +345,91 @@ Every bench is an ngspice deck that prints ``name = number``.
      - Reset state, AC on VDD.
      - psrr_db at 10 kHz. Stretch row, 60 dB.
 
+Noise bench
+~~~~~~~~~~~
+
+``benches/noise.py`` runs as a command bench at each corner. Two static
+``.noise`` runs from 1 kHz to 1 GHz, with 7 pF on OUT (wiring and the hold),
+give the two parts of noise_lti_uv:
+
+- In reset, the charge frozen on the summing node when RST opens, referred to
+  OUT as g V(IN) + V(RT) - V(OUT). g is (Cisland - Cint)/Cint from two
+  ``.ac`` runs in the integration state.
+- In integration, OUT with the bank in feedback. A 1e6 H inductor from OUT to
+  IN holds the DC point and is open at 1 kHz and above.
+
+ngspice's transient has no device noise. The bench therefore places noise
+current sources from drain to source of the devices that carry nine tenths of
+the ``.noise`` power or more, and adds devices until no decade up to 10 MHz is
+more than 10% short. Each source is fitted, white plus K/f^alpha, to its
+device's own density, which is the device's ``.noise`` contribution over the
+transfer from an AC current at the same place. Sources of devices that carry
+noise in one state only (the reset switch) are gated by RST.
+
+The samples come from numpy's generator, seeded with SIGNOFF_SEED plus the
+source's index, on a 20 ns grid, and XSPICE filesource sources read them, so a
+run repeats exactly. ngspice's trnoise was not used, because it gives other
+noise in every run whatever seed is set. A triangle source forces a time
+point on every sample, because filesource sets no breakpoints. The transient
+then runs the start-up and 201 cycles of 2 us reset and 10 us integration in
+the dark. The first integration is not counted, because it ends 0.1 mV from
+the later ones. noise_uv is the rms about the mean of OUT at the end of the
+200 counted integrations.
+
+A run fails when a generated source is more than 10% off its target density
+in its white or flicker band, or when any simulation or fit fails. The own row
+noise_shape holds the sources' output spectrum within 20% of ``.noise`` in
+every decade up to 10 MHz, in both states, and noise_agreement holds
+noise_uv within 20% of noise_lti_uv.
+
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-From ``signoff run signoff/frontend.toml`` at the commit that added this note,
-on the schematic (items ROW/schematic). The layout rows stay open.
+From ``signoff run signoff/frontend.toml`` at the commit that added the noise
+bench, on the schematic (items ROW/schematic). The layout rows stay open.
 
-==========  =========  =========  =========  ============
-Row         tt         ss_hot     ff_cold    Limit
-==========  =========  =========  =========  ============
-startup     1.29 us    0.77 us    1.57 us    2.0 us
-inl         0.017%     0.023%     0.053%     0.1%
-swing       1.340 V    1.338 V    1.345 V    1.0 V at 1.8 V
-psrr        76.3 dB    78.6 dB    75.3 dB    60 dB (stretch)
-==========  =========  =========  =========  ============
+================  =========  =========  =========  ==================
+Row               tt         ss_hot     ff_cold    Limit
+================  =========  =========  =========  ==================
+startup           1.13 us    1.01 us    1.42 us    2.0 us
+inl               0.020%     0.033%     0.018%     0.1%
+noise             76.3 uV    87.9 uV    59.7 uV    150 uV
+swing             1.176 V    1.192 V    1.254 V    1.0 V at 1.8 V
+psrr              82.3 dB    80.8 dB    78.8 dB    60 dB (stretch)
+noise_agreement   0.92       0.89       0.85       0.8 to 1.2 (own)
+noise_shape       0.95       0.93       0.92       0.8 to 1.2 (own)
+================  =========  =========  =========  ==================
 
-The 1 uA step of the linearity bench is 0.998 V (tt), 1.141 V (ss_hot, the
+The two-part ``.noise`` figure (noise_lti_uv) is 83.1 uV, 98.9 uV and
+70.2 uV, of which the reset part is 51.1 uV, 61.4 uV and 41.7 uV. The
+transient's standard error is 3.8 uV, 4.4 uV and 3.0 uV. The transient reads
+8% to 15% below ``.noise`` at every corner. The sources carry 96% to 99% of
+the ``.noise`` power and their worst decade is 5% to 8% short, which accounts
+for part of it. With SIGNOFF_SEED of 2 and 3 the ff_cold figure was 66.4 uV
+and 65.5 uV, so the rest is within the scatter of one 200-cycle draw.
+
+The 1 uA step of the linearity bench is 1.000 V (tt), 1.144 V (ss_hot, the
 low-capacitance step of finding R1) and 0.880 V (ff_cold). The planted fault
-``tests/faults/tail_halved.patch`` makes start-up 2.19 us at ss_hot (1.82 us at
-tt and 1.90 us at ff_cold), so the startup row fails with it, as the faults
-check of the same run shows.
+``tests/faults/tail_halved.patch`` no longer fails the startup row (finding N1
+of the design review): start-up with the halved tail is 1.42 us, 1.15 us and
+1.74 us.
+
+The noise bench takes about 3.5 minutes of one core and 190 MB at each
+corner (``/usr/bin/time -v`` of the command with eight runs on eight cores),
+of which the transient is about 95%. It ran once outside CI at two crossings
+with SIGNOFF_SEED of 1:
+
+=================================  ===========  ============  =============
+Crossing                           noise_uv     noise_lti_uv  time, memory
+=================================  ===========  ============  =============
+ss, -40 C, 1.62 V, low MiM         75.2 uV      81.0 uV       3:34, 197 MB
+ff, 85 C, 1.62 V, high MiM         75.4 uV      84.6 uV       3:28, 189 MB
+=================================  ===========  ============  =============
+
+signoff runs the three corners at once, so the bench adds about four minutes
+to a CI run on the schematic. The 20 ns grid sets at least 121,000 time
+points, so an extracted netlist costs more mainly by the work per time point,
+which these runs do not measure.
 
 Corners and crossings
 ---------------------
@@ -375,44 +460,34 @@ kept as a row or listed as pending.
 Crossings run once
 ~~~~~~~~~~~~~~~~~~
 
-``signoff sim`` on a configuration kept under build/ ran the startup,
-linearity and swing benches once, on the schematic at the commit that added
-this note. Swing is recorded at 1.62 V beside the 1.145 V step the linearity
-bench must carry.
+``signoff run`` on configurations kept under build/ ran the startup,
+linearity and swing benches once on the schematic at the commit that added the
+noise bench, and the swing bench again with the supply at 1.62 V. Swing is
+recorded at 1.62 V beside the 1.145 V step the linearity bench must carry.
 
 =================================  =========  =========  ==========
 Crossing                           startup    inl        swing
 =================================  =========  =========  ==========
-ss, -40 C, 1.62 V, low MiM         0.97 us    0.023%     1.179 V
-tt, 1.62 V, low MiM                1.42 us    0.005%     1.176 V
-ss, 85 C, 1.62 V, high MiM         1.03 us    0.042%     1.170 V
-ff, 85 C, 1.62 V, high MiM         1.88 us    0.161%     1.167 V
+ss, -40 C, 1.62 V, low MiM         1.43 us    0.006%     0.978 V
+tt, 1.62 V, low MiM                0.57 us    0.019%     1.047 V
+ss, 85 C, 1.62 V, high MiM         1.31 us    0.072%     0.999 V
+ff, 85 C, 1.62 V, high MiM         1.69 us    0.054%     0.992 V
 =================================  =========  =========  ==========
 
-The ff, 85 C, 1.62 V crossing misses the INL row, and it is listed as
-pending with its best figure. There the replica of the second stage sits
-9.0 mV above the gate level that the second stage needs in reset, against
--2.5 mV to +2.7 mV at the other crossings and the sign-off corners (ff_cold
-+7.6 mV), because its copy is a short 4/0.5 PMOS beside the 12/1.5 bias diode. Releasing the clamp
-then kicks OUT by about 6 mV, and with the lowest GBW of the range (0.46 MHz)
-about 0.9 mV is left when RST falls. Every step after a reset carries that
-residual, and the first step, which follows the start-up, does not. Four
-changes were tried on the same benches and undone:
+Every crossing meets the start-up and INL rows. The OTA before the noise change
+missed INL at ff, 85 C, 1.62 V (0.161%), because its replica sat 9 mV above
+the second stage's gate level there and the clamp's release left 0.9 mV at RST
+fall. The replica still sits 8.7 mV high there (row ota_clamp at that
+crossing), but the larger Cc takes the release kick, and INL is 0.054%.
 
-- Centring the replica's trim over all corners and crossings (82 fingers) gave
-  0.065% at this crossing but 0.172% at ss, 85 C, 1.62 V with high MiM and
-  0.077% at ss_hot.
-- A replica copy of 66 PMOS units of 12/1.5 tracked within -1.7 mV to +0.3 mV
-  everywhere, but its gate load on the bias made start-up 2.7 us to 3.3 us and
-  INL up to 0.52%.
-- With that copy and the bias diode at twice the current, start-up came back
-  to 1.6 us to 2.3 us, and INL was still 0.13% to 0.18% at the slow and fast
-  hot crossings.
-- The same copy on a PMOS diode of its own, fed by 38 more IBIAS copies,
-  tracked within -1.7 mV to +0.3 mV and kept INL at 0.098% or less, but
-  start-up took up to 2.36 us (ss, 85 C, 1.62 V, high MiM), and with 76 copies
-  and twice the diode it took up to 2.9 us. The extra copies load the IBIAS
-  node, which every bias current hangs on.
+The swing at 1.62 V is now 0.98 V to 1.05 V, short of the 1.145 V step,
+against 1.17 V before the noise change. As OUT ramps, the second-stage load's
+gate-drain capacitance pulls PB2 up behind the filter, so the slope falls by
+more than 1% near the top while the current flows. OUT is read 2 us after the
+current stops, when PB2 has recovered, so the readings hold (INL above). A
+capacitor from PB2 to VDD cuts the pull but slows PB2 in the park: 2 pF made
+start-up 5.8 us to 9.1 us at these crossings. This is finding N3 of the design
+review and stays open.
 
 Open points
 -----------
