@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from feltile import tech
-from feltile.sizing import noise, opoint, snr
+from feltile.sizing import noise, opoint
 from feltile.sizing.switches import BANK as CINT, BANK_LOW, OUT_LOADS as CLOADS, PARK_TIME, PHOTODIODE as CPD, STEP, VREF
 from feltile.sizing.kt_c import BOLTZMANN, KELVIN
 
@@ -57,7 +57,7 @@ C_GATE = 5e-15          # gate capacitance in weak inversion, per um2
 MIM_UNIT = 22.2         # um, one cap_mim_m3_1 of Cc
 MIM_DENSITY = 2e-15     # F/um2 over W and L grown by 0.15 um, typical
 MIM_GROW = 0.15
-C1_PER_UM2 = C_GATE      # gate of the second stage
+C1_PER_UM2 = C_GATE     # gate of the second stage
 RESET_TIME = 2e-6
 
 
@@ -91,8 +91,8 @@ def mim_cap(units):
     return units * MIM_DENSITY * (MIM_UNIT + MIM_GROW) ** 2
 
 
-def noise_front(units=None):
-    """The front end around the OTA at the low MiM corner, with the pair's gates for a number of Cc units."""
+def noise_front():
+    """The front end around the OTA at the low MiM corner."""
     return noise.Front(cint=BANK_LOW, cpd=CPD, cin=C_IN)
 
 
