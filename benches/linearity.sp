@@ -11,7 +11,10 @@ vrst rst 0 pwl(0 {vdd} 3.00u {vdd} 3.01u 0 15.10u 0 15.11u {vdd} 17.10u {vdd} 17
 + 29.21u {vdd} 31.20u {vdd} 31.21u 0 43.30u 0 43.31u {vdd} 45.30u {vdd} 45.31u 0 57.40u 0 
 + 57.41u {vdd} 59.40u {vdd} 59.41u 0 71.50u 0 71.51u {vdd} 73.50u {vdd} 73.51u 0 85.60u 0 
 + 85.61u {vdd} 87.60u {vdd} 87.61u 0 99.70u 0 99.71u {vdd})
-xfe vdd 0 in out vref ib en rst sel frontend
+* the controller's parks: 0.8 us from the enable, 0.7 us from each rise of RST
+vpark park 0 pwl(0 0 0.01u {vdd} 0.81u {vdd} 0.82u 0 15.10u 0 15.11u {vdd} 15.81u {vdd} 15.82u 0 29.20u 0 29.21u {vdd} 29.91u {vdd} 29.92u 0 43.30u 0 43.31u {vdd} 44.01u {vdd} 44.02u 0
++ 57.40u 0 57.41u {vdd} 58.11u {vdd} 58.12u 0 71.50u 0 71.51u {vdd} 72.21u {vdd} 72.22u 0 85.60u 0 85.61u {vdd} 86.31u {vdd} 86.32u 0 99.70u 0 99.71u {vdd} 100.41u {vdd} 100.42u 0)
+xfe vdd 0 in out vref ib en rst sel park frontend
 cpd in 0 10p
 rpd in 0 1g
 vsense in pd 0

@@ -27,6 +27,8 @@ START_UP = 5e-6             # s of RST high after EN rises
 RESET = 2e-6
 INTEGRATION = 10e-6
 EDGE = 10e-9
+PARK_START = 0.8e-6         # s, the controller's park from the enable
+PARK_RESET = 0.7e-6         # s, the controller's park from each rise of RST
 GRID = 40e-9                # s, waveform step, on every other noise sample
 PERIOD = RESET + INTEGRATION
 STOP = START_UP + (WARM_UP + CYCLES) * PERIOD + 0.5 * RESET
@@ -438,7 +440,7 @@ def waveform_figures(path, cycles=CYCLES):
 
 
 # DECKS
-def testbench(enable, reset):
+def testbench(enable, reset, park=("vpark park 0 0",)):
     return "\n".join([
         "vdd vdd 0 {vdd}",
         f"vref vref 0 {VREF}",
@@ -446,7 +448,8 @@ def testbench(enable, reset):
         f"ven en 0 {enable}",
         f"vrst rst 0 {reset}",
         "vsel sel 0 0",
-        "xfe vdd 0 in out vref ib en rst sel frontend",
+        *park,
+        "xfe vdd 0 in out vref ib en rst sel park frontend",
         "cpd in 0 10p",
         "rpd in 0 1g",
         f"cl out 0 {LOAD:.6g}",
@@ -540,6 +543,10 @@ set filetype=binary
 def transient_deck(header, netlist, sources, files):
     # RST starts to rise on a multiple of the waveform step, so each cycle is read at the same phase.
     reset = f"pulse({{vdd}} 0 {START_UP - EDGE:g} {EDGE:g} {EDGE:g} {INTEGRATION:g} {PERIOD:g})"
+    # The controller's parks: one from the enable, and one from each rise of RST, in two sources in series.
+    park = (f"vpark park park0 pulse(0 {{vdd}} {START_UP + INTEGRATION:g} {EDGE:g} {EDGE:g} {PARK_RESET - EDGE:g} "
+            f"{PERIOD:g})",
+            f"vpark0 park0 0 pwl(0 0 {EDGE:g} {{vdd}} {PARK_START:g} {{vdd}} {PARK_START + EDGE:g} 0)")
     # The filesource model sets no breakpoints, so this triangle puts a time point on every sample and the
     # corners of the interpolated noise reach the circuit.
     lines = [f"vtick tick 0 pulse(0 1 0 {STEP:g} {STEP:g} {STEP:g} {3 * STEP:g})"]
@@ -554,7 +561,7 @@ def transient_deck(header, netlist, sources, files):
                       f"bn{index} {source['drain']} {source['source']} i = v(n{index})*{share}"]
     return f"""noise_tran: start-up, one settling cycle and {CYCLES} counted resets and integrations in the dark
 {includes(header, netlist)}
-{testbench(f"pwl(0 0 {EDGE:g} {{vdd}})", reset)}
+{testbench(f"pwl(0 0 {EDGE:g} {{vdd}})", reset, park)}
 {chr(10).join(lines)}
 .control
 set num_threads=1

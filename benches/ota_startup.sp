@@ -1,13 +1,13 @@
 ota start-up: 20 us powered down in unity gain with OUT parked at VREF, then EN rises
 
-* OUT stays parked and PARK clamps n1 and CZ for the first 0.7 us after EN rises, as in the front
+* OUT stays parked and PARK clamps n1 and CZ for the first 0.8 us after EN rises, as the controller does in the front
 * end's start-up. 20 nA flows into OUT from the enable, so an OTA that never wakes drifts out of the
 * 1 mV band.
 .param cload=25p
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 20u 0 20.01u {vdd})
-venb enb 0 pwl(0 {vdd} 20.7u {vdd} 20.71u 0)
-vpark park 0 pwl(0 0 20u 0 20.01u {vdd} 20.7u {vdd} 20.71u 0)
+venb enb 0 pwl(0 {vdd} 20.81u {vdd} 20.82u 0)
+vpark park 0 pwl(0 0 20u 0 20.01u {vdd} 20.81u {vdd} 20.82u 0)
 vref vref 0 0.3
 ib vdd ib 100n
 xo out vref out en park ib vdd 0 ota

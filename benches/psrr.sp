@@ -6,7 +6,8 @@ ib vdd ib 100n
 ven en 0 {vdd}
 vrst rst 0 {vdd}
 vsel sel 0 0
-xfe vdd 0 in out vref ib en rst sel frontend
+vpark park 0 0
+xfe vdd 0 in out vref ib en rst sel park frontend
 cpd in 0 10p
 rpd in 0 1g
 

@@ -8,7 +8,9 @@ ib vdd ib 100n
 ven en 0 pwl(0 0 20u 0 20.01u {vdd})
 vrst rst 0 {vdd}
 vsel sel 0 0
-xfe vdd 0 in out vref ib en rst sel frontend
+* the controller's start-up park, 0.8 us from the enable
+vpark park 0 pwl(0 0 20u 0 20.01u {vdd} 20.81u {vdd} 20.82u 0)
+xfe vdd 0 in out vref ib en rst sel park frontend
 cpd in 0 10p
 rpd in 0 1g
 idrift 0 in pwl(0 0 20u 0 20.01u 20n)

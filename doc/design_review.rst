@@ -448,11 +448,11 @@ showed, with the figures re-run on the committed OTA.
        ss_hot and ff_cold. Start-up is set by PB's settling in the 0.7 us
        park, and the halved tail loads PB less.
      - major
-     - None yet. The fault needs a row that sees the tail itself, which
-       belongs with the park timing under mismatch.
+     - The park now has a fixed length from the controller, so the faulted
+       start-up is set by the tail's own settling after it (M3 below).
      - Faults checks of signoff/ota.toml and signoff/frontend.toml, listed
        as misses in signoff/pending.
-     - open
+     - open at the three corners
    * - N2
      - The OTA's own start-up bench (25 pF, OUT parked) at ss, -40 C, 1.62 V
        with high MiM takes 2.14 us against 2 us (1.66 us with low MiM). PB is
@@ -460,12 +460,11 @@ showed, with the figures re-run on the committed OTA.
        follows through the filter. The front end's start-up there is
        1.62 us.
      - minor
-     - None yet: less gate load on PB, or more diode current during the
-       start-up park.
-     - Run outside CI (``ota_startup_ss_cold_hi_final`` under
-       ``build/review_noise``). The OTA's row is judged at the three corners
-       only (1.00 us to 1.22 us).
-     - open
+     - The start-up kick of PB (the front-end notes, OTA).
+     - Run outside CI of the ota_startup bench at that crossing on a scratch
+       configuration: 1.25 us (1.75 us at ff, 85 C, 1.62 V). The OTA's row is
+       judged at the three corners (1.13 us to 1.36 us).
+     - fixed
    * - N3
      - At 1.62 V the linear swing is 0.98 V to 1.05 V at the crossings,
        short of the 1.145 V low-MiM step (1.17 V before the change). The
@@ -488,3 +487,97 @@ a full-scale reading with the front end's own park, and PB2 within 0.08 mV of
 PB there, so the bypass adds no error; 0.50 nA of VDD current powered down at
 ff, 85 C, 1.98 V. These were run on the schematic as it stood one sizing step
 before the committed one (tail of 20 units, Cc of 16 pF).
+
+
+Review of the schematic under mismatch
+--------------------------------------
+
+A review that had no part in the design ran the front-end schematic in
+ngspice 45 with ``ngbehavior=hsa``, mismatch on and fixed seeds 1 to 40, one
+product frame a sample (start-up, red 1.3 uA, sample, 2 us reset with SEL
+changing, infrared 1.3 uA, sample). The park was then a one-shot inside the
+block. The fixes are the controller's park, the start-up kick of PB and the
+SEL rule (the front-end notes, Park timing), and the covering runs are the
+mismatch bench of signoff/frontend.toml and one run of the same deck outside
+CI at four crossings (the front-end notes, Mismatch bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 19 14
+
+   * - Find
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - M1
+     - Red/IR gain mismatch of +0.261% at 3 sigma at ff_cold (worst sample
+       +0.368%) and +0.313% at ff, 85 C, 1.98 V with high MiM, against 0.2%.
+       The one-shot's reset park spread from 0.81 us to 1.55 us, and one
+       sample was 3.57 mV off when RST fell. The locked row's samples run at
+       tt only, where it read 0.07%.
+     - blocker
+     - The park from the controller, 0.7 us in the reset.
+     - Rows mismatch (tt) and mismatch_corners (ss_hot, ff_cold), and row
+       reset_residual, 40 samples each.
+     - met on the schematic
+   * - M2
+     - Start-up over 2 us in 5 of 40 samples at ff, 85 C, 1.62 V with high
+       MiM (worst 2.25 us) and 2 of 40 at ff_cold.
+     - major
+     - The start-up park from the controller, 0.8 us, and the kick of PB for
+       the slow crossings.
+     - Row startup_samples (three corners) and the run outside CI at
+       ff, 85 C, 1.62 V.
+     - met on the schematic
+   * - M3
+     - The halved-tail fault failed start-up only where the one-shot's park
+       was short: 2.19 us at ss_hot, 0.98 us at ss, 85 C, 1.62 V with high
+       MiM, faster than the good design there. The catch margin was below
+       the park's spread under mismatch.
+     - major
+     - A park of fixed length. The faulted start-up then follows the tail's
+       settling after the park, but it meets the row at the three corners
+       (1.37 us, 1.31 us and 1.67 us at tt, ss_hot and ff_cold) and fails only at ff, 85 C, 1.62 V
+       (2.37 us, where the good design's 40 samples reach 1.89 us).
+     - Faults check of signoff/frontend.toml; the crossing in the run outside
+       CI.
+     - open at the three corners
+   * - M4
+     - A shorter one-shot for the reset (13 um timing capacitor) gave
+       +0.157% at ff_cold, but the start-up residual then spread to
+       +0.95 mV, so the start-up and the reset want parks of different
+       length.
+     - major
+     - Two lengths from the controller.
+     - Rows reset_residual and park_startup and park_reset (stretch).
+     - met on the schematic
+   * - M5
+     - Moving SEL's change from 0.1 us to 1.5 us into the reset moved the
+       infrared residual at ff, 85 C, 1.62 V from -0.89 mV to -1.07 mV, and
+       the notes gave no rule for SEL.
+     - minor
+     - SEL changes while PARK is high, at least 0.1 us before it falls. The
+       mismatch bench changes it at that latest instant.
+     - Runs of the mismatch deck with SEL at 0.05 us, 0.6 us, 1.0 us and
+       1.5 us (the front-end notes, Park timing).
+     - fixed
+   * - M6
+     - Found in the first mismatch runs of the changed design, not by the
+       review. The one-shot's park at ss, -40 C, 1.62 V with high MiM was long enough
+       for PB, but a fixed 0.8 us park was not: PB was still 0.1 V above its
+       level at the end, the replica had not started, and start-up took up
+       to 3.05 us with a 7.5 mV start-up residual.
+     - blocker
+     - The start-up kick of PB, one cap_mim_m3_1 of 32 um from an inverse of
+       EN.
+     - The run outside CI at that crossing (start-up at most 1.37 us,
+       residual at most 0.09 mV).
+     - fixed
+
+Cases that held in that review: start-up after a full-scale reading (1.89 us
+at most) and the crosstalk case, dark red against full-scale red before the
+same infrared reading (under 0.001%). Both now run in every sample of the
+mismatch bench (rows startup_samples and crosstalk).
+

@@ -52,6 +52,7 @@ IBIAS  analog in    100 nA sink from the chip reference, always on
 EN     digital in   high enables the OTA bias
 RST    digital in   high closes the reset switch
 SEL    digital in   low selects the red bank, high the infrared bank
+PARK   digital in   high parks IN and OUT at VREF and clamps the OTA, while RST and EN are high
 =====  ===========  ============================================================
 
 The digital inputs swing from VSS to VDD. Complements and non-overlapping
@@ -62,21 +63,23 @@ Operating sequence
 
 A frame is 1 ms and measures both channels in one enabled window of 28 us.
 
-====================  ==  ===  ======  ==========  ======================================
-Phase                 EN  RST  SEL     Duration    Action
-====================  ==  ===  ======  ==========  ======================================
-power-down            0   1    any     rest        bias off, IN and OUT parked at VREF
-start-up              1   1    0       2 us        n1 and CZ clamped 0.7 us, then settle
-red integration       1   0    0       10 us       photocurrent charges the red bank
-red sample            1   0    0       2 us        OUT settles, the red hold samples it
-reset                 1   1    0 to 1  2 us        OUT and n1 parked for 0.7 us, then settle
-infrared integration  1   0    1       10 us       photocurrent charges the infrared bank
-infrared sample       1   0    1       2 us        OUT settles, the infrared hold samples it
-====================  ==  ===  ======  ==========  ======================================
+====================  ==  ===  ======  ============  ==========  ======================================
+Phase                 EN  RST  SEL     PARK          Duration    Action
+====================  ==  ===  ======  ============  ==========  ======================================
+power-down            0   1    any     0             rest        bias off, IN and OUT parked at VREF
+start-up              1   1    0       1 for 0.8 us  2 us        n1 and CZ clamped, then settle
+red integration       1   0    0       0             10 us       photocurrent charges the red bank
+red sample            1   0    0       0             2 us        OUT settles, the red hold samples it
+reset                 1   1    0 to 1  1 for 0.7 us  2 us        OUT and n1 parked, then settle
+infrared integration  1   0    1       0             10 us       photocurrent charges the infrared bank
+infrared sample       1   0    1       0             2 us        OUT settles, the infrared hold samples it
+====================  ==  ===  ======  ============  ==========  ======================================
 
-SEL changes only while RST is high. OUT is parked again within every frame,
-so each channel is sampled at the end of its own integration and the
-modulator reads a held copy (see the modulator notes).
+PARK rises with EN at the start-up and with RST at each reset. SEL changes
+only while PARK is high, and at least 0.1 us before it falls (section Park
+timing). OUT is parked again within every frame, so each channel is sampled
+at the end of its own integration and the modulator reads a held copy (see
+the modulator notes).
 
 The integrator settles with a time constant of about 1/(2 pi beta GBW), near
 0.5 us at ss_hot. A test OTA built to the first-cut budget was still 24.7 mV
@@ -137,10 +140,10 @@ driven from an ideal source at that level the residual was 0.0005 mV to
 0.0055 mV and the infrared error -0.0005%. The runs are the park and crosstalk
 runs of ``design/review`` (``make review``), named in the design review
 table. A replica that tracks the level has not been run.
-The mismatch bench gets a crosstalk case for it: a dark red reading and a
-full-scale red reading, each followed by the same infrared current, must give
-infrared readings within 0.05% of each other at ss_hot and at ss, -40 C,
-1.62 V.
+The mismatch bench holds a crosstalk case for it in every sample: a dark red
+reading and a full-scale red reading, each followed by the same infrared
+current, must give infrared readings within 0.05% of each other (own row
+crosstalk, and once outside CI at ss, -40 C, 1.62 V).
 
 A 1 mV residual on IN when RST falls moves about 10 fC onto the infrared bank,
 about 1.1 mV at OUT or 0.1% of the step, which is half of the mismatch row.
@@ -180,9 +183,16 @@ Compensation is a MiM capacitor with a triode MOS as the nulling resistor.
 
 The bias follows the thesis, section 2.7.1. IBIAS feeds an always-on NMOS
 diode whose mirror copies, gated in their drains, bias a PMOS diode for the
-tail and the second-stage load. PARK is also high for the first 0.7 us after
+tail and the second-stage load. PARK is also high for the first 0.8 us after
 EN rises, so start-up begins with n1 and CZ at their level whatever came
-before the power-down.
+before the power-down. A start-up kick brings PB near its level as soon as EN
+rises. An inverse of EN inside the OTA drives the bottom plate of one
+cap_mim_m3_1 of 32 um (about 2 pF) whose top plate is PB. When EN rises, the
+bottom plate falls by VDD and takes PB most of the way from VDD to its level.
+Before the kick, the 3.8 uA of the 38 IBIAS copies left PB short of its level
+when a 0.8 us park ended at ss, -40 C, 1.62 V with high MiM, and start-up
+there took up to 3.05 us under mismatch. The inverse has a weak PMOS (0.42/2),
+so the plate returns slowly in power-down while PB is held at VDD.
 
 The sizing code now sets the sizes (the sizing note, ``make sizes``). The
 nfets of the mirror load and the second stage are nfet_01v8_lvt, because a
@@ -282,17 +292,50 @@ park OUT   nfet              8/0.15        OUT and VREF, in the park and while E
 
 The control logic is static CMOS on VDD, with every PMOS at L of 0.5 um.
 
-- The park is a one-shot that starts whenever RST and EN are both high, so it
-  runs at the start of every reset and of the start-up. A PMOS copy of four
-  IBIAS copies charges 0.59 pF (one cap_mim_m3_1 of 17 um) from VSS, and the
-  park ends when that node passes the next inverter's threshold. The delay has
-  its own small mirror, because a timing node that swings by VDD on a copy of
-  the IBIAS diode kicked the whole bias. The park lasts 0.65 us (ss_hot) to
-  0.88 us (ff_cold).
-- PARK drives the OTA's clamp of n1 and CZ. The parking switches take PARK or
-  the inverse of EN, so IN and OUT are also parked through power-down.
+- The park comes from the controller (section Park timing). PARK reaches the
+  OTA's clamp of n1 and CZ only while RST and EN are also high, through a
+  three-input NAND and an inverter, so an integration is never parked. The
+  parking switches close on the gated park or on the inverse of EN, so IN and
+  OUT are also parked through power-down.
 - SEL goes through a pair of cross-coupled NOR gates with two inverters of
   delay in each feedback path, so SR and SI never overlap.
+
+Park timing
+~~~~~~~~~~~
+
+The controller that sequences EN, RST and SEL also times the park: 0.8 us
+from the rise of EN at the start-up and 0.7 us from each rise of RST. The
+lengths are counts of the controller's clock and do not move with process,
+temperature, supply, MiM corner or mismatch.
+
+The park used to be a one-shot inside the block, a MiM node charged from a
+copy of IBIAS to an inverter's threshold. Its length followed the MiM corner,
+the supply and the mismatch of its small mirror. Under mismatch at ff_cold
+the reset park spread from 0.81 us to 1.55 us (sigma 0.18 us), which left as
+little as 0.45 us of settling after the clamp opened, and the red/IR gain
+mismatch reached +0.261% at 3 sigma (finding S2 of the design review). A
+shorter timing capacitor helped the reset but spread the start-up residual,
+because the start-up and the reset want parks of different length. A park
+from the controller gives each its own length and no spread.
+
+- The start-up park must outlast the settling of PB, the replica and DA, but
+  at ff, 85 C, 1.62 V the OTA needs about 1 us after the park to settle from
+  the clamp's release (the replica there sits 8.7 mV above the second stage's
+  gate level, row ota_clamp). The park is therefore as short as the slow
+  crossing allows. In the six worst mismatch samples, with the kick, start-up
+  parks of 0.6 us, 0.7 us and 0.8 us gave start-up of up to 2.00 us, 1.61 us
+  and 1.37 us at ss, -40 C, 1.62 V with high MiM, and 2.02 us, 1.89 us and
+  1.89 us at ff, 85 C, 1.62 V. Without the kick, parks of 1.0 us, 1.2 us and
+  1.4 us gave up to 1.99 us, 2.17 us and 2.37 us at ff, 85 C, 1.62 V.
+- The reset park is the 0.7 us for which the sizing code sizes the OUT
+  parking switch and the replica (the sizing note).
+- SEL may change while PARK is high, and at least 0.1 us before it falls.
+  While IN is parked, the select switches' charge goes to VREF. In the
+  mismatch runs at ff, 85 C, 1.62 V, ss_hot and ff_cold (seeds 0, 1, 16
+  and 23), SEL changing 0.05 us or 0.6 us after RST rose left the same reset
+  residual to 0.001 mV. Changing it at 1.0 us or 1.5 us, after the park, moved
+  the residual by up to 0.40 mV. The mismatch bench changes SEL 0.6 us after
+  RST rises, the latest that the rule allows.
 
 Benches
 -------
@@ -327,10 +370,12 @@ Every bench is an ngspice deck that prints ``name = number``.
        power, and noise_ratio, their quotient, own row noise_agreement
        (0.8 to 1.2).
    * - mismatch
-     - 1 uA for 10 us onto the red bank, the 2 us reset with SEL changing,
-       1 uA for 10 us onto the infrared bank. 40 samples.
-     - gain_mismatch_pct = 100 (dV_ir/dV_red - 1). Row mismatch, 0.2% at
-       3 sigma.
+     - Two product frames and a long start-up in one run a sample (section
+       Mismatch bench). 40 samples at each corner.
+     - gain_mismatch_pct from the held readings against VREF. Row mismatch,
+       0.2% at 3 sigma at tt, own row mismatch_corners at ss_hot and ff_cold.
+       Own rows reset_residual (1 mV), startup_samples (2 us) and crosstalk
+       (0.05%) in every sample at the three corners.
    * - supply
      - Two 1 ms frames with 10 us enabled (2 us reset, 8 us of 1 uA), two
        two-channel frames, then a dark two-channel frame.
@@ -382,37 +427,111 @@ noise_shape holds the sources' output spectrum within 20% of ``.noise`` in
 every decade up to 10 MHz, in both states, and noise_agreement holds
 noise_uv within 20% of noise_lti_uv.
 
+Mismatch bench
+~~~~~~~~~~~~~~
+
+``benches/mismatch.sp`` runs the product's sequence with the controller's
+parks. Each run is one mismatch sample and holds three parts, each after
+20 us of power-down with RST high:
+
+- Frame A: start-up, red 1 uA for 10 us, the 2 us sample, the 2 us reset with
+  SEL changing 0.6 us after RST rises, infrared 1 uA for 10 us, the sample.
+- Frame B: the same with the red channel dark.
+- A start-up held in reset for 32 us, which gives the settled reset level and
+  the start-up time after a full-scale infrared reading.
+
+``benches/post_mismatch.py`` reads OUT at the instant the hold samples it,
+2 us after each current stops. The converter samples the held OUT against
+VREF (the modulator notes), so the reading of a channel is OUT less VREF at
+that instant. gain_mismatch_pct compares the infrared reading with the red
+one, and is the judged figure, because it is what the product delivers. The
+OTA's offset drops out of the ratio's numerator, and a reset residual that
+differs between the channels stays in it, as it does in the product.
+gain_mismatch_step_pct, printed beside it, takes each step from OUT when RST
+falls. It leaves out the residual but adds the settling that continues into
+the integration, and the review's ff_cold runs read 0.13% by one definition
+and 0.26% by the other while the one-shot set the park.
+
+The script also prints crosstalk_pct (the infrared reading of frame B against
+that of frame A), the four residuals when RST falls against the settled
+reset level (residual_worst_mv is the largest magnitude), startup_us as the
+startup bench defines it, and the lengths of the parks that reach the OTA. A
+sample gives no figure when a frame, a reading or a park end is missing, or a
+full-scale reading lies outside 0.7 V to 1.3 V.
+
+From ``signoff run signoff/frontend.toml`` at the commit that added the
+bench, on the schematic, 40 samples at each corner:
+
+=====================  ==================  ==================  ==================  ==============
+Row                    tt                  ss_hot              ff_cold             Limit
+=====================  ==================  ==================  ==================  ==============
+mismatch (3 sigma)     -0.059% to +0.014%                                          0.2%
+mismatch_corners                           -0.071% to +0.024%  -0.044% to +0.022%  0.2% (own)
+reset_residual         0.23 mV             0.29 mV             0.14 mV             1 mV (own)
+startup_samples        1.42 us             1.26 us             1.48 us             2 us (own)
+crosstalk              -0.0002%            -0.0003%            -0.0001%            0.05% (own)
+park_startup           0.81 us             0.81 us             0.81 us             stretch
+park_reset             0.71 us             0.71 us             0.71 us             stretch
+=====================  ==================  ==================  ==================  ==============
+
+The residual, start-up and crosstalk figures are the worst of the 40 samples.
+The parks are 10 ns longer than the controller's pulses, between the half
+levels of the gated park. The planted fault ``tests/faults/unit_removed.patch``
+makes one infrared unit a dummy with both plates on OUT and gives +2.05% at
+3 sigma at tt, so it fails the mismatch row.
+
+The same deck ran once outside CI with 40 samples at five crossings
+(``build/exp`` scratch runs of the committed netlist, one ngspice process a
+sample):
+
+=================================  ==================  =========  =========
+Crossing                           mismatch, 3 sigma   residual   start-up
+=================================  ==================  =========  =========
+ff, 85 C, 1.62 V, high MiM         -0.102% to -0.003%  0.80 mV    1.89 us
+ss, -40 C, 1.62 V, high MiM        -0.043% to +0.035%  0.09 mV    1.37 us
+ss, 85 C, 1.62 V, high MiM         -0.087% to +0.034%  0.37 mV    1.37 us
+tt, 1.62 V                         -0.063% to +0.017%  0.24 mV    1.36 us
+ff, 85 C, 1.98 V, high MiM         -0.084% to -0.002%  0.44 mV    1.76 us
+=================================  ==================  =========  =========
+
+Start-up meets 2 us in every sample at ff, 85 C, 1.62 V, the crossing the
+review found slowest. There the halved-tail fault starts up in 2.37 us
+without mismatch, above the 1.89 us of the worst good sample, while at the
+three corners it starts up in 1.31 us to 1.67 us and passes. The crosstalk
+case held at every crossing to 0.0007%.
+
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-From ``signoff run signoff/frontend.toml`` at the commit that added the noise
-bench, on the schematic (items ROW/schematic). The layout rows stay open.
+From ``signoff run signoff/frontend.toml`` at the commit that added the
+mismatch bench and the controller's park, on the schematic (items
+ROW/schematic). The layout rows stay open.
 
 ================  =========  =========  =========  ==================
 Row               tt         ss_hot     ff_cold    Limit
 ================  =========  =========  =========  ==================
-startup           1.13 us    1.01 us    1.42 us    2.0 us
-inl               0.020%     0.033%     0.018%     0.1%
-noise             76.3 uV    87.9 uV    59.7 uV    150 uV
-swing             1.176 V    1.192 V    1.254 V    1.0 V at 1.8 V
-psrr              82.3 dB    80.8 dB    78.8 dB    60 dB (stretch)
-noise_agreement   0.92       0.89       0.85       0.8 to 1.2 (own)
+startup           1.12 us    1.19 us    1.35 us    2.0 us
+inl               0.021%     0.032%     0.012%     0.1%
+noise             76.0 uV    87.9 uV    61.9 uV    150 uV
+swing             1.176 V    1.191 V    1.254 V    1.0 V at 1.8 V
+psrr              83.5 dB    82.9 dB    79.0 dB    60 dB (stretch)
+noise_agreement   0.91       0.89       0.88       0.8 to 1.2 (own)
 noise_shape       0.95       0.93       0.92       0.8 to 1.2 (own)
 ================  =========  =========  =========  ==================
 
-The two-part ``.noise`` figure (noise_lti_uv) is 83.1 uV, 98.9 uV and
-70.2 uV, of which the reset part is 51.1 uV, 61.4 uV and 41.7 uV. The
-transient's standard error is 3.8 uV, 4.4 uV and 3.0 uV. The transient reads
-8% to 15% below ``.noise`` at every corner. The sources carry 96% to 99% of
+The two-part ``.noise`` figure (noise_lti_uv) is 83.2 uV, 98.9 uV and
+70.3 uV, of which the reset part is 51.2 uV, 61.4 uV and 41.8 uV. The
+transient's standard error is 3.8 uV, 4.4 uV and 3.1 uV. The transient reads
+9% to 12% below ``.noise`` at every corner. The sources carry 96% to 99% of
 the ``.noise`` power and their worst decade is 5% to 8% short, which accounts
-for part of it. With SIGNOFF_SEED of 2 and 3 the ff_cold figure was 66.4 uV
+for part of it. Before the park change, with SIGNOFF_SEED of 2 and 3 the ff_cold figure was 66.4 uV
 and 65.5 uV, so the rest is within the scatter of one 200-cycle draw.
 
 The 1 uA step of the linearity bench is 1.000 V (tt), 1.144 V (ss_hot, the
 low-capacitance step of finding R1) and 0.880 V (ff_cold). The planted fault
-``tests/faults/tail_halved.patch`` no longer fails the startup row (finding N1
-of the design review): start-up with the halved tail is 1.42 us, 1.15 us and
-1.74 us.
+``tests/faults/tail_halved.patch`` does not fail the startup row (findings N1
+and M3 of the design review): start-up with the halved tail is 1.37 us,
+1.31 us and 1.67 us.
 
 The noise bench takes about 3.5 minutes of one core and 190 MB at each
 corner (``/usr/bin/time -v`` of the command with eight runs on eight cores),
@@ -460,28 +579,31 @@ kept as a row or listed as pending.
 Crossings run once
 ~~~~~~~~~~~~~~~~~~
 
-``signoff run`` on configurations kept under build/ ran the startup,
-linearity and swing benches once on the schematic at the commit that added the
-noise bench, and the swing bench again with the supply at 1.62 V. Swing is
-recorded at 1.62 V beside the 1.145 V step the linearity bench must carry.
+``signoff sim`` on a configuration kept under build/ (its corners are the
+crossings) ran the startup, linearity, swing and mismatch benches once on the
+schematic at the commit that added the controller's park, without mismatch.
+Swing is recorded at 1.62 V beside the 1.145 V step the linearity bench must
+carry (0.88 V with high MiM).
 
-=================================  =========  =========  ==========
-Crossing                           startup    inl        swing
-=================================  =========  =========  ==========
-ss, -40 C, 1.62 V, low MiM         1.43 us    0.006%     0.978 V
-tt, 1.62 V, low MiM                0.57 us    0.019%     1.047 V
-ss, 85 C, 1.62 V, high MiM         1.31 us    0.072%     0.999 V
-ff, 85 C, 1.62 V, high MiM         1.69 us    0.054%     0.992 V
-=================================  =========  =========  ==========
+=================================  =========  =========  ==========  ==========
+Crossing                           startup    inl        swing       crosstalk
+=================================  =========  =========  ==========  ==========
+ss, -40 C, 1.62 V, low MiM         1.19 us    0.008%     0.978 V     -0.0000%
+ss, -40 C, 1.62 V, high MiM        1.26 us    0.011%     0.841 V     -0.0001%
+tt, 1.62 V, typical MiM            0.82 us    0.019%     0.997 V     -0.0001%
+ss, 85 C, 1.62 V, high MiM         1.23 us    0.050%     1.000 V     -0.0001%
+ff, 85 C, 1.62 V, high MiM         1.73 us    0.018%     0.993 V     -0.0002%
+=================================  =========  =========  ==========  ==========
 
 Every crossing meets the start-up and INL rows. The OTA before the noise change
 missed INL at ff, 85 C, 1.62 V (0.161%), because its replica sat 9 mV above
 the second stage's gate level there and the clamp's release left 0.9 mV at RST
 fall. The replica still sits 8.7 mV high there (row ota_clamp at that
-crossing), but the larger Cc takes the release kick, and INL is 0.054%.
+crossing), but the larger Cc takes the release kick, and INL is 0.018%.
 
-The swing at 1.62 V is now 0.98 V to 1.05 V, short of the 1.145 V step,
-against 1.17 V before the noise change. As OUT ramps, the second-stage load's
+The swing at 1.62 V is now 0.84 V to 1.00 V, short of the 1.145 V step
+(and of the 0.88 V step with high MiM at ss, -40 C), against 1.17 V before
+the noise change. As OUT ramps, the second-stage load's
 gate-drain capacitance pulls PB2 up behind the filter, so the slope falls by
 more than 1% near the top while the current flows. OUT is read 2 us after the
 current stops, when PB2 has recovered, so the readings hold (INL above). A

@@ -32,6 +32,12 @@ Circuit
   in their drains by EN, feed the pfet_01v8 diode (10 units) that biases the
   tail (19 units, 7.22 uA) and the second-stage load. A pull-up holds that
   diode's gate at VDD while EN is low.
+- The start-up kick is one cap_mim_m3_1 of 32 um from PB to an inverse of EN
+  (nfet 0.42/0.15, pfet 0.42/2). When EN rises, its bottom plate falls by VDD
+  and takes PB most of the way to its level. The size comes from mismatch runs
+  at 25 um, 32 um and 40 um (the front-end notes, Park timing). 25 um left
+  start-up at 1.88 us at ss, -40 C, 1.62 V with high MiM, and 40 um slowed
+  ff, 85 C, 1.62 V to 1.94 us.
 - The second-stage load takes its gate from PB2, a filtered copy of PB: an
   nfet_01v8_lvt of 0.42/20 with its gate on VDD (near 1 MOhm) into the load's
   gate capacitance. A transmission gate bypasses it while PARK is high, so PB2
@@ -42,9 +48,10 @@ Circuit
 - During the park (PARK high) a replica of the second stage runs: a pfet copy
   switched in its drain by PARK into an nfet_01v8_lvt diode at the second
   stage's current density. Switches clamp both n1 and CZ (the node between the
-  nulling device and Cc) to it. PARK is also high for the first 0.7 us after
-  EN rises, so start-up begins with n1 and CZ at their level whatever the OTA
-  did before it was powered down.
+  nulling device and Cc) to it. In the front end the controller holds PARK
+  high for 0.8 us after EN rises, so start-up begins with n1 and CZ at their
+  level whatever the OTA did before it was powered down, and for 0.7 us after
+  each rise of RST.
 
 ==========  =========  ===============================================
 Port        Kind       Function
@@ -190,8 +197,10 @@ Prediction against simulation
 -----------------------------
 
 The predictions are ``make sizes`` at the commit that added this note (hand
-formulas on the schematic's operating points). The simulated figures are
-``signoff run signoff/ota.toml`` at the same commit, on the schematic.
+formulas on the schematic's operating points), which the start-up kick did
+not change. The simulated figures are ``signoff run signoff/ota.toml`` at the
+same commit, on the schematic, and the start-up rows again at the commit that
+added the kick and the 0.8 us start-up park.
 
 ==================  =================  =================  =================
 Figure              tt                 ss_hot             ff_cold
@@ -202,8 +211,8 @@ gain at 1.445 V     80.5 / 80.4 dB     76.3 / 75.9 dB     81.2 / 81.1 dB
 gain at 0.25 V      79.1 / 78.9 dB     78.8 / 78.6 dB     79.2 / 78.9 dB
 PM reset            75.7 / 64.9 deg    82.7 / 64.7 deg    69.4 / 63.2 deg
 PM integration      80.5 / 76.2 deg    83.7 / 77.4 deg    77.4 / 74.1 deg
-start-up            1.22 / 1.00 us     1.35 / 1.04 us     1.04 / 1.22 us
-start-up, tail      2.14 / 1.25 us     2.40 / 1.19 us     1.78 / 1.54 us
+start-up            1.22 / 1.13 us     1.35 / 1.18 us     1.04 / 1.36 us
+start-up, tail      2.14 / 1.36 us     2.40 / 1.30 us     1.78 / 1.67 us
 halved
 ==================  =================  =================  =================
 
@@ -217,13 +226,13 @@ in integration OUT at 0.87 V and 1.445 V with the 5 pF hold).
   IN, and the triode nulling device (8.7 kOhm at ss_hot) now puts its zero
   well above the crossover, so it no longer lifts the phase as the earlier
   50 kOhm did.
-- Start-up is 15% to 30% off the prediction in either direction. The
+- Start-up is 8% to 24% off the prediction in either direction. The
   prediction is a fixed 0.3 us of bias start and a settle from 30 mV, while
-  the bench parks n1 and CZ for 0.7 us.
-- With the tail halved the prediction (a GBW-limited settle) is 16% to 100%
-  above the bench. The bench's start-up is now set by how far PB and PB2 have
-  settled when the 0.7 us park ends, and the halved tail takes gate load off
-  PB, so the halved OTA is hardly slower than the good one (see the planted
+  the bench parks n1 and CZ for 0.8 us.
+- With the tail halved the prediction (a GBW-limited settle of 30 mV) is 7%
+  to 85% above the bench. After the 0.8 us park the bench's OTA settles from
+  the clamp's release kick of a few millivolts, not from 30 mV, so the halved
+  OTA is only 0.2 us to 0.3 us slower than the good one (see the planted
   fault below).
 - The gain prediction from gm and gds agrees within 0.5 dB.
 
@@ -244,11 +253,14 @@ Planted fault
 
 ``tests/faults/tail_halved.patch`` halves the tail's W in the schematic and
 in the sizes. It must fail the start-up row on the schematic, and with the
-present OTA it does not: 1.25 us (tt), 1.19 us (ss_hot) and 1.54 us
-(ff_cold) against 2 us. It is listed as a miss in signoff/pending. Start-up is
-set by PB's settling in the park, and the halved tail loads PB less, so the
-fault needs a row that sees the tail itself. That rework belongs with the park
-timing under mismatch.
+present OTA it does not: 1.36 us (tt), 1.30 us (ss_hot) and 1.67 us
+(ff_cold) against 2 us, after the 0.8 us park. It is listed as a miss in
+signoff/pending. With the park of fixed length the faulted start-up is the
+tail's own settling after the clamp opens, which takes about twice as long as
+the good OTA's, but the release kick is only a few millivolts at these
+corners. The front end with the fault fails start-up at ff, 85 C, 1.62 V
+(2.37 us), where the replica's error makes the kick largest (the front-end
+notes, Mismatch bench).
 
 Not covered here
 ----------------

@@ -15,17 +15,12 @@ MOS_PINS = {"n": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
 CAP_PINS = {"c0": (0, -30), "c1": (0, 30)}
 OTA_PINS = ("INM", "INP", "OUT", "EN", "PARK", "IBIAS", "VDD", "VSS")
 PORTS = (("VDD", "iopin"), ("VSS", "iopin"), ("IN", "iopin"), ("OUT", "opin"), ("VREF", "ipin"),
-         ("IBIAS", "iopin"), ("EN", "ipin"), ("RST", "ipin"), ("SEL", "ipin"))
+         ("IBIAS", "iopin"), ("EN", "ipin"), ("RST", "ipin"), ("SEL", "ipin"), ("PARK", "ipin"))
 
 # LOGIC DEVICES
 LOGIC_N = (0.42, 0.15)
 LOGIC_P = (0.84, 0.5)   # PMOS at VDD through power-down keep L of 0.5 um (finding R6)
 
-# PARK ONE-SHOT
-# The park lasts while a MiM node charges from VSS to the next inverter's threshold from a PMOS
-# copy of four IBIAS copies: 0.6 pF, 0.4 uA and about half of VDD give near 0.75 us.
-DELAY_COPIES = 4
-DELAY_CAP = 17          # um, one cap_mim_m3_1
 BANK_UNITS = 50
 BANK_UNIT = 9.85        # um
 
@@ -85,6 +80,13 @@ class Schematic:
         self.mos(f"{name}NA", "nfet_01v8", *LOGIC_N, out, a, f"{name}_M")
         self.mos(f"{name}NB", "nfet_01v8", *LOGIC_N, f"{name}_M", b, "VSS")
 
+    def nand3(self, name, a, b, c, out):
+        for pin, gate in (("PA", a), ("PB", b), ("PC", c)):
+            self.mos(f"{name}{pin}", "pfet_01v8", *LOGIC_P, out, gate, "VDD")
+        self.mos(f"{name}NA", "nfet_01v8", *LOGIC_N, out, a, f"{name}_M")
+        self.mos(f"{name}NB", "nfet_01v8", *LOGIC_N, f"{name}_M", b, f"{name}_L")
+        self.mos(f"{name}NC", "nfet_01v8", *LOGIC_N, f"{name}_L", c, "VSS")
+
     def nor(self, name, a, b, out):
         self.mos(f"{name}PA", "pfet_01v8", *LOGIC_P, f"{name}_M", a, "VDD")
         self.mos(f"{name}PB", "pfet_01v8", *LOGIC_P, out, b, f"{name}_M")
@@ -101,13 +103,12 @@ class Schematic:
 def frontend(sizes):
     """The two-channel front end: OTA, banks, switches and their logic."""
     switches = sizes["switches"]
-    diode = sizes["devices"]["XB0"]
     sheet = Schematic()
     for net, kind in PORTS:
         sheet.port(net, kind)
 
     # OTA AND BANKS
-    sheet.subcircuit("xota", "ota", ["IN", "VREF", "OUT", "EN", "PARK", "IBIAS", "VDD", "VSS"])
+    sheet.subcircuit("xota", "ota", ["IN", "VREF", "OUT", "EN", "PARKI", "IBIAS", "VDD", "VSS"])
     sheet.cap(f"C_RED[{BANK_UNITS - 1}:0]", BANK_UNIT, BANK_UNIT, "RT", "OUT")
     sheet.cap(f"C_IR[{BANK_UNITS - 1}:0]", BANK_UNIT, BANK_UNIT, "IT", "OUT")
 
@@ -127,21 +128,11 @@ def frontend(sizes):
     sheet.inverter("IEN", "EN", "ENB")
     sheet.inverter("IRST", "RST", "RSTB")
 
-    # PARK ONE-SHOT ON RST AND EN RISING
-    # The delay runs from its own PMOS copy, so that the swing of its timing node reaches no bias node.
-    pmos = sizes["devices"]["XBP"]
-    sheet.nand("GON", "RST", "EN", "ON_B")
-    sheet.mos("MDB", diode["model"], diode["w"], diode["l"], "DB", "IBIAS", "VSS", mult=DELAY_COPIES)
-    sheet.mos("MDE", "nfet_01v8", *LOGIC_N, "DPB", "EN", "DB")
-    sheet.mos("MDD", pmos["model"], pmos["w"], pmos["l"], "DPB", "DPB", "VDD")
-    sheet.mos("MDC", pmos["model"], pmos["w"], pmos["l"], "DS", "DPB", "VDD")
-    sheet.mos("MDS", "pfet_01v8", *LOGIC_P, "DLP", "ON_B", "DS")
-    sheet.mos("MDR", "nfet_01v8", *LOGIC_N, "DLP", "ON_B", "VSS")
-    sheet.cap("CDL", DELAY_CAP, DELAY_CAP, "DLP", "VSS")
-    sheet.inverter("IDL1", "DLP", "DLQ")
-    sheet.inverter("IDL2", "DLQ", "DLD")
-    sheet.nor("GPK", "ON_B", "DLD", "PARK")
-    sheet.inverter("IPK", "PARK", "PARKB")
+    # PARK FROM THE CONTROLLER
+    # The controller times the park. It reaches the OTA and the parking switches only while RST and EN are
+    # both high, so an integration is never parked.
+    sheet.nand3("GPK", "PARK", "RST", "EN", "PARKB")
+    sheet.inverter("IPK", "PARKB", "PARKI")
     sheet.nand("GSW", "PARKB", "EN", "PARKSW")
 
     # NON-OVERLAPPING SELECT PHASES

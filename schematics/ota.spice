@@ -1,6 +1,6 @@
 * Two-stage Miller OTA of the front end: pfet_01v8_lvt input pair in an n-well on VDD, nfet_01v8_lvt mirror load
 * and second stage, power-down source switch, MiM compensation with a triode nulling device, IBIAS bias with a
-* filtered gate for the second-stage load, and the park clamp
+* filtered gate for the second-stage load, a start-up kick of the PMOS bias, and the park clamp
 .subckt ota INM INP OUT EN PARK IBIAS VDD VSS
 
 * BIAS
@@ -9,6 +9,11 @@ XB1 BD IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.335 L=2 mult=38 m=38
 XBS PB EN BD VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 mult=1 m=1
 XBP PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=1.5 mult=10 m=10
 XBU PB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 mult=1 m=1
+
+* START-UP KICK: ENB falls as EN rises and pulls PB down through XCK; in power-down ENB returns slowly
+XKN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 mult=1 m=1
+XKP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 mult=1 m=1
+XCK PB ENB sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 
 * FIRST STAGE
 XT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=1.5 mult=19 m=19

@@ -33,10 +33,10 @@ def netlist(tmp_path):
 def test_netlist_holds_the_banks_the_ota_and_the_sized_switches(tmp_path):
     text = netlist(tmp_path)
     sizes = tomllib.loads((ROOT / "design" / "sizes.toml").read_text())["switches"]
-    assert text.splitlines()[1] == ".subckt frontend VDD VSS IN OUT VREF IBIAS EN RST SEL"
+    assert text.splitlines()[1] == ".subckt frontend VDD VSS IN OUT VREF IBIAS EN RST SEL PARK"
     assert len(re.findall(r"^XC_RED\[\d+\] RT OUT sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85", text, re.M)) == 50
     assert len(re.findall(r"^XC_IR\[\d+\] IT OUT sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85", text, re.M)) == 50
-    assert re.search(r"^xota IN VREF OUT EN PARK IBIAS VDD VSS ota$", text, re.M)
+    assert re.search(r"^xota IN VREF OUT EN PARKI IBIAS VDD VSS ota$", text, re.M)
     select = re.search(r"^XMSELR IN SR RT VSS sky130_fd_pr__nfet_01v8 L=(\S+) W=(\S+)", text, re.M)
     assert (float(select[1]), float(select[2])) == (sizes["select"]["l"], sizes["select"]["w"])
     park = re.search(r"^XMPKO OUT PARKSW VREF VSS sky130_fd_pr__nfet_01v8 L=(\S+) W=(\S+)", text, re.M)

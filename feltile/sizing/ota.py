@@ -53,6 +53,11 @@ UNITS = {               # flavour, W, L of one repeated finger
 LOAD_FINGERS = 2
 NULLING = (1.5, 1.25)   # nfet_01v8 on VDD, near 2.5/gm6
 FILTER = (0.42, 20.0)   # nfet_01v8_lvt on VDD from PB to PB2, near 1 MOhm
+# Start-up kick of PB: one cap_mim_m3_1 from PB to an inverse of EN. When EN rises it takes PB most of the
+# way from VDD to its level at once; the 38 IBIAS copies alone left PB short of it at the end of the 0.8 us
+# start-up park at ss, -40 C, 1.62 V. Swept at 25, 32 and 40 um in the mismatch runs of the front-end notes.
+KICK = 32.0             # um
+KICK_PULL_UP = (0.42, 2.0)  # weak PMOS of the inverse: it returns slowly in power-down while PB sits on VDD
 C_GATE = 5e-15          # gate capacitance in weak inversion, per um2
 MIM_UNIT = 22.2         # um, one cap_mim_m3_1 of Cc
 MIM_DENSITY = 2e-15     # F/um2 over W and L grown by 0.15 um, typical
@@ -188,6 +193,9 @@ def size(cc_units, pair_gm_id, second_gm_id, replica_unit=1e-6, clamp=(2.0, 0.15
             "XFP": device("pfet_01v8", 1.0, 0.5, 1),
             "XBS": device("nfet_01v8", 1.0, 0.5, 1),
             "XBU": device("pfet_01v8", 0.42, 0.5, 1),
+            "XKN": device("nfet_01v8", 0.42, 0.15, 1),
+            "XKP": device("pfet_01v8", *KICK_PULL_UP, 1),
+            "XCK": device("cap_mim_m3_1", KICK, KICK, 1),
             "XPI": device("pfet_01v8", 0.42, 0.5, 1),
             "XPN": device("nfet_01v8", 0.42, 0.15, 1),
             "XRP": device(copy_flavour, copy_w, copy_l, copies_needed),
@@ -221,8 +229,11 @@ def schematic_sizes(text):
             w, l = float(values["W"]), float(values["L"])
         except (KeyError, ValueError):
             raise SizingError(f"{name} lacks a numeric W or L: {line}") from None
-        if "cap_mim" in model:
+        if "cap_mim" in model and [net.upper() for net in tokens[1:3]] == ["CZ", "OUT"]:
             caps.append((w, l))
+            continue
+        if "cap_mim" in model:
+            devices[name] = {"model": model[len(tech.KIT_PREFIX):], "w": w, "l": l, "mult": 1, "nets": tokens[1:3]}
             continue
         mult = int(values.get("mult", values.get("m", 1)))
         if values.get("m", str(mult)) != str(mult):

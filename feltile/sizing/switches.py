@@ -28,7 +28,8 @@ STEP = 1.145                            # full scale at the low MiM corner
 HOT = 85.0
 
 # RESET TIMING
-PARK_TIME = 0.7e-6
+PARK_TIME = 0.7e-6                      # s, the controller's park from each rise of RST
+START_PARK = 0.8e-6                     # s, the controller's park from the rise of EN
 PARK_BAND = 10e-3
 SETTLE_TIME = 1.3e-6
 LOOP_TAU = 0.5e-6                       # integrator loop at ss_hot

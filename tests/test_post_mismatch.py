@@ -1,0 +1,148 @@
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+sys.path.insert(0, str(BENCHES))
+US = 1e-6
+VDD = 1.8
+VREF = 0.3
+LEVEL = 0.3004              # settled reset level: VREF plus offset and injection
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+waveform = load("waveform")
+mismatch = load("post_mismatch")
+
+
+def steps(time, spans):
+    """VDD inside each span, 0 outside, with 10 ns edges."""
+    values = np.zeros_like(time)
+    for first, last in spans:
+        values = np.maximum(values, np.interp(time, [first - 0.01 * US, first, last, last + 0.01 * US],
+                                              [0, VDD, VDD, 0], left=0, right=0))
+    return values
+
+
+def frames(red=1.0, ir=1.0, dark_ir=None, residuals=(0.0, 0.0, 0.0, 0.0), windows=3, ir_pulse=True,
+           park_ends=True, end=150 * US):
+    """The bench's sequence: readings in V above VREF, residuals in mV when RST falls."""
+    dark_ir = ir if dark_ir is None else dark_ir
+    r1, r2, r3, r4 = (LEVEL + value * 1e-3 for value in residuals)
+    time = np.arange(0, end, 10e-9)
+    enable = [(20 * US, 48.12 * US), (68.1 * US, 96.22 * US), (116.2 * US, end + US)][:windows]
+    reset = [(0, 22.0 * US), (34.06 * US, 36.06 * US), (48.12 * US, 70.1 * US), (82.16 * US, 84.16 * US),
+             (96.22 * US, end + US)]
+    select = [(34.67 * US, 50 * US), (82.77 * US, 100 * US)]
+    parks = [(20.01, 20.81), (34.07, 34.77), (68.11, 68.91), (82.17, 82.87), (116.21, 117.01)]
+    park = [(first * US, (last if park_ends else 200) * US) for first, last in parks]
+    pulses = [(22.05 * US, 32.05 * US), (36.10 * US, 46.10 * US), (84.20 * US, 94.20 * US)]
+    if not ir_pulse:
+        pulses = pulses[:1]
+    current = -1e-6 * steps(time, pulses) / VDD
+    points = [(0, LEVEL), (21.0, r1), (22.05, r1), (32.05, VREF + red), (34.07, VREF + red), (34.6, LEVEL),
+              (35.5, r2), (36.10, r2), (46.10, VREF + ir), (48.12, VREF + ir), (48.6, LEVEL), (69.0, r3),
+              (82.16, r3), (83.0, LEVEL), (83.6, r4), (84.20, r4), (94.20, VREF + dark_ir), (96.22, VREF + dark_ir),
+              (96.6, LEVEL), (116.6, LEVEL + 5e-3), (117.2, LEVEL)]
+    out = np.interp(time, [t * US for t, _ in points], [v for _, v in points])
+    return (time, out, np.full_like(time, VREF), steps(time, enable), steps(time, reset), steps(time, select),
+            steps(time, park), current)
+
+
+def write(path, vectors):
+    time = vectors[0]
+    columns = []
+    for vector in vectors[1:]:
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns), fmt="%.12e")
+    return path
+
+
+# READINGS
+@pytest.mark.parametrize("ir, expected", [(1.0021, 0.21), (1.0019, 0.19), (0.9979, -0.21)])
+def test_gain_mismatch_just_past_and_inside_the_row(ir, expected):
+    figures = mismatch.measure(*frames(red=1.0, ir=ir))
+    assert figures["gain_mismatch_pct"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_gain_mismatch_reads_against_vref_and_the_step_from_the_fall_of_rst():
+    # a 1 mV reset residual on the infrared channel only: in the reading against VREF it is part of the value,
+    # in the step from the fall of RST it is not
+    figures = mismatch.measure(*frames(red=1.0, ir=1.0, residuals=(0.0, 1.0, 0.0, 1.0)))
+    assert figures["gain_mismatch_pct"] == pytest.approx(0.0, abs=1e-9)
+    step_red, step_ir = 1.0 - (LEVEL - VREF), 1.0 - (LEVEL + 1e-3 - VREF)
+    assert figures["gain_mismatch_step_pct"] == pytest.approx(100 * (step_ir / step_red - 1), abs=1e-6)
+
+
+def test_crosstalk_compares_the_infrared_readings_of_the_two_frames():
+    figures = mismatch.measure(*frames(ir=1.0, dark_ir=1.0006))
+    assert figures["crosstalk_pct"] == pytest.approx(0.06, abs=1e-6)
+
+
+# RESIDUALS, START-UP AND PARKS
+@pytest.mark.parametrize("residuals, worst", [((0.3, 0.0, 0.0, -0.8), 0.8), ((-0.8, 0.0, 0.0, 0.3), 0.8),
+                                              ((0.0, 1.01, -0.99, 0.0), 1.01), ((0.0, -0.99, 1.01, 0.0), 1.01)])
+def test_worst_residual_is_the_largest_magnitude_in_either_order(residuals, worst):
+    figures = mismatch.measure(*frames(residuals=residuals))
+    assert figures["residual_worst_mv"] == pytest.approx(worst, abs=1e-6)
+    assert figures["residual_startup_mv"] == pytest.approx(residuals[0], abs=1e-6)
+    assert figures["residual_reset_mv"] == pytest.approx(residuals[1], abs=1e-6)
+
+
+def test_startup_and_parks_by_hand():
+    figures = mismatch.measure(*frames())
+    # OUT falls from 5 mV at 0.4 us to the level at 1.0 us after the enable, and leaves the 1 mV band at 0.88 us
+    assert figures["startup_us"] == pytest.approx(0.88, abs=0.01)
+    # the parks are drawn 0.80 us and 0.70 us between the tops of 10 ns edges, 10 ns longer at half height
+    assert figures["park_startup_us"] == pytest.approx(0.81, abs=1e-3)
+    assert figures["park_reset_us"] == pytest.approx(0.71, abs=1e-3)
+
+
+# MISSING OR GARBLED INPUTS
+@pytest.mark.parametrize("change, reason", [
+    ({"windows": 2}, "2 enabled windows"),
+    ({"ir_pulse": False}, "does not read both channels"),
+    ({"park_ends": False}, "does not end"),
+    ({"red": 0.2}, "red reading is 0.2000 V, outside"),
+    ({"ir": 1.4}, "infrared reading is 1.4000 V, outside"),
+])
+def test_a_missing_frame_or_reading_gives_no_figure(change, reason):
+    with pytest.raises(mismatch.NoFigure, match=reason):
+        mismatch.measure(*frames(**change))
+
+
+@pytest.mark.parametrize("kind", ["missing", "garbled", "short_row", "nan"])
+def test_script_fails_on_a_bad_file(tmp_path, kind):
+    path = tmp_path / "mismatch.txt"
+    if kind != "missing":
+        write(path, frames())
+        lines = path.read_text().splitlines()
+        bad = {"garbled": "1e-9 0.3 oops", "short_row": "1e-9 0.3 1e-9 0.3", "nan": " ".join(["nan"] * 14)}[kind]
+        lines[100] = bad
+        path.write_text("\n".join(lines) + "\n")
+    done = subprocess.run([sys.executable, str(BENCHES / "post_mismatch.py"), "--file", str(path)],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def test_script_prints_every_figure(tmp_path):
+    path = write(tmp_path / "mismatch.txt", frames(ir=1.0021))
+    done = subprocess.run([sys.executable, str(BENCHES / "post_mismatch.py"), "--file", str(path)],
+                          capture_output=True, text=True, timeout=60)
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert done.returncode == 0
+    assert set(figures) == {"gain_mismatch_pct", "gain_mismatch_step_pct", "crosstalk_pct", "red_v", "ir_v",
+                            "residual_startup_mv", "residual_reset_mv", "residual_worst_mv", "startup_us",
+                            "park_startup_us", "park_reset_us"}
+    assert float(figures["gain_mismatch_pct"]) == pytest.approx(0.21, abs=1e-4)
