@@ -540,7 +540,8 @@ CI at four crossings (the front-end notes, Mismatch bench).
      - A park of fixed length. The faulted start-up then follows the tail's
        settling after the park, but it meets the row at the three corners
        (1.37 us, 1.31 us and 1.67 us at tt, ss_hot and ff_cold) and fails only at ff, 85 C, 1.62 V
-       (2.37 us, where the good design's 40 samples reach 1.89 us).
+       (2.37 us, where the good design's 40 samples reach 1.89 us and the
+       faulted design's 40 samples spread from 1.99 us to 2.69 us).
      - Faults check of signoff/frontend.toml; the crossing in the run outside
        CI.
      - open at the three corners

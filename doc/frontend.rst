@@ -475,6 +475,17 @@ park_reset             0.71 us             0.71 us             0.71 us          
 =====================  ==================  ==================  ==================  ==============
 
 The residual, start-up and crosstalk figures are the worst of the 40 samples.
+
+A hand calculation checks the sense and size of the mean. A residual r on IN
+when RST falls moves r (Cpd + Cin)/Cint onto the bank, with Cpd + Cin near
+11.2 pF, and the step from the fall of RST also loses r itself. The mean
+residuals of the signoff run differ between the reset and the start-up by
+0.198 mV (tt), 0.233 mV (ss_hot) and 0.087 mV (ff_cold), which predicts
+-0.022%, -0.026% and -0.010% for gain_mismatch_pct and -0.042%, -0.047% and
+-0.020% for the step definition. The samples' means are -0.023%, -0.024% and
+-0.011%, and -0.042%, -0.044% and -0.021%. Their standard deviation, 0.011%
+to 0.016%, is the banks' own (about 0.009% from the 20 cap_bank samples of
+the primitives note) with the residuals' spread.
 The parks are 10 ns longer than the controller's pulses, between the half
 levels of the gated park. The planted fault ``tests/faults/unit_removed.patch``
 makes one infrared unit a dummy with both plates on OUT and gives +2.05% at
@@ -496,8 +507,10 @@ ff, 85 C, 1.98 V, high MiM         -0.084% to -0.002%  0.44 mV    1.76 us
 
 Start-up meets 2 us in every sample at ff, 85 C, 1.62 V, the crossing the
 review found slowest. There the halved-tail fault starts up in 2.37 us
-without mismatch, above the 1.89 us of the worst good sample, while at the
-three corners it starts up in 1.31 us to 1.67 us and passes. The crosstalk
+without mismatch, above the 1.89 us of the worst good sample, and in 1.99 us
+to 2.69 us over the same 40 samples, so one faulted sample in 40 meets the
+row. At the three corners the fault starts up in 1.31 us to 1.67 us and
+passes. The crosstalk
 case held at every crossing to 0.0007%.
 
 Results on the schematic
