@@ -540,8 +540,8 @@ CI at four crossings (the front-end notes, Mismatch bench).
      - A park of fixed length. The faulted start-up then follows the tail's
        settling after the park, but it meets the row at the three corners
        (1.37 us, 1.31 us and 1.67 us at tt, ss_hot and ff_cold) and fails only at ff, 85 C, 1.62 V
-       (2.37 us, where the good design's 40 samples reach 1.89 us and the
-       faulted design's 40 samples spread from 1.99 us to 2.69 us).
+       (2.36 us, where the good design's 40 samples reach 1.89 us and the
+       faulted design's 40 samples spread from 1.99 us to 2.68 us).
      - Faults check of signoff/frontend.toml; the crossing in the run outside
        CI.
      - open at the three corners
@@ -581,4 +581,69 @@ Cases that held in that review: start-up after a full-scale reading (1.89 us
 at most) and the crosstalk case, dark red against full-scale red before the
 same infrared reading (under 0.001%). Both now run in every sample of the
 mismatch bench (rows startup_samples and crosstalk).
+
+
+Review of the park change
+-------------------------
+
+A review with no part in the controller's park, the SEL rule and the kick of
+PB then worked cases on the committed schematic in
+ngspice 45 with ``ngbehavior=hsa``, mismatch samples 1 to 40 and the mismatch
+bench's frames with the park timing, the wiring and the hold as parameters
+(decks under ``build/review_park``, outside CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 19 14
+
+   * - Find
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - P1
+     - A park that ends near the fall of RST releases IN from VREF with no
+       time to settle. At ff, 85 C, 1.62 V a reset park of 1.2 us left
+       2.01 mV at RST fall (seed 16), and one held past the fall left
+       3.48 mV and -0.63% to +0.26% of gain mismatch at 3 sigma. The notes
+       gave no rule, and the SEL rule read against PARK alone allowed a SEL
+       change after RST fell (-1.00%).
+     - major
+     - PARK falls at least 1.1 us before RST falls. SEL changes while EN is
+       low, or while PARK, RST and EN are high and 0.1 us before PARK falls.
+     - tests/test_park_timing.py holds every front-end bench to the rules,
+       with a case just past each.
+     - fixed as a rule of the controller
+   * - P2
+     - A 5 pF hold closed onto OUT only for the 2 us sample moved the red
+       reading by 24.1 mV (2.1%) at ss_hot when it held 0.3 V before, and one
+       hold for both channels gave +2.11% of crosstalk and -2.09% of gain
+       mismatch. The benches had read OUT with no hold.
+     - major
+     - Each channel's hold tracks OUT from the fall of RST to its sample
+       instant (the front-end notes, Park timing, and the modulator notes).
+     - Mismatch bench with 2 pF of wiring and a hold for each channel, the
+       infrared holds starting frame A and frame B from 0.3 V and from a
+       full-scale reading (row crosstalk). The linearity bench gets its holds
+       with its rebuild in the product's frames.
+     - fixed in the mismatch bench; linearity open
+   * - P3
+     - The kick's bottom plate needs about 1 us to return. After 0.5 us and
+       0.3 us of power-down, start-up at ss, -40 C, 1.62 V with high MiM took
+       1.92 us and 2.43 us (seed 36).
+     - minor
+     - EN stays low for at least 1 us between frames.
+     - tests/test_park_timing.py (EN low for 0.88 us fails).
+     - fixed as a rule of the controller
+
+Cases that held in that review: start-up parks 0.1 us longer and shorter
+(1.95 us and 1.61 us at most over 40 samples at ff, 85 C, 1.62 V and at ss,
+-40 C, 1.62 V), reset parks of 0.6 us and 0.8 us, PARK rising up to 0.1 us
+late (0.2 us late fails by 0.007 mV), SEL at its latest instant (under 1 uV of
+injection), the kick at ff, 85 C, 1.98 V (PB 107 mV under its level for about
+50 ns, within 3 mV when the park ends, 40 samples with start-up at most
+1.76 us), PB 108 mV above VDD at most when EN falls, power-down of 1 us to
+10 us after a full-scale reading, and PSRR at 10 kHz, which the kick raises
+by 0.3 dB to 2.1 dB.
 

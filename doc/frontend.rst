@@ -329,13 +329,35 @@ from the controller gives each its own length and no spread.
   1.4 us gave up to 1.99 us, 2.17 us and 2.37 us at ff, 85 C, 1.62 V.
 - The reset park is the 0.7 us for which the sizing code sizes the OUT
   parking switch and the replica (the sizing note).
-- SEL may change while PARK is high, and at least 0.1 us before it falls.
-  While IN is parked, the select switches' charge goes to VREF. In the
+- PARK falls at least 1.1 us before RST falls, at the start-up and in every
+  reset (1.2 us and 1.3 us with the controller's lengths). The gated park
+  ends when RST falls at the latest, but a park that ends close to it
+  releases IN from VREF with no time to settle to the OTA's own level. At
+  ff, 85 C, 1.62 V a reset park that ended 1.0 us before RST fell left up to
+  0.94 mV in 40 samples, one that ended 0.8 us before left 2.01 mV, and a
+  park held past the fall of RST left up to 3.48 mV and -0.63% of gain
+  mismatch at 3 sigma.
+- EN stays low for at least 1 us between frames. The kick's bottom plate
+  returns through the weak PMOS in about 1 us, and after 0.5 us and 0.3 us
+  of power-down the start-up at ss, -40 C, 1.62 V with high MiM took 1.92 us
+  and 2.43 us.
+- SEL changes while EN is low, or while PARK, RST and EN are all high and at
+  least 0.1 us before PARK falls. While IN is parked, the select switches'
+  charge goes to VREF. In the
   mismatch runs at ff, 85 C, 1.62 V, ss_hot and ff_cold (seeds 0, 1, 16
   and 23), SEL changing 0.05 us or 0.6 us after RST rose left the same reset
   residual to 0.001 mV. Changing it at 1.0 us or 1.5 us, after the park, moved
   the residual by up to 0.40 mV. The mismatch bench changes SEL 0.6 us after
   RST rises, the latest that the rule allows.
+- The hold of each channel tracks OUT from the fall of RST before its
+  integration to the instant it samples. A hold closed only for the 2 us
+  sample brings its old voltage onto OUT too late to settle. A hold left at
+  0.3 V moved the red reading by 24.1 mV (2.1%) at ss_hot, and one hold
+  shared by both channels gave +2.11% of crosstalk. Closed from the fall of
+  RST, the hold's charge settles during the integration.
+
+The benches check these rules in their own sources (tests/test_park_timing.py,
+which reads each front-end deck).
 
 Benches
 -------
@@ -436,6 +458,9 @@ parks. Each run is one mismatch sample and holds three parts, each after
 
 - Frame A: start-up, red 1 uA for 10 us, the 2 us sample, the 2 us reset with
   SEL changing 0.6 us after RST rises, infrared 1 uA for 10 us, the sample.
+  OUT carries 2 pF of wiring and a 5 pF hold for each channel (a switch of
+  1 kOhm), closed from the fall of RST to the instant it samples. The red
+  hold starts frame A from 0.3 V, and every hold keeps its last reading.
 - Frame B: the same with the red channel dark.
 - A start-up held in reset for 32 us, which gives the settled reset level and
   the start-up time after a full-scale infrared reading.
@@ -466,10 +491,10 @@ bench, on the schematic, 40 samples at each corner:
 Row                    tt                  ss_hot              ff_cold             Limit
 =====================  ==================  ==================  ==================  ==============
 mismatch (3 sigma)     -0.059% to +0.014%                                          0.2%
-mismatch_corners                           -0.071% to +0.024%  -0.044% to +0.022%  0.2% (own)
-reset_residual         0.23 mV             0.29 mV             0.14 mV             1 mV (own)
-startup_samples        1.42 us             1.26 us             1.48 us             2 us (own)
-crosstalk              -0.0002%            -0.0003%            -0.0001%            0.05% (own)
+mismatch_corners                           -0.070% to +0.022%  -0.043% to +0.023%  0.2% (own)
+reset_residual         0.21 mV             0.29 mV             0.15 mV             1 mV (own)
+startup_samples        1.43 us             1.27 us             1.48 us             2 us (own)
+crosstalk              -0.0003%            -0.0004%            -0.0002%            0.05% (own)
 park_startup           0.81 us             0.81 us             0.81 us             stretch
 park_reset             0.71 us             0.71 us             0.71 us             stretch
 =====================  ==================  ==================  ==================  ==============
@@ -480,11 +505,11 @@ A hand calculation checks the sense and size of the mean. A residual r on IN
 when RST falls moves r (Cpd + Cin)/Cint onto the bank, with Cpd + Cin near
 11.2 pF, and the step from the fall of RST also loses r itself. The mean
 residuals of the signoff run differ between the reset and the start-up by
-0.198 mV (tt), 0.233 mV (ss_hot) and 0.087 mV (ff_cold), which predicts
--0.022%, -0.026% and -0.010% for gain_mismatch_pct and -0.042%, -0.047% and
--0.020% for the step definition. The samples' means are -0.023%, -0.024% and
--0.011%, and -0.042%, -0.044% and -0.021%. Their standard deviation, 0.011%
-to 0.016%, is the banks' own (about 0.009% from the 20 cap_bank samples of
+0.197 mV (tt), 0.236 mV (ss_hot) and 0.084 mV (ff_cold), which predicts
+-0.022%, -0.027% and -0.009% for gain_mismatch_pct and -0.042%, -0.047% and
+-0.019% for the step definition. The samples' means are -0.023%, -0.024% and
+-0.010%, and -0.042%, -0.045% and -0.019%. Their standard deviation, 0.011%
+to 0.015%, is the banks' own (about 0.009% from the 20 cap_bank samples of
 the primitives note) with the residuals' spread.
 The parks are 10 ns longer than the controller's pulses, between the half
 levels of the gated park. The planted fault ``tests/faults/unit_removed.patch``
@@ -498,17 +523,17 @@ sample):
 =================================  ==================  =========  =========
 Crossing                           mismatch, 3 sigma   residual   start-up
 =================================  ==================  =========  =========
-ff, 85 C, 1.62 V, high MiM         -0.102% to -0.003%  0.80 mV    1.89 us
-ss, -40 C, 1.62 V, high MiM        -0.043% to +0.035%  0.09 mV    1.37 us
-ss, 85 C, 1.62 V, high MiM         -0.087% to +0.034%  0.37 mV    1.37 us
-tt, 1.62 V                         -0.063% to +0.017%  0.24 mV    1.36 us
-ff, 85 C, 1.98 V, high MiM         -0.084% to -0.002%  0.44 mV    1.76 us
+ff, 85 C, 1.62 V, high MiM         -0.103% to -0.004%  0.77 mV    1.89 us
+ss, -40 C, 1.62 V, high MiM        -0.042% to +0.033%  0.09 mV    1.37 us
+ss, 85 C, 1.62 V, high MiM         -0.085% to +0.032%  0.37 mV    1.37 us
+tt, 1.62 V                         -0.063% to +0.016%  0.22 mV    1.38 us
+ff, 85 C, 1.98 V, high MiM         -0.085% to -0.003%  0.40 mV    1.76 us
 =================================  ==================  =========  =========
 
 Start-up meets 2 us in every sample at ff, 85 C, 1.62 V, the crossing the
-review found slowest. There the halved-tail fault starts up in 2.37 us
+review found slowest. There the halved-tail fault starts up in 2.36 us
 without mismatch, above the 1.89 us of the worst good sample, and in 1.99 us
-to 2.69 us over the same 40 samples, so one faulted sample in 40 meets the
+to 2.68 us over the same 40 samples, so one faulted sample in 40 meets the
 row. At the three corners the fault starts up in 1.31 us to 1.67 us and
 passes. The crosstalk
 case held at every crossing to 0.0007%.

@@ -45,6 +45,12 @@ modulator takes charge from it on every cycle as well.
   integrator. Half a clock less two non-overlap gaps of 20 ns is 570 ns, so
   the buffer's GBW must be 2.75 MHz or more in unity gain.
 
+Each channel's hold tracks OUT from the fall of RST before its integration to
+the instant it samples, 2 us after the current stops. Its old voltage then
+reaches OUT early in the integration and settles before the reading. The
+converter reads the held OUT against VREF, so a channel's reading is OUT less
+VREF at that instant, the figure of the front end's mismatch bench.
+
 The sample-and-hold has its own budget:
 
 ==============  =================================================================

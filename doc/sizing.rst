@@ -259,7 +259,7 @@ signoff/pending. With the park of fixed length the faulted start-up is the
 tail's own settling after the clamp opens, which takes about twice as long as
 the good OTA's, but the release kick is only a few millivolts at these
 corners. The front end with the fault fails start-up at ff, 85 C, 1.62 V
-(2.37 us), where the replica's error makes the kick largest (the front-end
+(2.36 us), where the replica's error makes the kick largest (the front-end
 notes, Mismatch bench).
 
 Not covered here

@@ -13,6 +13,8 @@ import noise  # noqa: E402
 DECKS = ["startup.sp", "linearity.sp", "swing.sp", "mismatch.sp"]
 TOLERANCE = 20e-9           # s, edge times against the controller's lengths
 SEL_LEAD = 0.1e-6           # s, SEL changes at least this long before the park ends
+RELEASE = 1.1e-6            # s, the park ends at least this long before RST falls
+POWER_DOWN = 1e-6           # s, least time with EN low between frames
 SUFFIX = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "m": 1e-3}
 
 
@@ -85,6 +87,17 @@ def park_faults(deck):
             faults.append(f"the park at {1e6 * start:.3f} us lasts {1e6 * (fall - matched[0]):.3f} us")
     if len(rises) != len(starts) + len(resets):
         faults.append(f"{len(rises)} parks for {len(starts) + len(resets)} starts and resets")
+    for release in edges(reset, False):
+        if level(enable, release) < 0.5:
+            continue
+        ends = [fall for fall in falls if fall <= release + TOLERANCE]
+        if ends and release - ends[-1] < RELEASE - 1e-12:
+            faults.append(f"the park ends {1e6 * (release - ends[-1]):.3f} us before RST falls at "
+                          f"{1e6 * release:.3f} us")
+    for fall in edges(enable, False):
+        later = [rise for rise in edges(enable, True) if rise > fall]
+        if later and later[0] - fall < POWER_DOWN:
+            faults.append(f"EN is low for {1e6 * (later[0] - fall):.3f} us from {1e6 * fall:.3f} us")
     for change in edges(select, True) + edges(select, False):
         if level(enable, change) < 0.5:
             continue
@@ -111,6 +124,9 @@ MISMATCH = (ROOT / "benches" / "mismatch.sp").read_text()
     (("tsu=0.8u", "tsu=0.83u"), "lasts 0.840 us"),
     (("tsel=0.6u", "tsel=0.61u"), "within 0.1 us of its end"),
     (("tsel=0.6u", "tsel=1.5u"), "outside a park"),
+    (("trp=0.7u", "trp=0.91u"), "the park ends 1.080 us before RST falls"),
+    (("tsu=0.8u", "tsu=0.91u"), "the park ends 1.080 us before RST falls"),
+    (("68.10u 0 68.11u {vdd}", "49.00u 0 49.01u {vdd}"), "EN is low for 0.880 us"),
 ])
 def test_a_park_or_sel_just_past_the_rule_is_found(change, fault):
     assert any(fault in line for line in park_faults(MISMATCH.replace(*change)))

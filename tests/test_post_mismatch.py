@@ -1,4 +1,3 @@
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -8,21 +7,12 @@ import pytest
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 sys.path.insert(0, str(BENCHES))
+import post_mismatch as mismatch  # noqa: E402
+
 US = 1e-6
 VDD = 1.8
 VREF = 0.3
 LEVEL = 0.3004              # settled reset level: VREF plus offset and injection
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-waveform = load("waveform")
-mismatch = load("post_mismatch")
 
 
 def steps(time, spans):
