@@ -313,7 +313,7 @@ copy of IBIAS to an inverter's threshold. Its length followed the MiM corner,
 the supply and the mismatch of its small mirror. Under mismatch at ff_cold
 the reset park spread from 0.81 us to 1.55 us (sigma 0.18 us), which left as
 little as 0.45 us of settling after the clamp opened, and the red/IR gain
-mismatch reached +0.261% at 3 sigma (finding S2 of the design review). A
+mismatch reached +0.261% at 3 sigma (finding M1 of the design review). A
 shorter timing capacitor helped the reset but spread the start-up residual,
 because the start-up and the reset want parks of different length. A park
 from the controller gives each its own length and no spread.
@@ -343,9 +343,8 @@ from the controller gives each its own length and no spread.
   and 2.43 us.
 - SEL changes while EN is low, or while PARK, RST and EN are all high and at
   least 0.1 us before PARK falls. While IN is parked, the select switches'
-  charge goes to VREF. In the
-  mismatch runs at ff, 85 C, 1.62 V, ss_hot and ff_cold (seeds 0, 1, 16
-  and 23), SEL changing 0.05 us or 0.6 us after RST rose left the same reset
+  charge goes to VREF. In the mismatch runs at ff, 85 C, 1.62 V, ss_hot and
+  ff_cold (seeds 0, 1, 16 and 23), SEL changing 0.05 us or 0.6 us after RST rose left the same reset
   residual to 0.001 mV. Changing it at 1.0 us or 1.5 us, after the park, moved
   the residual by up to 0.40 mV. The mismatch bench changes SEL 0.6 us after
   RST rises, the latest that the rule allows.
@@ -356,8 +355,9 @@ from the controller gives each its own length and no spread.
   shared by both channels gave +2.11% of crosstalk. Closed from the fall of
   RST, the hold's charge settles during the integration.
 
-The benches check these rules in their own sources (tests/test_park_timing.py,
-which reads each front-end deck).
+The park, SEL and EN sources of every front-end bench are held to the rules on
+the park's length and end, the SEL change and the power-down by
+tests/test_park_timing.py, which reads each deck.
 
 Benches
 -------
@@ -480,7 +480,10 @@ and 0.26% by the other while the one-shot set the park.
 The script also prints crosstalk_pct (the infrared reading of frame B against
 that of frame A), the four residuals when RST falls against the settled
 reset level (residual_worst_mv is the largest magnitude), startup_us as the
-startup bench defines it, and the lengths of the parks that reach the OTA. A
+startup bench defines it, and the lengths of the parks that reach the OTA.
+Without mismatch at tt its start-up after a full-scale reading is 1.14 us,
+beside 1.12 us from the startup bench, which starts from a DC point with
+20 nA into IN. A
 sample gives no figure when a frame, a reading or a park end is missing, or a
 full-scale reading lies outside 0.7 V to 1.3 V.
 
