@@ -78,6 +78,7 @@ def frame(time, out, vref, rst, sel, park, currents, span):
     falls = [t for t in edges(time, rst, half, False) if first < t < last]
     if len(falls) != 2:
         raise NoFigure(f"the frame from {1e6 * first:.2f} us has {len(falls)} falls of RST, expected 2")
+    rises = edges(time, rst, half, True)
     inside = [(start, stop) for start, stop in currents if first < start < last]
     readings = {}
     for start, stop in inside:
@@ -90,6 +91,8 @@ def frame(time, out, vref, rst, sel, park, currents, span):
         hold = stop + READ_DELAY
         if hold > last:
             raise NoFigure(f"the {channel} reading at {1e6 * hold:.2f} us is after the frame ends")
+        if any(stop < rise <= hold for rise in rises):
+            raise NoFigure(f"the {channel} reading at {1e6 * hold:.2f} us comes after RST rises")
         readings[channel] = {"reading": at(time, out, hold) - at(time, vref, hold),
                              "step": at(time, out, hold) - at(time, out, fall)}
     parks = widths(time, park, first, last)

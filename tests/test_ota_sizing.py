@@ -130,6 +130,14 @@ def test_a_changed_finger_count_is_found():
     assert any("mult" in line for line in ota.differences(sizes, text))
 
 
+def test_a_changed_kick_capacitor_is_found_and_not_counted_in_cc():
+    sizes = tomllib.loads(SIZES.read_text())
+    text = SCHEMATIC.read_text().replace("XCK PB ENB sky130_fd_pr__cap_mim_m3_1 W=32 L=32",
+                                         "XCK PB ENB sky130_fd_pr__cap_mim_m3_1 W=31 L=32")
+    found = ota.differences(sizes, text)
+    assert found == ["XCK w: schematic 31.0, sizes 32.0"]
+
+
 def test_a_device_without_w_is_refused():
     with pytest.raises(ota.SizingError, match="W or L"):
         ota.schematic_sizes("XA D G S B sky130_fd_pr__nfet_01v8 L=1\n")

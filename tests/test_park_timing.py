@@ -19,7 +19,7 @@ SUFFIX = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "m": 1e-3}
 
 
 def value(token, params):
-    token = token.strip("{}").replace("{vdd}", "1")
+    token = token.strip("{}")
     expression = re.sub(r"(\d+(?:\.\d*)?)([unpm])\b", lambda m: f"({m[1]}*{SUFFIX[m[2]]})", token)
     return float(eval(expression, {}, dict(params, vdd=1.0)))
 

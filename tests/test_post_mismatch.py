@@ -25,13 +25,13 @@ def steps(time, spans):
 
 
 def frames(red=1.0, ir=1.0, dark_ir=None, residuals=(0.0, 0.0, 0.0, 0.0), windows=3, ir_pulse=True,
-           park_ends=True, end=150 * US):
+           park_ends=True, reset_at=34.07, end=150 * US):
     """The bench's sequence: readings in V above VREF, residuals in mV when RST falls."""
     dark_ir = ir if dark_ir is None else dark_ir
     r1, r2, r3, r4 = (LEVEL + value * 1e-3 for value in residuals)
     time = np.arange(0, end, 10e-9)
     enable = [(20 * US, 48.12 * US), (68.1 * US, 96.22 * US), (116.2 * US, end + US)][:windows]
-    reset = [(0, 22.0 * US), (34.06 * US, 36.06 * US), (48.12 * US, 70.1 * US), (82.16 * US, 84.16 * US),
+    reset = [(0, 22.0 * US), (reset_at * US, 36.06 * US), (48.12 * US, 70.1 * US), (82.16 * US, 84.16 * US),
              (96.22 * US, end + US)]
     select = [(34.67 * US, 50 * US), (82.77 * US, 100 * US)]
     parks = [(20.01, 20.81), (34.07, 34.77), (68.11, 68.91), (82.17, 82.87), (116.21, 117.01)]
@@ -105,6 +105,7 @@ def test_startup_and_parks_by_hand():
     ({"park_ends": False}, "does not end"),
     ({"red": 0.2}, "red reading is 0.2000 V, outside"),
     ({"ir": 1.4}, "infrared reading is 1.4000 V, outside"),
+    ({"reset_at": 34.0}, "comes after RST rises"),
 ])
 def test_a_missing_frame_or_reading_gives_no_figure(change, reason):
     with pytest.raises(mismatch.NoFigure, match=reason):
