@@ -2,93 +2,76 @@ import sys
 
 import numpy as np
 
+import post_linearity_chained as chained
+import post_mismatch
 import waveform
 from waveform import NoFigure
 
 FILE = "linearity.txt"
-PULSES = 7
-DETECT = 0.0025             # of the largest current, a quarter of the 10 nA pulse
-READ_DELAY = 2e-6           # s after the current stops
-RESET_LEAD = 0.05e-6        # s before the current starts
-FULL_SCALE = (0.7, 1.3)     # V, accepted step of the largest pulse
+VECTORS = 6                 # OUT, VREF, EN, RST, SEL, the photocurrent
+FRAMES = 7
+SAME_CURRENT = 0.01         # relative, red and infrared currents of one frame
+FULL_SCALE = (0.7, 1.3)     # V, accepted reading of the largest current
 SPAN = 1.0                  # V, INL is in % of this
 
 
-def crossings(time, values, level, first, last):
-    times = []
-    for k in range(first, last):
-        low, high = sorted((values[k], values[k + 1]))
-        if low < level <= high and values[k] != values[k + 1]:
-            times.append(time[k] + (level - values[k]) / (values[k + 1] - values[k]) * (time[k + 1] - time[k]))
-    return times
-
-
-# PULSES
-def find_pulses(time, current):
-    # The sign of the source current depends on how the deck names it, so pulses are taken in the direction
-    # of the largest magnitude.
-    current = current if current.max() >= -current.min() else -current
-    peak = current.max()
-    if peak <= 0:
-        raise NoFigure("the photocurrent column is zero throughout")
-
-    on = current > DETECT * peak
-    if on[0] or on[-1]:
-        raise NoFigure("a current pulse runs past the start or end of the file")
-    starts = np.flatnonzero(~on[:-1] & on[1:]) + 1
-    stops = np.flatnonzero(on[:-1] & ~on[1:])
-
-    pulses = []
-    for first, last in zip(starts, stops):
-        amplitude = float(np.median(current[first:last + 1]))
-        edges = crossings(time, current, amplitude / 2, first - 1, last + 1)
-        if not edges:
-            raise NoFigure(f"the pulse near {1e6 * time[first]:.2f} us has no edges at half its median")
-        pulses.append((edges[0], edges[-1], amplitude))
-    return pulses
-
-
-def step_name(amplitude):
-    nano = round(amplitude * 1e9)
-    return f"step_{nano // 1000}ua_v" if nano % 1000 == 0 else f"step_{nano}na_v"
-
-
-# LINEARITY
-def measure(time, out, current):
-    pulses = find_pulses(time, current)
-    if len(pulses) != PULSES:
-        raise NoFigure(f"{len(pulses)} current pulses in the file, expected {PULSES}")
-
-    steps = {}
-    amplitudes = []
-    for start, stop, amplitude in pulses:
-        before, after = start - RESET_LEAD, stop + READ_DELAY
-        if before < time[0] or after > time[-1]:
-            raise NoFigure(f"the {1e9 * amplitude:.0f} nA step is not read inside the file")
-        name = step_name(amplitude)
-        if name in steps:
-            raise NoFigure(f"two pulses of {1e9 * amplitude:.0f} nA")
-        steps[name] = float(np.interp(after, time, out) - np.interp(before, time, out))
-        amplitudes.append(amplitude)
-
-    order = np.argsort(amplitudes)
-    currents = np.array(amplitudes)[order]
-    values = np.array(list(steps.values()))[order]
-    if not FULL_SCALE[0] <= values[-1] <= FULL_SCALE[1]:
-        raise NoFigure(f"the {1e9 * currents[-1]:.0f} nA step is {values[-1]:.4f} V, "
+def endpoint_inl_pct(currents, readings, channel):
+    """Largest deviation from the line through the least and greatest current, in % of SPAN."""
+    order = np.argsort(currents)
+    currents, readings = np.asarray(currents)[order], np.asarray(readings)[order]
+    if not FULL_SCALE[0] <= readings[-1] <= FULL_SCALE[1]:
+        raise NoFigure(f"the {channel} reading of {1e9 * currents[-1]:.0f} nA is {readings[-1]:.4f} V, "
                        f"outside {FULL_SCALE[0]} V to {FULL_SCALE[1]} V")
-    if np.any(np.diff(values) <= 0):
-        raise NoFigure("the steps do not rise with the current")
+    if np.any(np.diff(readings) <= 0):
+        raise NoFigure(f"the {channel} readings do not rise with the current")
+    line = readings[0] + (currents - currents[0]) * (readings[-1] - readings[0]) / (currents[-1] - currents[0])
+    return float(100 * np.max(np.abs(readings - line)) / SPAN)
 
-    # deviation from the end-point line
-    line = values[0] + (currents - currents[0]) * (values[-1] - values[0]) / (currents[-1] - currents[0])
-    inl = 100 * np.max(np.abs(values - line)) / SPAN
 
-    return steps | {"inl_pct": float(inl)}
+# FRAMES
+def frame(time, out, vref, rst, sel, pulses, span):
+    """Red and infrared readings of one enabled window, OUT less VREF when each hold samples."""
+    first, last = span
+    half = rst.max() / 2
+    rises = post_mismatch.edges(time, rst, half, True)
+    inside = [pulse for pulse in pulses if first < pulse[0] < last]
+    if len(inside) != 2:
+        raise NoFigure(f"the frame from {1e6 * first:.2f} us has {len(inside)} currents, expected 2")
+    readings = {}
+    for start, stop, amplitude in inside:
+        channel, hold = post_mismatch.sample(time, sel, rises, (start, stop), span, readings)
+        readings[channel] = (amplitude, post_mismatch.at(time, out, hold) - post_mismatch.at(time, vref, hold))
+    if set(readings) != {"red", "ir"}:
+        raise NoFigure(f"the frame from {1e6 * first:.2f} us does not read both channels")
+    (red, _), (ir, _) = readings["red"], readings["ir"]
+    if abs(ir - red) > SAME_CURRENT * max(red, ir):
+        raise NoFigure(f"the frame from {1e6 * first:.2f} us has {1e9 * red:.1f} nA on red "
+                       f"and {1e9 * ir:.1f} nA on infrared")
+    return readings
+
+
+def measure(time, out, vref, enable, rst, sel, current):
+    spans = post_mismatch.windows(time, enable)
+    if len(spans) != FRAMES:
+        raise NoFigure(f"{len(spans)} enabled windows in the file, expected {FRAMES}")
+    pulses = chained.find_pulses(time, current)
+    frames = [frame(time, out, vref, rst, sel, pulses, span) for span in spans]
+
+    figures, inl = {}, {}
+    for channel in ("red", "ir"):
+        currents = [readings[channel][0] for readings in frames]
+        values = [readings[channel][1] for readings in frames]
+        if len({chained.step_name(amplitude) for amplitude in currents}) != FRAMES:
+            raise NoFigure(f"two {channel} currents of the same size")
+        inl[channel] = endpoint_inl_pct(currents, values, channel)
+        for amplitude, value in sorted(zip(currents, values)):
+            figures[chained.step_name(amplitude).replace("step", channel)] = value
+    return {"inl_pct": max(inl.values()), "inl_red_pct": inl["red"], "inl_ir_pct": inl["ir"]} | figures
 
 
 def main(argv=None):
-    return waveform.main(argv, "INL from the linearity bench's waveform.", FILE, 2, measure, "inl_pct")
+    return waveform.main(argv, "INL of each channel from the linearity bench's product frames.", FILE, VECTORS,
+                         measure, "inl_pct")
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -71,6 +71,20 @@ def ratio_pct(value, reference, what):
 
 
 # FRAMES
+def sample(time, sel, rises, pulse, span, readings):
+    """Channel of a current by SEL, and the instant its hold samples OUT, inside the frame and before RST rises."""
+    (start, stop), (first, last) = pulse, span
+    channel = "ir" if at(time, sel, (start + stop) / 2) > sel.max() / 2 else "red"
+    if channel in readings:
+        raise NoFigure(f"two {channel} currents in the frame from {1e6 * first:.2f} us")
+    hold = stop + READ_DELAY
+    if hold > last:
+        raise NoFigure(f"the {channel} reading at {1e6 * hold:.2f} us is after the frame ends")
+    if any(stop < rise <= hold for rise in rises):
+        raise NoFigure(f"the {channel} reading at {1e6 * hold:.2f} us comes after RST rises")
+    return channel, hold
+
+
 def frame(time, out, vref, rst, sel, park, currents, span):
     """Readings, residuals and parks of one enabled window."""
     first, last = span
@@ -82,17 +96,10 @@ def frame(time, out, vref, rst, sel, park, currents, span):
     inside = [(start, stop) for start, stop in currents if first < start < last]
     readings = {}
     for start, stop in inside:
-        channel = "ir" if at(time, sel, (start + stop) / 2) > sel.max() / 2 else "red"
-        if channel in readings:
-            raise NoFigure(f"two {channel} currents in the frame from {1e6 * first:.2f} us")
+        channel, hold = sample(time, sel, rises, (start, stop), span, readings)
         fall = max([t for t in falls if t < start], default=None)
         if fall is None:
             raise NoFigure(f"the current at {1e6 * start:.2f} us starts before RST falls")
-        hold = stop + READ_DELAY
-        if hold > last:
-            raise NoFigure(f"the {channel} reading at {1e6 * hold:.2f} us is after the frame ends")
-        if any(stop < rise <= hold for rise in rises):
-            raise NoFigure(f"the {channel} reading at {1e6 * hold:.2f} us comes after RST rises")
         readings[channel] = {"reading": at(time, out, hold) - at(time, vref, hold),
                              "step": at(time, out, hold) - at(time, out, fall)}
     parks = widths(time, park, first, last)

@@ -171,9 +171,9 @@ notes.
        was the park and settle run of the OTA at ss_hot and the ss cold
        crossing. Step 5: a reset-settling bench after a full-scale red
        reading, and the mismatch and linearity benches. Step 7: crossings.
-     - OTA part met on the schematic, and the front end's linearity bench
-       runs its steps through this reset (the park is the front end's own
-       one-shot); the crosstalk case is pending
+     - met on the schematic: row ota_park, the mismatch bench's crosstalk
+       and reset_residual rows, and the linearity bench's frames through
+       this reset with the controller's park
    * - 2
      - In power-down Cc holds the gate of the second-stage NMOS, which stays on
        and draws microamps from VREF through the parking switch, IN, the reset
@@ -184,9 +184,12 @@ notes.
        VREF current is printed beside the VDD figures, and the supply bench
        adds a dark frame with OUT near 0.30 V when EN falls.
      - OTA schematic with the source switch, whose drop (3.7 mV at ss_hot) is
-       in row ota_gain_low. Step 5: supply bench
-       with the VREF current and the dark frame.
-     - source switch built; the VREF current and dark frame are pending
+       in row ota_gain_low. Supply bench with the VREF currents and the dark
+       frame, own row vref_off (10 nA, 0.33 nA to 0.42 nA at the three
+       corners). tests/faults/source_switch_closed.patch gives 9.2 uA to
+       10.7 uA there and fails the row, while the 1 uA frame's VREF figure
+       moves by less than 0.1 nA.
+     - met on the schematic
    * - 3
      - No block holds OUT for the 5 ms of a conversion, while OUT is parked
        again within every 1 ms frame. A passive hold on 2 pF loses 2.5 mV
@@ -210,7 +213,9 @@ notes.
        (supply, linearity, startup and swing as listed in the front-end
        notes), with results in doc/corners.rst.
      - Step 7: crossing runs.
-     - not built yet; listed as pending
+     - supply, linearity, startup, swing and mismatch ran once at the
+       crossings (front-end notes, Crossings run once); swing at 1.62 V is
+       finding N3; listed as pending
    * - 5
      - The reused OTA has a time constant of 0.32 us against a half clock of
        0.61 us at 819.2 kHz. Input- and bit-dependent charge errors pass the
@@ -282,7 +287,8 @@ ac_ss_cold_25p).
      - Step 5: linearity and mismatch benches through the hold. Row
        ota_pm_int has the 5 pF hold on OUT. Step 4: phase
        margin with the hold on OUT.
-     - phase margin with the hold met; the benches through the hold are pending
+     - met: phase margin with the hold, and the linearity and mismatch
+       benches read OUT with the hold at the sample instant
    * - F3
      - A T-switch removes the voltage across the inner devices but not the
        hold diffusion's junction voltage. At ff, 85 C, 1.98 V the hold node
@@ -623,11 +629,11 @@ bench's frames with the park timing, the wiring and the hold as parameters
      - major
      - Each channel's hold tracks OUT from the fall of RST to its sample
        instant (the front-end notes, Park timing, and the modulator notes).
-     - Mismatch bench with 2 pF of wiring and a hold for each channel, the
-       infrared holds starting frame A and frame B from 0.3 V and from a
-       full-scale reading (row crosstalk). The linearity bench gets its holds
-       with its rebuild in the product's frames.
-     - fixed in the mismatch bench; linearity open
+     - Mismatch and linearity benches with 2 pF of wiring and a hold for
+       each channel, the infrared holds starting frame A and frame B from
+       0.3 V and from a full-scale reading (row crosstalk), and the
+       linearity bench's holds keeping the previous frame's reading.
+     - fixed
    * - P3
      - The kick's bottom plate needs about 1 us to return. After 0.5 us and
        0.3 us of power-down, start-up at ss, -40 C, 1.62 V with high MiM took
@@ -646,4 +652,75 @@ injection), the kick at ff, 85 C, 1.98 V (PB 107 mV under its level for about
 1.76 us), PB 108 mV above VDD at most when EN falls, power-down of 1 us to
 10 us after a full-scale reading, and PSRR at 10 kHz, which the kick raises
 by 0.3 dB to 2.1 dB.
+
+Linearity and supply benches
+----------------------------
+
+The linearity bench was rebuilt in the product's frames and the supply bench
+added. The cases below come from those benches and from scratch runs of the
+committed schematic outside CI (``signoff sim`` at the crossings, and 40
+mismatch samples of the linearity bench at ss_hot, ff_cold, tt and two 1.62 V
+crossings).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 19 14
+
+   * - Find
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - L1
+     - The linearity bench chained its seven currents in one enabled window,
+       so the 10 nA end point followed the start-up and every other point a
+       reset, and the difference between their residuals read as INL. With
+       the OTA before the noise change the chained bench read 0.161% at
+       ff, 85 C, 1.62 V with high MiM, and circuit changes were made against
+       it. On the present schematic it reads 0.050% at ss, 85 C, 1.62 V with
+       high MiM against 0.015% in the product's frames.
+     - major
+     - Each current runs in its own frame from power-down on red and then on
+       infrared, read at the hold's sample instant, and inl_pct is the worse
+       channel against its own end-point line. The chained sequence stays as
+       the stretch row inl_chained.
+     - Row inl (0.0019% to 0.0158% at the three corners), inl_chained
+       (0.012% to 0.032%), tests/test_post_linearity.py, and the crossing
+       run of the front-end notes.
+     - fixed
+   * - L2
+     - The plan's estimate of the average supply current is the enabled
+       current times the enabled fraction plus IBIAS and the powered-down
+       current, 0.3502 uA at tt from operating points. The start-up park runs
+       the replica and the bypassed PB2 at 86.47 uA for 0.8 us, and the bench
+       reads 0.4025 uA, 15% more.
+     - minor
+     - The hand estimate weights three operating points at tt (parked,
+       enabled and powered down) by their times in the 1% frame, which gives
+       0.3993 uA. The row holds by a factor of 4.3 at ff, 85 C, 1.98 V.
+     - tests/test_supply_hand.py (within 10%), tests/test_post_supply.py.
+     - fixed
+   * - L3
+     - Every bench drives VREF from an ideal source. The parks move the
+       charge of Cc and the wiring on OUT into VREF, 22.3 pC in a 2.08 mA
+       peak at the reset park at tt, and the block sinks 60 nA on average
+       over a two-channel frame. Neither the plan nor the specification sets
+       the source resistance or decoupling of VREF, and a VREF that moves
+       during the reset park and has not settled when RST falls adds to the
+       reset residual.
+     - major
+     - The VREF source (buffer or decoupling) and its settling before RST
+       falls are to be specified with the chip's reference. Until then the
+       figures are printed by the supply bench.
+     - planned:case:vref_source in signoff/pending.
+     - open
+
+The INL of the product frames is the move of IN between the fall of RST and
+the sample, times the noise gain (0.0166% against 0.0158% at ss_hot). It is
+3.6 times the virtual-ground prediction from the small-signal gains, because
+IN is still settling at the sample instant. tests/test_inl_hand.py keeps that
+comparison as a strict xfail. Under mismatch the row held in every one of
+40 samples at tt, ss_hot, ff_cold, ff, 85 C, 1.62 V and ss, -40 C, 1.62 V
+(worst 0.0289%, ss_hot).
 

@@ -377,10 +377,18 @@ Every bench is an ngspice deck that prints ``name = number``.
      - startup_us, the last time OUT is more than 1 mV from its level 30 us
        after enable (reset_level_v), if it has settled. Row startup, 2.0 us.
    * - linearity
-     - 10 nA, 30 nA, 100 nA, 200 nA, 400 nA, 700 nA and 1 uA for 10 us each.
-       OUT is read 2 us after each current stops, then the 2 us reset.
-     - inl_pct against the line through the 10 nA and 1 uA points, in % of
-       1 V. No figure unless the 1 uA step is 0.7 V to 1.3 V. Row inl, 0.1%.
+     - Seven product frames, one for each of 10 nA, 30 nA, 100 nA, 200 nA,
+       400 nA, 700 nA and 1 uA, with the same current on red and then on
+       infrared (section Linearity bench).
+     - inl_pct, the worse of the two channels' deviations from their own
+       end-point lines, in % of 1 V. No figure unless each channel's 1 uA
+       reading is 0.7 V to 1.3 V. Row inl, 0.1%.
+   * - linearity_chained
+     - The same seven currents in one enabled window, the first after the
+       start-up and each of the others after a 2 us reset. OUT is read 2 us
+       after each current stops.
+     - inl_pct against the line through the 10 nA and 1 uA steps. Own
+       stretch row inl_chained, 0.1%.
    * - noise
      - Two static ``.noise`` runs (reset, and integration with the bank in
        feedback), 7 pF on OUT. Noise current sources, sized from each
@@ -399,11 +407,12 @@ Every bench is an ngspice deck that prints ``name = number``.
        Own rows reset_residual (1 mV), startup_samples (2 us) and crosstalk
        (0.05%) in every sample at the three corners.
    * - supply
-     - Two 1 ms frames with 10 us enabled (2 us reset, 8 us of 1 uA), two
-       two-channel frames, then a dark two-channel frame.
-     - iavg_ua, iavg_frame_ua, ion_ua (last 5 us enabled) and the mean VREF
-       current. Rows supply_avg 2.0 uA, supply_frame 2.0 uA and supply_on
-       100 uA (both stretch).
+     - Two 1 ms frames with 10 us enabled (2 us start-up, 7.9 us of 1 uA),
+       two two-channel frames, then a dark two-channel frame (section Supply
+       bench).
+     - iavg_ua, iavg_frame_ua, ion_ua (last 5 us enabled), ioff_na and the
+       mean VREF currents. Rows supply_avg 2.0 uA, supply_frame 2.0 uA and
+       supply_on 100 uA (both stretch), own row vref_off (10 nA).
    * - swing
      - 2.5 uA for 10 us, so the output saturates.
      - swing_v from the reset level to where dV/dt falls 1% below its
@@ -541,18 +550,140 @@ row. At the three corners the fault starts up in 1.31 us to 1.67 us and
 passes. The crosstalk
 case held at every crossing to 0.0007%.
 
+Linearity bench
+~~~~~~~~~~~~~~~
+
+``benches/linearity.sp`` runs seven frames of the mismatch bench's frame A,
+each after 20 us of power-down with RST high, with one current of 10 nA to
+1 uA on red and then the same current on infrared. OUT carries the 2 pF of
+wiring and the two 5 pF holds, and the holds keep their last reading from one
+frame to the next. ``benches/post_linearity.py`` reads OUT less VREF 2 us after
+each current stops, the instant the hold samples it, fits each channel to the
+line through its own 10 nA and 1 uA readings, and gives the worse channel as
+inl_pct. A frame that is missing, reads one channel only or has unequal
+currents on the two channels gives no figure.
+
+The bench used to chain the seven currents in one enabled window, the first
+after the 3 us start-up and each of the others after a 2 us reset. The
+difference between the residual left by the start-up and the one left by a
+reset then fell on the 10 nA end point alone and read as INL. The OTA before
+the noise change missed the row that way at ff, 85 C, 1.62 V (0.161%), and
+the circuit changes made against that crossing chased the bench's own sequence
+(finding L1 of the design review). The product never integrates two currents
+on one channel in a window, so the frames are the judged bench. The chained
+sequence stays as the bench linearity_chained with the own stretch row
+inl_chained, so that a growing difference between the start-up and the reset
+stays in view. At ss, 85 C, 1.62 V with high MiM it reads 0.050% against
+0.015% for the frames.
+
+The deviations of both channels are one smooth bow, lowest near 700 nA
+(-158 uV at ss_hot). A second reading of the same run gives the bow from IN
+alone. IN moves by dV between the fall of RST and the sample, and that takes
+dV (Cpd + Cin) off the bank, so the reading carries the noise gain times dV
+plus a constant. At ss_hot this gives 0.0166% for the red channel against the
+bench's 0.0158% (tests/test_inl_hand.py holds the two within 0.8 to 1.25).
+The small-signal gains at 0.25 V and 1.445 V predict only 0.0044%, because IN
+is still settling when the hold samples. In a DC sweep of the OTA at ss_hot
+with the gain bench's level shift, run once outside CI, its input moves by
+130 uV as OUT goes from 0.30 V to 1.50 V, while in the bench IN moved by
+406 uV more at the 1 uA reading than at the 10 nA one. That comparison stays a listed miss (strict
+xfail). The row holds by more than a factor of 6.
+
+The row has no samples, so the same deck ran once outside CI with 40
+mismatch samples at each of five points (``build/exp`` scratch runs of the
+committed netlist, one ngspice process a sample). The worst sample stays
+below a third of the row:
+
+=================================  ==========  ==========
+Corner or crossing                 worst inl   mean inl
+=================================  ==========  ==========
+tt                                 0.0135%     0.0071%
+ss_hot                             0.0289%     0.0172%
+ff_cold                            0.0050%     0.0022%
+ff, 85 C, 1.62 V, high MiM         0.0256%     0.0146%
+ss, -40 C, 1.62 V, high MiM        0.0150%     0.0070%
+=================================  ==========  ==========
+
+Supply bench
+~~~~~~~~~~~~
+
+``benches/supply.sp`` runs five 1 ms frames from the rise of EN, each with RST
+high and IN and OUT parked through its power-down:
+
+- frames 1 and 2 enable the block for 10 us, the 2 us start-up and then 1 uA
+  for 7.9 us,
+- frames 3 and 4 run the two-channel window of the mismatch bench (28.1 us)
+  with 1 uA on each channel and its hold,
+- frame 5 runs the same window with no photocurrent, so OUT is near VREF when
+  EN falls.
+
+IBIAS comes from VDD, so every VDD figure counts it. ``benches/post_supply.py``
+integrates the source currents by the trapezoid rule on the waveform's own
+points. iavg_ua is the mean VDD current of frame 2 (frame 1 starts from the
+DC point), iavg_frame_ua that of frame 4, ion_ua the last 5 us of frame 2's
+enabled window and ioff_na the second half of its power-down. The VREF
+figures are the mean current that VREF delivers into the block over frame 4
+(iref_frame_na), over frame 5 (iref_dark_na) and over the power-down of
+frame 5 (iref_off_na, own row vref_off of 10 nA). A frame of the wrong length,
+a 1% frame not enabled for 10 us, or a photocurrent pulse where the sequence
+has none gives no figure.
+
+The dark frame is the case of the power-down VREF current. If the second-stage
+source switch stayed closed (``tests/faults/source_switch_closed.patch``), Cc
+would hold the gate of the second-stage NMOS and the NMOS would draw
+9.2 uA to 10.7 uA from VREF through the power-down of the dark frame, while
+frame 4's VREF figure stays within 0.1 nA of the good design's, because
+the drop of OUT to VREF after a 1 uA frame pulls the gate down through Cc.
+The fault fails vref_off at the three corners.
+
+A hand calculation checks iavg_ua at tt. Operating points of the front end
+give 86.47 uA parked (EN, RST and PARK high), 25.09 uA enabled in reset and
+100.26 nA powered down. The start-up park runs the replica and the bypassed
+PB2 at the parked current, the largest part of the switching charge, so the
+frame holds 86.47 uA for 0.8 us, 25.09 uA for 9.2 us and 100.26 nA for
+990 us, which is 0.3993 uA against the bench's 0.4025 uA. Without the park's
+charge the estimate is 0.3502 uA, 13% low. tests/test_supply_hand.py holds
+the bench within 10% of the estimate.
+
+From ``signoff run signoff/frontend.toml`` at the commit that added the bench,
+on the schematic, with ff, 85 C, 1.98 V with high MiM from the crossing run
+below (the leakage of the drawn widths is in the schematic's devices):
+
+==============  =========  =========  =========  ================  ==============
+Figure          tt         ss_hot     ff_cold    ff, 85 C, 1.98 V  Limit
+==============  =========  =========  =========  ================  ==============
+iavg_ua         0.403      0.386      0.420      0.460             2.0 uA
+iavg_frame_ua   0.893      0.853      0.937      0.988             2.0 uA (stretch)
+ion_ua          24.6       23.7       25.6       26.2              100 uA (stretch)
+ioff_na         100.29     100.23     100.53     100.64
+iref_frame_na   -62.6      -63.3      -59.9      -58.1
+iref_dark_na    -8.5       -7.1       -7.9       -4.6
+iref_off_na     0.37       0.42       0.33       0.64              10 nA (own)
+==============  =========  =========  =========  ================  ==============
+
+Leakage adds 0.64 nA to IBIAS at ff, 85 C, 1.98 V, so the supply_avg row is
+set by the enabled current and the park. About 0.30 nA of iref_off_na is the
+photodiode's 1 GOhm at VREF. VREF takes more charge back than it gives,
+because each park moves the charge of Cc and of the wiring on OUT into it. With
+the bench's ideal source the reset park sinks 22.3 pC in a peak of 2.08 mA at
+tt, and the start-up park and the fall of EN 9.1 pC and 10.6 pC (finding L3).
+
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-From ``signoff run signoff/frontend.toml`` at the commit that added the
-mismatch bench and the controller's park, on the schematic (items
-ROW/schematic). The layout rows stay open.
+From ``signoff run signoff/frontend.toml`` at the commit that rebuilt the
+linearity bench in the product's frames and added the supply bench, on the
+schematic (items ROW/schematic). The layout rows stay open.
 
 ================  =========  =========  =========  ==================
 Row               tt         ss_hot     ff_cold    Limit
 ================  =========  =========  =========  ==================
 startup           1.12 us    1.19 us    1.35 us    2.0 us
-inl               0.021%     0.032%     0.012%     0.1%
+inl               0.0065%    0.0158%    0.0019%    0.1%
+inl_chained       0.021%     0.032%     0.012%     0.1% (own, stretch)
+supply_avg        0.403 uA   0.386 uA   0.420 uA   2.0 uA
+supply_frame      0.893 uA   0.853 uA   0.937 uA   2.0 uA (stretch)
+vref_off          0.37 nA    0.42 nA    0.33 nA    10 nA (own)
 noise             76.0 uV    87.9 uV    61.9 uV    150 uV
 swing             1.176 V    1.191 V    1.254 V    1.0 V at 1.8 V
 psrr              83.5 dB    82.9 dB    79.0 dB    60 dB (stretch)
@@ -568,8 +699,8 @@ the ``.noise`` power and their worst decade is 5% to 8% short, which accounts
 for part of it. Before the park change, with SIGNOFF_SEED of 2 and 3 the ff_cold figure was 66.4 uV
 and 65.5 uV, so the rest is within the scatter of one 200-cycle draw.
 
-The 1 uA step of the linearity bench is 1.000 V (tt), 1.144 V (ss_hot, the
-low-capacitance step of finding R1) and 0.880 V (ff_cold). The planted fault
+The red 1 uA reading of the linearity bench is 0.999 V (tt), 1.144 V (ss_hot,
+the low-capacitance step of finding R1) and 0.880 V (ff_cold). The planted fault
 ``tests/faults/tail_halved.patch`` does not fail the startup row (findings N1
 and M3 of the design review): start-up with the halved tail is 1.37 us,
 1.31 us and 1.67 us.
@@ -621,26 +752,28 @@ Crossings run once
 ~~~~~~~~~~~~~~~~~~
 
 ``signoff sim`` on a configuration kept under build/ (its corners are the
-crossings) ran the startup, linearity, swing and mismatch benches once on the
-schematic at the commit that added the controller's park, without mismatch.
-Swing is recorded at 1.62 V beside the 1.145 V step the linearity bench must
-carry (0.88 V with high MiM).
+crossings) ran the startup, linearity, linearity_chained, swing, mismatch and
+supply benches once on the schematic at the commit that rebuilt the linearity
+bench, without mismatch. Swing is recorded at 1.62 V beside the 1.145 V step
+the linearity bench must carry (0.88 V with high MiM).
 
-=================================  =========  =========  ==========  ==========
-Crossing                           startup    inl        swing       crosstalk
-=================================  =========  =========  ==========  ==========
-ss, -40 C, 1.62 V, low MiM         1.19 us    0.008%     0.978 V     -0.0000%
-ss, -40 C, 1.62 V, high MiM        1.26 us    0.011%     0.841 V     -0.0001%
-tt, 1.62 V, typical MiM            0.82 us    0.019%     0.997 V     -0.0001%
-ss, 85 C, 1.62 V, high MiM         1.23 us    0.050%     1.000 V     -0.0001%
-ff, 85 C, 1.62 V, high MiM         1.73 us    0.018%     0.993 V     -0.0002%
-=================================  =========  =========  ==========  ==========
+=================================  ========  ========  ========  ========  ==========  ========
+Crossing                           startup   inl       chained   swing     crosstalk   iavg_ua
+=================================  ========  ========  ========  ========  ==========  ========
+ss, -40 C, 1.62 V, low MiM         1.19 us   0.009%    0.008%    0.978 V   -0.0000%    0.341
+ss, -40 C, 1.62 V, high MiM        1.26 us   0.006%    0.011%    0.841 V   -0.0005%    0.346
+tt, 1.62 V, typical MiM            0.82 us   0.009%    0.019%    0.997 V   -0.0001%    0.379
+ss, 85 C, 1.62 V, high MiM         1.23 us   0.015%    0.050%    1.000 V   -0.0001%    0.394
+ff, 85 C, 1.62 V, high MiM         1.73 us   0.013%    0.018%    0.993 V   -0.0001%    0.414
+ff, 85 C, 1.98 V, high MiM         1.60 us   0.008%    0.042%    1.389 V   -0.0001%    0.460
+=================================  ========  ========  ========  ========  ==========  ========
 
-Every crossing meets the start-up and INL rows. The OTA before the noise change
-missed INL at ff, 85 C, 1.62 V (0.161%), because its replica sat 9 mV above
-the second stage's gate level there and the clamp's release left 0.9 mV at RST
-fall. The replica still sits 8.7 mV high there (row ota_clamp at that
-crossing), but the larger Cc takes the release kick, and INL is 0.018%.
+Every crossing meets the start-up, INL and supply_avg rows. The OTA before
+the noise change missed INL at ff, 85 C, 1.62 V (0.161% in the chained
+bench), because its replica sat 9 mV above the second stage's gate level there
+and the clamp's release left 0.9 mV at RST fall. The replica still sits 8.7 mV
+high there (row ota_clamp at that crossing), but the larger Cc takes the
+release kick. In the product's frames INL is 0.013% there.
 
 The swing at 1.62 V is now 0.84 V to 1.00 V, short of the 1.145 V step
 (and of the 0.88 V step with high MiM at ss, -40 C), against 1.17 V before
@@ -656,6 +789,9 @@ Open points
 -----------
 
 - The specification has no row for the VREF current. The supply bench prints
-  it, and a row of our own comes with the bench.
+  it, and own row vref_off holds its power-down part. Neither the
+  specification nor the plan sets the source resistance of VREF, and every
+  bench drives VREF from an ideal source while the parks sink a 2 mA peak
+  into it (finding L3).
 - The hold between the front end and the modulator needs one copy for each
   channel (see the modulator notes).

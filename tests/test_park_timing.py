@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import noise  # noqa: E402
 
-DECKS = ["startup.sp", "linearity.sp", "swing.sp", "mismatch.sp"]
+DECKS = ["startup.sp", "linearity.sp", "linearity_chained.sp", "swing.sp", "mismatch.sp", "supply.sp"]
 TOLERANCE = 20e-9           # s, edge times against the controller's lengths
 SEL_LEAD = 0.1e-6           # s, SEL changes at least this long before the park ends
 RELEASE = 1.1e-6            # s, the park ends at least this long before RST falls

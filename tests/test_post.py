@@ -1,29 +1,17 @@
-import importlib.util
 import math
 import os
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
-sys.path.insert(0, str(BENCHES))
-SCRIPTS = {"post_startup": "startup.txt", "post_linearity": "linearity.txt", "post_swing": "swing.txt"}
-US = 1e-6
+from post_helpers import BENCHES, US, load, run
 
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
+SCRIPTS = {"post_startup": "startup.txt", "post_linearity_chained": "linearity_chained.txt", "post_swing": "swing.txt"}
 waveform = load("waveform")
 startup = load("post_startup")
-linearity = load("post_linearity")
+linearity = load("post_linearity_chained")
 swing = load("post_swing")
 
 
@@ -36,17 +24,6 @@ def write(path, time, *vectors, header=None):
             stream.write(header + "\n")
         np.savetxt(stream, np.column_stack(columns), fmt="%.12e")
     return path
-
-
-def run(module, path, capsys):
-    code = module.main(["--file", str(path)])
-    lines = capsys.readouterr().out.splitlines()
-    figures = {}
-    for line in lines:
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return code, figures, lines
 
 
 # START-UP
@@ -95,7 +72,7 @@ def test_worst_startup_in_either_order():
         startup.worst_startup({"tt": 1.2, "ff_cold": float("nan")})
 
 
-# LINEARITY
+# CHAINED LINEARITY
 CURRENTS = [10e-9, 30e-9, 100e-9, 200e-9, 400e-9, 700e-9, 1e-6]
 
 

@@ -1,18 +1,12 @@
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
-sys.path.insert(0, str(BENCHES))
-import post_mismatch as mismatch  # noqa: E402
+from post_helpers import BENCHES, LEVEL, US, VDD, VREF
 
-US = 1e-6
-VDD = 1.8
-VREF = 0.3
-LEVEL = 0.3004              # settled reset level: VREF plus offset and injection
+import post_mismatch as mismatch
 
 
 def steps(time, spans):
