@@ -13,6 +13,9 @@ SHORT = 10e-6               # s enabled in the frames of the supply_avg row
 WINDOW = 28.12e-6           # s enabled in the two-channel frames
 TOLERANCE = 0.05e-6         # s, on the frame and its enabled window
 ON_WINDOW = 5e-6            # s, the end of the enabled window that ion_ua averages
+PARK_WINDOW = 0.7e-6        # s, the shorter of the controller's parks, the span of ipeak_ua
+PEAK_GRID = 10e-9           # s, step of the running mean
+DARK = 1e-9                 # A, most photocurrent anywhere in the dark frame
 
 
 def mean(time, values, first, last):
@@ -20,6 +23,16 @@ def mean(time, values, first, last):
     points = np.concatenate(([first], time[inside], [last]))
     samples = np.interp(points, time, values)
     return float(np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2 / (last - first))
+
+
+def peak_mean(time, values, first, last, width):
+    """Largest mean over a span of the given width inside first to last."""
+    points = np.arange(first, last - width + PEAK_GRID / 2, PEAK_GRID)
+    inside = (time > first) & (time < last)
+    grid = np.concatenate(([first], time[inside], [last]))
+    samples = np.interp(grid, time, values)
+    charge = np.concatenate(([0.0], np.cumsum((samples[1:] + samples[:-1]) * np.diff(grid) / 2)))
+    return float(np.max(np.interp(points + width, grid, charge) - np.interp(points, grid, charge)) / width)
 
 
 def frames(time, enable):
@@ -59,16 +72,22 @@ def measure(time, enable, vdd, vref, current):
         raise NoFigure(f"{len(pulses) - sum(counts)} photocurrent pulses outside the frames")
     if counts != [1, 1, 2, 2, 0]:
         raise NoFigure(f"photocurrent pulses in the frames are {counts}, expected [1, 1, 2, 2, 0]")
+    dark = spans[4]
+    inside = (time >= dark[0]) & (time <= dark[2])
+    if np.max(np.abs(current[inside])) > DARK:
+        raise NoFigure(f"{1e9 * np.max(np.abs(current[inside])):.2f} nA of photocurrent in the dark frame")
 
     # supply currents are positive into the block
     supply, reference = -vdd, -vref
     rise, fall, end = spans[1]
-    dark = spans[4]
+    lit, unlit = (1e6 * mean(time, supply, span[0], span[2]) for span in spans[3:])
     return {
         "iavg_ua": 1e6 * mean(time, supply, rise, end),
-        "iavg_frame_ua": 1e6 * mean(time, supply, *spans[3][::2]),
-        "iavg_dark_ua": 1e6 * mean(time, supply, dark[0], dark[2]),
+        "iavg_frame_ua": max(lit, unlit),
+        "iavg_lit_ua": lit,
+        "iavg_dark_ua": unlit,
         "ion_ua": 1e6 * mean(time, supply, fall - ON_WINDOW, fall),
+        "ipeak_ua": 1e6 * max(peak_mean(time, supply, first, last, PARK_WINDOW) for first, last, _ in spans[1:]),
         "ioff_na": 1e9 * mean(time, supply, (fall + end) / 2, end),
         "iref_frame_na": 1e9 * mean(time, reference, *spans[3][::2]),
         "iref_dark_na": 1e9 * mean(time, reference, dark[0], dark[2]),

@@ -692,9 +692,9 @@ crossings).
    * - L2
      - The plan's estimate of the average supply current is the enabled
        current times the enabled fraction plus IBIAS and the powered-down
-       current, 0.3502 uA at tt from operating points. The start-up park runs
-       the replica and the bypassed PB2 at 86.47 uA for 0.8 us, and the bench
-       reads 0.4025 uA, 15% more.
+       current, 0.3502 uA at tt from operating points. The start-up park
+       runs the block at 86.47 uA for 0.8 us, 61.4 uA of it in the replica,
+       and the bench reads 0.4025 uA, 15% more.
      - minor
      - The hand estimate weights three operating points at tt (parked,
        enabled and powered down) by their times in the 1% frame, which gives
@@ -715,6 +715,20 @@ crossings).
        figures are printed by the supply bench.
      - planned:case:vref_source in signoff/pending.
      - open
+   * - L4
+     - The supply_on row reads the last 5 us of the enabled window, but the
+       parks draw more. The largest mean VDD current over 0.7 us is 96.5 uA
+       at tt, 110.0 uA at ff_cold and 148.2 uA at ff, 85 C, 1.98 V (the
+       start-up park there 141.8 uA, the reset park 102.7 uA, peaks up to
+       411 uA), of which the replica (51 copies of 4/0.5 from PB) carries
+       61.4 uA at tt in the parked operating point.
+     - minor
+     - The replica is sized to recharge Cc within the park, and the parks'
+       charge is counted in iavg_ua. Whether the 100 uA row bounds the park
+       is not settled by the specification, whose row has no window.
+     - ipeak_ua of the supply bench, printed at every corner;
+       planned:case:park_current in signoff/pending.
+     - open
 
 The INL of the product frames is the move of IN between the fall of RST and
 the sample, times the noise gain (0.0166% against 0.0158% at ss_hot). It is
@@ -723,4 +737,63 @@ IN is still settling at the sample instant. tests/test_inl_hand.py keeps that
 comparison as a strict xfail. Under mismatch the row held in every one of
 40 samples at tt, ss_hot, ff_cold, ff, 85 C, 1.62 V and ss, -40 C, 1.62 V
 (worst 0.0289%, ss_hot).
+
+A review with no part in the two benches then ran them at tt, ss_hot,
+ff_cold and the crossings, with the currents in other orders, mismatched
+holds and broken copies of the decks (decks under ``build/review_benches``,
+outside CI). It found the reset park's current of L4 and the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 19 14
+
+   * - Find
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - L5
+     - iavg_frame_ua read the lit frame 4, while the dark frame 5 draws about
+       1% more at every corner (0.9024 uA against 0.8929 uA at tt, 0.9985 uA
+       against 0.9884 uA at ff, 85 C, 1.98 V).
+     - minor
+     - iavg_frame_ua is the larger of the two, both printed.
+     - tests/test_post_supply.py, lit and dark frames in both orders.
+     - fixed
+   * - L6
+     - post_linearity.py took the read instant from the current's end alone.
+       A red current starting 0.95 us before RST fell gave 0.0062% at tt, and
+       7 us integrations gave 0.0126% at ss_hot, read 3 us before the hold
+       opened.
+     - minor
+     - Each current must last 10 us and flow with RST low after a fall of
+       RST in its frame, and the end points must be 10 nA and 1 uA within
+       1%.
+     - tests/test_post_linearity.py, a case just past each.
+     - fixed
+   * - L7
+     - The supply post script counted a pulse only above a quarter of the
+       largest current. With 0.24 uA in the dark frame the source-switch
+       fault still failed vref_off, but by only 16% at ff_cold (11.6 nA).
+     - minor
+     - More than 1 nA of photocurrent anywhere in the dark frame gives no
+       figure.
+     - tests/test_post_supply.py, 1.01 nA and 0.99 nA.
+     - fixed
+   * - L8
+     - The front-end notes said the fault moved frame 4's VREF figure by
+       under 0.1 nA, but it moves by 0.37 nA at ff, 85 C, 1.98 V.
+     - minor
+     - The notes give 0.4 nA or less.
+     - the notes, section Supply bench.
+     - fixed
+
+Cases that held in that review: the currents in reverse and in a shuffle
+that puts 10 nA right after 1 uA (0.0158% to 0.0159% at ss_hot, 0.0134% to
+0.0135% at ff, 85 C, 1.62 V), the 10 nA reading with another frame before
+it (unchanged to five digits), the holds' kept voltage against OUT at the
+sample (0.009 mV or less), the source-switch fault at ff, 85 C, 1.98 V
+(10253 nA), a 10 ns time step in the supply bench (iavg_ua moves by 0.003%),
+and the supply bench's sources against the controller's rules.
 

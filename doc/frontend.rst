@@ -410,8 +410,8 @@ Every bench is an ngspice deck that prints ``name = number``.
      - Two 1 ms frames with 10 us enabled (2 us start-up, 7.9 us of 1 uA),
        two two-channel frames, then a dark two-channel frame (section Supply
        bench).
-     - iavg_ua, iavg_frame_ua, ion_ua (last 5 us enabled), ioff_na and the
-       mean VREF currents. Rows supply_avg 2.0 uA, supply_frame 2.0 uA and
+     - iavg_ua, iavg_frame_ua, ion_ua (last 5 us enabled), ipeak_ua,
+       ioff_na and the mean VREF currents. Rows supply_avg 2.0 uA, supply_frame 2.0 uA and
        supply_on 100 uA (both stretch), own row vref_off (10 nA).
    * - swing
      - 2.5 uA for 10 us, so the output saturates.
@@ -561,7 +561,9 @@ frame to the next. ``benches/post_linearity.py`` reads OUT less VREF 2 us after
 each current stops, the instant the hold samples it, fits each channel to the
 line through its own 10 nA and 1 uA readings, and gives the worse channel as
 inl_pct. A frame that is missing, reads one channel only or has unequal
-currents on the two channels gives no figure.
+currents on the two channels gives no figure, and so does a current that does
+not last 10 us, flows while RST is high, or end points other than 10 nA and
+1 uA.
 
 The bench used to chain the seven currents in one enabled window, the first
 after the 3 us start-up and each of the others after a 2 us reset. The
@@ -617,33 +619,36 @@ high and IN and OUT parked through its power-down:
 - frame 5 runs the same window with no photocurrent, so OUT is near VREF when
   EN falls.
 
-IBIAS comes from VDD, so every VDD figure counts it. ``benches/post_supply.py``
-integrates the source currents by the trapezoid rule on the waveform's own
-points. iavg_ua is the mean VDD current of frame 2 (frame 1 starts from the
-DC point), iavg_frame_ua that of frame 4, ion_ua the last 5 us of frame 2's
-enabled window and ioff_na the second half of its power-down. The VREF
-figures are the mean current that VREF delivers into the block over frame 4
-(iref_frame_na), over frame 5 (iref_dark_na) and over the power-down of
-frame 5 (iref_off_na, own row vref_off of 10 nA). A frame of the wrong length,
-a 1% frame not enabled for 10 us, or a photocurrent pulse where the sequence
-has none gives no figure.
+IBIAS comes from VDD, so every VDD figure counts it.
+``benches/post_supply.py`` integrates the source currents by the trapezoid
+rule on the waveform's own points. iavg_ua is the mean VDD current of frame 2
+(frame 1 starts from the DC point), iavg_frame_ua the larger of frames 4 and 5
+(printed as iavg_lit_ua and iavg_dark_ua), ion_ua the last 5 us of frame 2's
+enabled window and ioff_na the second half of its power-down. ipeak_ua is the
+largest mean over 0.7 us, the shorter park, in any enabled window of frames 2
+to 5. The VREF figures are the mean current that VREF delivers into the block
+over frame 4 (iref_frame_na), over frame 5 (iref_dark_na) and over the
+power-down of frame 5 (iref_off_na, own row vref_off of 10 nA). A frame of the
+wrong length, an enabled window other than 10 us or 28.12 us, a photocurrent
+pulse where the sequence has none, or more than 1 nA of photocurrent anywhere
+in the dark frame gives no figure.
 
 The dark frame is the case of the power-down VREF current. If the second-stage
 source switch stayed closed (``tests/faults/source_switch_closed.patch``), Cc
-would hold the gate of the second-stage NMOS and the NMOS would draw
-9.2 uA to 10.7 uA from VREF through the power-down of the dark frame, while
-frame 4's VREF figure stays within 0.1 nA of the good design's, because
-the drop of OUT to VREF after a 1 uA frame pulls the gate down through Cc.
-The fault fails vref_off at the three corners.
+would hold the gate of the second-stage NMOS and the NMOS would draw 9.2 uA to
+10.7 uA from VREF through the power-down of the dark frame, while frame 4's
+VREF figure moves by 0.4 nA or less, because the drop of OUT to VREF after a 1
+uA frame pulls the gate down through Cc. The fault fails vref_off at the three
+corners.
 
 A hand calculation checks iavg_ua at tt. Operating points of the front end
 give 86.47 uA parked (EN, RST and PARK high), 25.09 uA enabled in reset and
-100.26 nA powered down. The start-up park runs the replica and the bypassed
-PB2 at the parked current, the largest part of the switching charge, so the
-frame holds 86.47 uA for 0.8 us, 25.09 uA for 9.2 us and 100.26 nA for
-990 us, which is 0.3993 uA against the bench's 0.4025 uA. Without the park's
-charge the estimate is 0.3502 uA, 13% low. tests/test_supply_hand.py holds
-the bench within 10% of the estimate.
+100.26 nA powered down. The start-up park runs the block at the parked current
+(61.4 uA of it in the replica), the largest part of the switching charge, so
+the frame holds 86.47 uA for 0.8 us, 25.09 uA for 9.2 us and 100.26 nA for 990
+us, which is 0.3993 uA against the bench's 0.4025 uA. Without the park's
+charge the estimate is 0.3502 uA, 13% low. tests/test_supply_hand.py holds the
+bench within 10% of the estimate.
 
 From ``signoff run signoff/frontend.toml`` at the commit that added the bench,
 on the schematic, with ff, 85 C, 1.98 V with high MiM from the crossing run
@@ -653,8 +658,10 @@ below (the leakage of the drawn widths is in the schematic's devices):
 Figure          tt         ss_hot     ff_cold    ff, 85 C, 1.98 V  Limit
 ==============  =========  =========  =========  ================  ==============
 iavg_ua         0.403      0.386      0.420      0.460             2.0 uA
-iavg_frame_ua   0.893      0.853      0.937      0.988             2.0 uA (stretch)
+iavg_frame_ua   0.902      0.868      0.943      0.999             2.0 uA (stretch)
+iavg_lit_ua     0.893      0.853      0.937      0.988
 ion_ua          24.6       23.7       25.6       26.2              100 uA (stretch)
+ipeak_ua        96.5       84.0       110.0      148.2
 ioff_na         100.29     100.23     100.53     100.64
 iref_frame_na   -62.6      -63.3      -59.9      -58.1
 iref_dark_na    -8.5       -7.1       -7.9       -4.6
@@ -662,11 +669,16 @@ iref_off_na     0.37       0.42       0.33       0.64              10 nA (own)
 ==============  =========  =========  =========  ================  ==============
 
 Leakage adds 0.64 nA to IBIAS at ff, 85 C, 1.98 V, so the supply_avg row is
-set by the enabled current and the park. About 0.30 nA of iref_off_na is the
-photodiode's 1 GOhm at VREF. VREF takes more charge back than it gives,
-because each park moves the charge of Cc and of the wiring on OUT into it. With
-the bench's ideal source the reset park sinks 22.3 pC in a peak of 2.08 mA at
-tt, and the start-up park and the fall of EN 9.1 pC and 10.6 pC (finding L3).
+set by the enabled current and the park. During the parks the block draws 84
+uA to 148 uA over 0.7 us, of which the replica carries 61.4 uA at tt. That is
+above the 100 uA of the supply_on row at ff_cold and at ff, 85 C, 1.98 V,
+while ion_ua reads the integration (finding L4). The dark frame draws about 1%
+more than the lit one, so iavg_frame_ua takes the larger. About 0.30 nA of
+iref_off_na is the photodiode's 1 GOhm at VREF. VREF takes more charge back
+than it gives, because each park moves the charge of Cc and of the wiring on
+OUT into it. With the bench's ideal source the reset park sinks 22.3 pC in a
+peak of 2.08 mA at tt, and the start-up park and the fall of EN 9.1 pC and
+10.6 pC (finding L3).
 
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -682,7 +694,7 @@ startup           1.12 us    1.19 us    1.35 us    2.0 us
 inl               0.0065%    0.0158%    0.0019%    0.1%
 inl_chained       0.021%     0.032%     0.012%     0.1% (own, stretch)
 supply_avg        0.403 uA   0.386 uA   0.420 uA   2.0 uA
-supply_frame      0.893 uA   0.853 uA   0.937 uA   2.0 uA (stretch)
+supply_frame      0.902 uA   0.868 uA   0.943 uA   2.0 uA (stretch)
 vref_off          0.37 nA    0.42 nA    0.33 nA    10 nA (own)
 noise             76.0 uV    87.9 uV    61.9 uV    150 uV
 swing             1.176 V    1.191 V    1.254 V    1.0 V at 1.8 V

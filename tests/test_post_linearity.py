@@ -19,7 +19,8 @@ def pwl(time, points):
     return np.interp(time, [t for t, _ in points], [v for _, v in points])
 
 
-def linearity_file(path, red, ir, red_currents=CURRENTS, ir_currents=CURRENTS, starts=STARTS, sign=1):
+def linearity_file(path, red, ir, red_currents=CURRENTS, ir_currents=CURRENTS, starts=STARTS, sign=1, red_start=2.05,
+                   width=10):
     """The deck's product frames, with OUT less VREF at each hold given in V and None for a missing current."""
     enable, reset, select, current = [(0.0, 0.0)], [(0.0, VDD)], [(0.0, 0.0)], [(0.0, 0.0)]
     out = [(0.0, LEVEL)]
@@ -33,13 +34,14 @@ def linearity_file(path, red, ir, red_currents=CURRENTS, ir_currents=CURRENTS, s
         select += [(at(14.67), 0), (at(14.68), VDD), (at(30), VDD), (at(30.01), 0)]
 
         # OUT still moves after the current stops, so only the 2 us instant gives the reading
-        for first, reading, amplitude in ((2.05, frame[0], frame[2]), (16.10, frame[1], frame[3])):
+        for first, reading, amplitude in ((red_start, frame[0], frame[2]), (16.10, frame[1], frame[3])):
+            stop = first + width
             if amplitude:
-                current += [(at(first), 0), (at(first + 0.01), sign * amplitude), (at(first + 10), sign * amplitude),
-                            (at(first + 10.01), 0)]
-            out += [(at(first + 0.005), LEVEL), (at(first + 10.005), VREF + reading - 2e-3),
-                    (at(first + 12.005), VREF + reading), (at(first + 12.01), VREF + reading + 0.1e-3),
-                    (at(first + 12.5), LEVEL)]
+                current += [(at(first), 0), (at(first + 0.01), sign * amplitude), (at(stop), sign * amplitude),
+                            (at(stop + 0.01), 0)]
+            out += [(at(first + 0.005), LEVEL), (at(stop + 0.005), VREF + reading - 2e-3),
+                    (at(stop + 2.005), VREF + reading), (at(stop + 2.01), VREF + reading + 0.1e-3),
+                    (at(stop + 2.5), LEVEL)]
 
     points = [t for t, _ in enable + reset + select + current + out]
     time = np.unique(np.round(np.concatenate([np.arange(0, END, US), [END], points]), 12))
@@ -110,6 +112,14 @@ def one_missing(index, value=None):
     ({"ir": line(gain=1.31e6)}, "ir reading of 1000 nA is 1.3100 V, outside 0.7 V to 1.3 V"),
     ({"red": [0.01, 0.03, 0.2, 0.1, 0.4, 0.7, 1.0]}, "red readings do not rise"),
     ({"ir": [0.5] * 6 + [1.0]}, "ir readings do not rise"),
+    ({"red_start": 1.05}, "red current at 21.05 us does not flow with RST low"),
+    ({"width": 7}, "lasts 7.00 us, not 10 us"),
+    ({"width": 9.94}, "lasts 9.94 us, not 10 us"),
+    ({"red_currents": CURRENTS[:6] + [0.98e-6], "ir_currents": CURRENTS[:6] + [0.98e-6],
+      "red": line(currents=CURRENTS[:6] + [0.98e-6]), "ir": line(currents=CURRENTS[:6] + [0.98e-6])},
+     "currents run from 10.0 nA to 980.0 nA, not 10 nA to 1 uA"),
+    ({"red_currents": [10.2e-9] + CURRENTS[1:], "ir_currents": [10.2e-9] + CURRENTS[1:]},
+     "currents run from 10.2 nA to 1000.0 nA"),
 ])
 def test_a_wrong_frame_gives_no_figure(tmp_path, capsys, change, reason):
     arguments = {"red": line(), "ir": line()} | change

@@ -58,9 +58,9 @@ def supply_file(path, vdd=None, vref=None, frames=FRAMES, end=END):
         start, width = start * US, width * US
         enable += [(start, 0), (start + EDGE, VDD), (start + width, VDD), (start + width + EDGE, 0)]
         grids.append(np.arange(start, start + width + 2 * US, 0.5 * US))
-        for first, last in pulses:
-            first, last = start + first * US, start + last * US
-            current += [(first, 0), (first + EDGE, 1e-6), (last, 1e-6), (last + EDGE, 0)]
+        for first, last, *amplitude in pulses:
+            first, last, level = start + first * US, start + last * US, amplitude[0] if amplitude else 1e-6
+            current += [(first, 0), (first + EDGE, level), (last, level), (last + EDGE, 0)]
     grids.append([t for t, _ in enable + current])
     grids.append([t + offset for t, _ in vdd[1:] + vref[1:] for offset in (-STEP / 2, STEP / 2)])
     time = np.unique(np.round(np.concatenate(grids), 15))
@@ -82,12 +82,15 @@ def mean_of(changes, first, last):
 
 
 # AVERAGE CURRENTS
+def on_for(average, enabled):
+    """On-current that gives a frame the average, in uA, with OFF through the rest of it."""
+    return (1e-6 * average * FRAME - OFF * (FRAME - enabled)) / enabled
+
+
 @pytest.mark.parametrize("average, average_frame", [(2.01, 1.99), (1.99, 2.01)])
 def test_average_just_past_and_inside_the_row(tmp_path, capsys, average, average_frame):
-    short, long = 10 * US, 28.12 * US
-    on = (1e-6 * average * FRAME - OFF * (FRAME - short)) / short
-    on_frame = (1e-6 * average_frame * FRAME - OFF * (FRAME - long)) / long
-    path = supply_file(tmp_path / "supply.txt", vdd=block(on=(ON, on, ON, on_frame, ON)))
+    on, on_frame = on_for(average, 10 * US), on_for(average_frame, 28.12 * US)
+    path = supply_file(tmp_path / "supply.txt", vdd=block(on=(ON, on, ON, on_frame, on_for(1.5, 28.12 * US))))
     code, figures, _ = run(supply, path, capsys)
     assert code == 0
     assert figures["iavg_ua"] == pytest.approx(average, abs=1e-4)
@@ -96,16 +99,37 @@ def test_average_just_past_and_inside_the_row(tmp_path, capsys, average, average
     assert (figures["iavg_frame_ua"] > 2.0) == (average_frame > 2.0)
 
 
+@pytest.mark.parametrize("lit, dark", [(1.2, 1.1), (1.1, 1.2)])
+def test_frame_figure_is_the_larger_of_the_lit_and_dark_frames(tmp_path, capsys, lit, dark):
+    on = (ON, ON, ON, on_for(lit, 28.12 * US), on_for(dark, 28.12 * US))
+    _, figures, _ = run(supply, supply_file(tmp_path / "supply.txt", vdd=block(on=on)), capsys)
+    assert figures["iavg_lit_ua"] == pytest.approx(lit, abs=1e-4)
+    assert figures["iavg_dark_ua"] == pytest.approx(dark, abs=1e-4)
+    assert figures["iavg_frame_ua"] == pytest.approx(max(lit, dark), abs=1e-4)
+
+
+@pytest.mark.parametrize("frame, other", [(1, 4), (4, 1)])
+def test_peak_is_the_largest_park_length_mean_of_any_frame(tmp_path, capsys, frame, other):
+    # 300 uA for 0.72 us in one frame and 250 uA for 0.69 us in another; a 0.7 us mean of the second is
+    # 0.69 x 250 + 0.01 x 50 = 247.1 uA
+    vdd = block(on=(50e-6,) * 5)
+    vdd += [(rise(frame) + 3 * US, 300e-6), (rise(frame) + 3.72 * US, 50e-6)]
+    vdd += [(rise(other) + 3 * US, 250e-6), (rise(other) + 3.69 * US, 50e-6)]
+    _, figures, _ = run(supply, supply_file(tmp_path / "supply.txt", vdd=vdd), capsys)
+    assert figures["ipeak_ua"] == pytest.approx(300, abs=1e-3)
+
+
 def test_each_figure_reads_its_own_window(tmp_path, capsys):
-    # a start-up level ahead of the on-current, a settling level ahead of the off-current, and a VREF
-    # current in the dark power-down that differs from the other frames and changes 100 us after EN falls
+    # park, start-up and on levels in frame 2, a settling level ahead of the off-current, and a VREF current
+    # in the dark power-down that differs from the other frames and changes 100 us after EN falls
     middle = (fall(1) + rise(2)) / 2
-    vdd = block(on=(ON, 150e-6, ON, ON, ON), off=(OFF, 40e-9, OFF, OFF, OFF))
-    vdd += [(fall(1) - 5 * US, 180e-6), (middle, 6e-9)]
+    vdd = block(on=(ON, 150e-6, 50e-6, 50e-6, 50e-6), off=(OFF, 40e-9, OFF, OFF, OFF))
+    vdd += [(rise(1) + 0.8 * US, 120e-6), (fall(1) - 5 * US, 180e-6), (middle, 6e-9)]
     vref = block(on=(0.5e-6,) * 5, off=(-20e-9,) * 4 + (12e-9,)) + [(fall(4) + 100 * US, 2e-9)]
     code, figures, _ = run(supply, supply_file(tmp_path / "supply.txt", vdd, vref), capsys)
     assert code == 0
     assert figures["ion_ua"] == pytest.approx(180, abs=1e-4)
+    assert figures["ipeak_ua"] == pytest.approx(180, abs=1e-4)
     assert figures["ioff_na"] == pytest.approx(6, abs=1e-4)
     assert figures["iref_off_na"] == pytest.approx((12 * 100 + 2 * (END - fall(4) - 100 * US) / US)
                                                    / ((END - fall(4)) / US), abs=1e-4)
@@ -113,6 +137,12 @@ def test_each_figure_reads_its_own_window(tmp_path, capsys):
     assert figures["iavg_dark_ua"] == pytest.approx(1e6 * mean_of(vdd, rise(4), END), abs=1e-4)
     assert figures["iref_frame_na"] == pytest.approx(1e9 * mean_of(vref, rise(3), rise(4)), abs=1e-4)
     assert figures["iref_dark_na"] == pytest.approx(1e9 * mean_of(vref, rise(4), END), abs=1e-4)
+
+
+def test_a_dark_frame_under_a_nanoamp_gives_figures(tmp_path, capsys):
+    path = supply_file(tmp_path / "supply.txt", frames=changed(4, pulses=[(16.10, 26.10, 0.99e-9)]))
+    _, figures, _ = run(supply, path, capsys)
+    assert "iref_off_na" in figures
 
 
 def test_a_delivering_source_reads_positive(tmp_path, capsys):
@@ -143,6 +173,7 @@ def changed(index, start=None, width=None, pulses=None):
     (changed(2, width=22), END, "frame 3 is enabled for 22.00 us, not the 28.12 us"),
     (changed(4, width=300), END, "frame 5 is enabled for 300.00 us"),
     (changed(0, pulses=[(-15, -10), (2.05, 9.95)]), END, "1 photocurrent pulses outside the frames"),
+    (changed(4, pulses=[(16.10, 26.10, 1.01e-9)]), END, "1.01 nA of photocurrent in the dark frame"),
 ])
 def test_a_wrong_sequence_gives_no_figure(tmp_path, capsys, frames, end, reason):
     path = supply_file(tmp_path / "supply.txt", frames=frames, end=end)

@@ -48,8 +48,8 @@ def state_current(netlist, folder, enable, park):
 def estimate_ua(parked, enabled, off):
     """Average VDD current of the 1% frame from three operating points.
 
-    The start-up park runs the replica and the bypassed PB2 at the parked state's current, which is the
-    largest part of the switching charge; the kick and the logic are left out (a few pC).
+    The start-up park runs the block at the parked state's current, most of it in the replica, which is the
+    largest part of the switching charge. The kick and the logic are left out (a few pC).
     """
     charge = parked * START_PARK + enabled * (ENABLED - START_PARK) + off * (FRAME - ENABLED)
     return 1e6 * charge / FRAME
