@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from feltile.sizing import opoint
+from post_helpers import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -26,12 +27,7 @@ def deck(name, netlist, folder, vectors=""):
     body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
     if vectors:
         body = re.sub(r"^(wrdata .*)$", rf"\1 {vectors}", body, count=1, flags=re.M)
-    text = f"{name} at {CORNER}\n{opoint.header(CORNER)}\n{netlist}\n{body}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout[-500:]
-    return done.stdout
+    return ngspice(f"{name} at {CORNER}\n{opoint.header(CORNER)}\n{netlist}\n{body}", folder)
 
 
 def predicted_inl_pct(gain_low_db, gain_high_db, low, high):

@@ -1,10 +1,7 @@
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
-from post_helpers import BENCHES, LEVEL, US, VDD, VREF, load, run
+from post_helpers import LEVEL, US, VDD, VREF, fails, load, run, spoil
 
 END = 337 * US
 STARTS = [20, 68.1, 116.2, 164.3, 212.4, 260.5, 308.6]         # us, rise of EN in each frame
@@ -133,17 +130,4 @@ def test_a_wrong_frame_gives_no_figure(tmp_path, capsys, change, reason):
 # BAD FILES
 @pytest.mark.parametrize("kind", ["missing", "empty", "garbled", "nan"])
 def test_script_fails_on_a_bad_file(tmp_path, kind):
-    path = tmp_path / "linearity.txt"
-    if kind == "empty":
-        path.write_text("")
-    elif kind != "missing":
-        lines = linearity_file(path, line(), line()).read_text().splitlines()
-        fields = lines[100].split()
-        fields[1] = "nan"
-        lines[100] = {"garbled": "1e-9 0.3 oops", "nan": " ".join(fields)}[kind]
-        path.write_text("\n".join(lines) + "\n")
-    done = subprocess.run([sys.executable, str(BENCHES / "post_linearity.py"), "--file", str(path)],
-                          capture_output=True, text=True, timeout=30)
-    assert done.returncode != 0
-    assert done.stdout == ""
-    assert len(done.stderr.strip().splitlines()) == 1
+    assert fails("post_linearity", spoil(linearity_file(tmp_path / "linearity.txt", line(), line()), kind, 1))

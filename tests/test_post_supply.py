@@ -1,10 +1,7 @@
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
-from post_helpers import BENCHES, US, VDD, load, run
+from post_helpers import US, VDD, fails, load, run, spoil
 
 FRAME = 1000 * US
 END = 5020 * US
@@ -194,17 +191,4 @@ def test_the_pulse_reason_lists_the_counts(tmp_path, capsys, frames, counts):
 # BAD FILES
 @pytest.mark.parametrize("kind", ["missing", "empty", "garbled", "nan"])
 def test_script_fails_on_a_bad_file(tmp_path, kind):
-    path = tmp_path / "supply.txt"
-    if kind == "empty":
-        path.write_text("")
-    elif kind != "missing":
-        lines = supply_file(path).read_text().splitlines()
-        fields = lines[100].split()
-        fields[3] = "nan"
-        lines[100] = {"garbled": "1e-9 0.3 oops", "nan": " ".join(fields)}[kind]
-        path.write_text("\n".join(lines) + "\n")
-    done = subprocess.run([sys.executable, str(BENCHES / "post_supply.py"), "--file", str(path)],
-                          capture_output=True, text=True, timeout=30)
-    assert done.returncode != 0
-    assert done.stdout == ""
-    assert len(done.stderr.strip().splitlines()) == 1
+    assert fails("post_supply", spoil(supply_file(tmp_path / "supply.txt"), kind, 3))

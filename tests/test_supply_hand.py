@@ -7,6 +7,7 @@ import pytest
 
 from feltile.sizing import opoint
 from feltile.sizing.switches import START_PARK
+from post_helpers import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = "tt"
@@ -32,17 +33,9 @@ echo "supply_a = $&supply"
 """
 
 
-def run(text, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout[-500:]
-    return done.stdout
-
-
 def state_current(netlist, folder, enable, park):
     text = f"supply state\n{opoint.header(CORNER)}\n{netlist}\n" + STATE.format(enable=enable, park=park)
-    return float(re.search(r"supply_a = (\S+)", run(text, folder))[1])
+    return float(re.search(r"supply_a = (\S+)", ngspice(text, folder))[1])
 
 
 def estimate_ua(parked, enabled, off):
@@ -70,7 +63,7 @@ def test_bench_against_the_operating_points(tmp_path):
     off = state_current(netlist, tmp_path / "off", "0", "0")
 
     body = (ROOT / "benches" / "supply.sp").read_text().split("\n", 1)[1]
-    run(f"supply at {CORNER}\n{opoint.header(CORNER)}\n{netlist}\n{body}", tmp_path / "bench")
+    ngspice(f"supply at {CORNER}\n{opoint.header(CORNER)}\n{netlist}\n{body}", tmp_path / "bench")
     post = subprocess.run([sys.executable, str(ROOT / "benches" / "post_supply.py"), "--file",
                            str(tmp_path / "bench" / "supply.txt")], capture_output=True, text=True)
     figures = {name: float(value) for name, value in re.findall(r"(\w+) = (\S+)", post.stdout)}
