@@ -122,16 +122,18 @@ class Cell:
     def add_device(self, device):
         self.devices.append(device)
 
-    def place(self, other, x, y, prefix, nets=None):
+    def place(self, other, x, y, prefix, nets=None, flip=False):
         """Copy another cell's drawing moved by (x, y) um, with its devices renamed and their nets mapped.
 
-        Labels and pin shapes stay behind, so that the ports are this cell's
-        own.  A net that nets does not map takes the prefix.
+        flip mirrors the drawing in y before the move.  Labels and pin shapes
+        stay behind, so that the ports are this cell's own.  A net that nets
+        does not map takes the prefix.
         """
         for value in (x, y):
             if not tech.on_grid(value):
                 raise ValueError(f"{self.name}: {other.name} placed at {value} um, off the 5 nm grid")
-        shift = db.Trans(int(round(x / tech.DBU)), int(round(y / tech.DBU)))
+        dx, dy = int(round(x / tech.DBU)), int(round(y / tech.DBU))
+        shift = db.Trans(db.Trans.M0, dx, dy) if flip else db.Trans(dx, dy)
         marks = {pair for name, pair in tech.LAYERS.items() if name.endswith((".label", ".pin"))}
         for index in other.layout.layer_indexes():
             info = other.layout.get_info(index)

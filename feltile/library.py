@@ -2,6 +2,7 @@ import argparse
 import sys
 
 from feltile import tech
+from feltile.blocks.ota import ota
 from feltile.cell import Cell
 from feltile.primitives.capacitor import capacitor_array
 from feltile.primitives.mirror import mirror
@@ -82,6 +83,7 @@ CELLS = {
     "cap_bank": lambda: capacitor_array({"RED": 50, "IR": 50}, w=9.85, l=9.85, bottom="OUT", name="cap_bank"),
     "channel_stage": channel_stage,
     "channel_cross": channel_cross,
+    "ota": ota,
 }
 
 

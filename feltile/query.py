@@ -23,6 +23,7 @@ JOINS = [("sd", "licon"), ("tap", "licon"), ("poly", "licon"), ("licon", "li"), 
 CELL_KEYS = {"p_tap_rings": int, "n_tap_rings": int, "nfet_gates": int, "pfet_gates": int, "matched": bool,
              "dummy_gates": int}
 ARRAY_KEYS = {"units": dict, "dummy_units": int, "centroids": list}
+MATCH_KEYS = {"pairs": list, "mirrors": list, "arrays": list}
 
 RING_OF = {"nfet": "p-tap", "pfet": "n-tap"}
 
@@ -49,18 +50,22 @@ class Ring:
     net: int = None
 
 
-@dataclass
+@dataclass(eq=False)
 class Gate:
     kind: str
     polygon: db.Polygon
     net: int = None                                 # of the poly
-    strips: set = field(default_factory=set)        # nets of the diffusion on either side
+    sides: list = field(default_factory=list)       # nets of the source and drain strips beside it
     ring: Ring = None                               # innermost ring of the right type around it
 
     @property
+    def strips(self):
+        return set(self.sides)
+
+    @property
     def dummy(self):
-        return (self.ring is not None and self.net is not None and self.strips == {self.net}
-                and self.net == self.ring.net)
+        """A shorted device in its ring: gate, source and drain on one net, whichever net that is."""
+        return self.ring is not None and self.net is not None and len(self.sides) == 2 and self.strips == {self.net}
 
 
 @dataclass
@@ -82,7 +87,11 @@ def um(value, dbu):
 
 
 def where(point, dbu):
-    return f"({um(point.x, dbu)}, {um(point.y, dbu)}) um"
+    return spot((point.x, point.y), dbu)
+
+
+def spot(point, dbu):
+    return f"({um(point[0], dbu)}, {um(point[1], dbu)}) um"
 
 
 def inside_point(polygon):
@@ -221,7 +230,7 @@ class Extraction:
                 for point in outside_points(polygon, edge):
                     net = self.probe("sd", point)
                     if net is not None:
-                        gate.strips.add(net)
+                        gate.sides.append(net)
             around = [(hole.area(), ring) for ring in rings if ring.kind == RING_OF[kind]
                       for hole in ring.holes if (shape - hole).is_empty()]
             if around:
@@ -272,10 +281,24 @@ def outside_points(polygon, edge):
 
 def centroid(boxes):
     """Area-weighted centroid of boxes in database units, exact."""
-    area = sum(box.area() for box in boxes)
-    x = sum(Fraction(box.left + box.right, 2) * box.area() for box in boxes) / area
-    y = sum(Fraction(box.bottom + box.top, 2) * box.area() for box in boxes) / area
+    # Box.area() is a float in klayout, so the areas are taken from the integer sides.
+    areas = [box.width() * box.height() for box in boxes]
+    area = sum(areas)
+    x = sum(Fraction(box.left + box.right, 2) * size for box, size in zip(boxes, areas)) / area
+    y = sum(Fraction(box.bottom + box.top, 2) * size for box, size in zip(boxes, areas)) / area
     return (x, y)
+
+
+def polygon_centroid(polygons):
+    """Area-weighted centroid of polygons in database units, exact, from the shoelace sums of their edges."""
+    twice, x, y = 0, 0, 0
+    for polygon in polygons:
+        for edge in polygon.each_edge():
+            cross = edge.p1.x * edge.p2.y - edge.p2.x * edge.p1.y
+            twice += cross
+            x += (edge.p1.x + edge.p2.x) * cross
+            y += (edge.p1.y + edge.p2.y) * cross
+    return (Fraction(x, 3 * twice), Fraction(y, 3 * twice))
 
 
 # EXPECTATION
@@ -295,27 +318,75 @@ def load_expectation(path):
 def check_entry(cell, table, path):
     if not isinstance(table, dict):
         raise QueryError(f"{path}: {cell} is not a table")
-    known = {**CELL_KEYS, **ARRAY_KEYS}
+    known = {**CELL_KEYS, **ARRAY_KEYS, **MATCH_KEYS}
     for key in table:
         if key not in known:
             raise QueryError(f"{path}: {cell} has an unknown key {key}")
     for key in CELL_KEYS:
         if key not in table:
             raise QueryError(f"{path}: {cell} lacks {key}")
+    for key, value in table.items():
+        check_type(f"{path}: {cell}.{key}", value, known[key])
+
+    # ONE ARRAY AT THE TOP LEVEL, OR A LIST OF THEM
     array = [key for key in ARRAY_KEYS if key in table]
+    if array and "arrays" in table:
+        raise QueryError(f"{path}: {cell} gives both {', '.join(array)} and arrays; list every array in arrays")
     if array and len(array) != len(ARRAY_KEYS):
         raise QueryError(f"{path}: {cell} must give all of {', '.join(ARRAY_KEYS)} or none")
-    for key, value in table.items():
-        kind = known[key]
-        if type(value) is not kind or (kind is int and value < 0):
-            raise QueryError(f"{path}: {cell}.{key} = {value!r} is not a {'count' if kind is int else kind.__name__}")
     if array:
-        for net, count in table["units"].items():
-            if type(count) is not int or count < 1:
-                raise QueryError(f"{path}: {cell}.units.{net} = {count!r} is not a count of at least one")
+        check_array_entry(f"{path}: {cell}", table)
+    if "arrays" in table:
+        if not table["arrays"]:
+            raise QueryError(f"{path}: {cell}.arrays lists no array")
+        seen = {}
+        for index, entry in enumerate(table["arrays"]):
+            title = f"{path}: {cell}.arrays[{index}]"
+            if not isinstance(entry, dict):
+                raise QueryError(f"{title} is not a table")
+            for key in entry:
+                if key not in ARRAY_KEYS:
+                    raise QueryError(f"{title} has an unknown key {key}")
+            for key in ("units", "dummy_units"):
+                if key not in entry:
+                    raise QueryError(f"{title} lacks {key}")
+            for key, value in entry.items():
+                check_type(f"{title}.{key}", value, ARRAY_KEYS[key])
+            check_array_entry(title, entry)
+            nets = frozenset(entry["units"])
+            if nets in seen:
+                raise QueryError(f"{title} lists the same nets as {cell}.arrays[{seen[nets]}], "
+                                 "so the two can't be told apart")
+            seen[nets] = index
+
+    # MATCHED GATES
+    for pair in table.get("pairs", []):
+        if (not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(net, str) for net in pair)
+                or pair[0] == pair[1]):
+            raise QueryError(f"{path}: {cell}.pairs must list pairs of two different gate nets, not {pair!r}")
+    for reference in table.get("mirrors", []):
+        if not isinstance(reference, str):
+            raise QueryError(f"{path}: {cell}.mirrors must list reference nets by name, not {reference!r}")
+
+
+def check_type(title, value, kind):
+    if type(value) is not kind or (kind is int and value < 0):
+        raise QueryError(f"{title} = {value!r} is not a {'count' if kind is int else kind.__name__}")
+
+
+def check_array_entry(title, table):
+    if not table["units"]:
+        raise QueryError(f"{title}.units lists no net")
+    for net, count in table["units"].items():
+        if type(count) is not int or count < 1:
+            raise QueryError(f"{title}.units.{net} = {count!r} is not a count of at least one")
+    if "centroids" in table:
         pair = table["centroids"]
         if len(pair) != 2 or len(set(pair)) != 2 or not all(isinstance(net, str) for net in pair):
-            raise QueryError(f"{path}: {cell}.centroids must name two different nets")
+            raise QueryError(f"{title}.centroids must name two different nets")
+        if not set(pair) <= set(table["units"]):
+            raise QueryError(f"{title}.centroids names {', '.join(sorted(set(pair) - set(table['units'])))}, "
+                             "which its units do not list")
 
 
 # CHECKS
@@ -365,7 +436,7 @@ def check_cell(name, extraction, expect):
             findings.append(Finding(name, False, f"{outside} {kind} gates outside a closed {ring} ring"))
 
     # DUMMY GATES
-    count("dummy gates on their ring's net", sum(gate.dummy for gate in gates), expect["dummy_gates"])
+    count("shorted dummy gates", sum(gate.dummy for gate in gates), expect["dummy_gates"])
     if expect["matched"]:
         rows = extraction.diffusions(gates)
         if not rows:
@@ -375,23 +446,156 @@ def check_cell(name, extraction, expect):
             for side, gate in (("first", members[0]), ("last", members[-1])):
                 if not gate.dummy:
                     ends.append(f"{side} gate of the diffusion at {extraction.at(polygon.bbox().center())} is not a "
-                                "dummy with gate, source and drain on its ring's net")
+                                "dummy with gate, source and drain on one net")
         findings += [Finding(name, False, text) for text in ends]
         if rows and not ends:
-            findings.append(Finding(name, True, f"both ends of every diffusion ({len(rows)}) are dummy gates on "
-                                                "the ring's net"))
+            findings.append(Finding(name, True, f"both ends of every diffusion ({len(rows)}) are dummy gates with "
+                                                "gate, source and drain on one net"))
+
+    # MATCHED GATES
+    working = [gate for gate in gates if not gate.dummy]
+    for pair in expect.get("pairs", []):
+        findings += check_pair(name, extraction, working, pair)
+    diffusions = extraction.diffusions(working) if expect.get("mirrors") else []
+    for reference in expect.get("mirrors", []):
+        findings += check_mirror(name, extraction, working, diffusions, reference)
 
     # CAPACITOR ARRAYS
     units, misses = extraction.units()
     findings += [Finding(name, False, text) for text in misses]
     if "units" in expect:
         findings += check_array(name, extraction, units, expect)
+    elif "arrays" in expect:
+        findings += check_arrays(name, extraction, units, expect["arrays"])
     elif units:
         findings.append(Finding(name, False, f"{len(units)} capm units, but the expectation lists no units"))
     return findings
 
 
-def check_array(name, extraction, units, expect):
+def label_split(name, extraction, label, title=""):
+    nets = extraction.named.get(label, ())
+    if len(nets) > 1:
+        return [Finding(name, False, f"{title}label {label} names {len(nets)} separate nets")]
+    return []
+
+
+def unlabelled(label, extraction):
+    return "" if label in extraction.named else f", and no label names {label}"
+
+
+def check_pair(name, extraction, working, pair):
+    """Both gate nets of a pair must have gates, and the two sets of gates one centroid on the grid."""
+    first, second = sorted(pair)
+    title = f"pair {first}, {second}: "
+    findings, points = [], {}
+    for label in (first, second):
+        findings += label_split(name, extraction, label, title)
+        nets = extraction.named.get(label, set())
+        own = [gate.polygon for gate in working if gate.net in nets]
+        if own:
+            points[label] = polygon_centroid(own)
+        else:
+            findings.append(Finding(name, False, f"{title}no gates on net {label}{unlabelled(label, extraction)}"))
+    if len(points) == 2:
+        findings.append(compare_centroids(name, first, points[first], second, points[second], extraction.dbu, title))
+    return findings
+
+
+def check_mirror(name, extraction, working, diffusions, label):
+    """Outputs of a mirror share its diode-connected gates' diffusion and source, and their centroid."""
+    title = f"mirror {label}: "
+    findings = label_split(name, extraction, label, title)
+    nets = extraction.named.get(label, set())
+
+    # REFERENCE
+    reference, sources = [], set()
+    for gate in working:
+        if gate.net not in nets or len(gate.sides) != 2:
+            continue
+        others = [side for side in gate.sides if side not in nets]
+        if len(others) == 1:
+            reference.append(gate)
+            sources.add(others[0])
+    if not reference:
+        return findings + [Finding(name, False, f"{title}no diode-connected gates on net {label}"
+                                                f"{unlabelled(label, extraction)}")]
+    if len(sources) > 1:
+        names = ", ".join(sorted(net_label(extraction, net) for net in sources))
+        return findings + [Finding(name, False, f"{title}diode-connected gates on net {label} have their sources "
+                                                f"on {len(sources)} nets ({names})")]
+    source = sources.pop()
+
+    # OUTPUTS
+    shared = [members for _, members in diffusions if any(gate in reference for gate in members)]
+    outputs = {}
+    for gate in (gate for members in shared for gate in members):
+        if gate in reference or len(gate.sides) != 2 or source not in gate.sides:
+            continue
+        drain = gate.sides[1] if gate.sides[0] == source else gate.sides[0]
+        if drain != source and drain not in nets:
+            outputs.setdefault(drain, []).append(gate)
+    if not outputs:
+        return findings + [Finding(name, False, f"{title}no output gates on the source {net_label(extraction, source)} "
+                                                f"share a diffusion with the diode-connected gates")]
+
+    # CENTROIDS
+    point = polygon_centroid([gate.polygon for gate in reference])
+    groups = [(net_label(extraction, drain), polygon_centroid([gate.polygon for gate in members]), len(members))
+              for drain, members in outputs.items()]
+    listed = []
+    for drain, middle, size in sorted(groups):
+        finding = compare_centroids(name, label, point, f"the output on {drain}", middle, extraction.dbu, title)
+        if not finding.ok:
+            findings.append(finding)
+        listed.append(f"{drain} ({size} gates)")
+    if all(finding.ok for finding in findings):
+        findings.append(Finding(name, True, f"{title}{len(reference)} diode-connected gates on the source "
+                                            f"{net_label(extraction, source)}, outputs {', '.join(listed)}, "
+                                            f"every centroid at {spot(point, extraction.dbu)}"))
+    return findings
+
+
+def net_label(extraction, net):
+    return extraction.name(net) or "an unlabelled net"
+
+
+def check_arrays(name, extraction, units, tables):
+    """Match each expected array to the met3 sheet that holds its nets' units, then check each on its own."""
+    findings = []
+    sheets = {}
+    for unit in units:
+        sheets.setdefault(unit.sheet, []).append(unit)
+    matched = {}
+    for sheet, members in sorted(sheets.items()):
+        nets = set(unit_nets(extraction, members)[0])
+        fits = [index for index, table in enumerate(tables) if set(table["units"]) == nets]
+        if fits:
+            matched.setdefault(fits[0], []).append(sheet)
+            continue
+        held = f"units on {', '.join(sorted(nets))}" if nets else "no unit on a labelled net"
+        findings.append(Finding(name, False, f"capacitor sheet under the unit at {first_unit(extraction, members)} "
+                                             f"holds {held}, which no array of the expectation lists"))
+    for index, table in enumerate(tables):
+        nets = ", ".join(sorted(table["units"]))
+        title = f"array {'+'.join(sorted(table['units']))}: "
+        found = matched.get(index, [])
+        if not found:
+            findings.append(Finding(name, False, f"{title}no capacitor sheet holds units on exactly {nets}"))
+        elif len(found) > 1:
+            places = ", ".join(first_unit(extraction, sheets[sheet]) for sheet in found)
+            findings.append(Finding(name, False, f"{title}{len(found)} capacitor sheets hold units on exactly "
+                                                 f"{nets}, at {places}"))
+        else:
+            findings += check_array(name, extraction, sheets[found[0]], table, title)
+    return findings
+
+
+def first_unit(extraction, units):
+    """Centre of the lowest, then leftmost, unit, which names its sheet."""
+    return extraction.at(min(units, key=lambda unit: (unit.box.bottom, unit.box.left)).box.center())
+
+
+def check_array(name, extraction, units, expect, title=""):
     findings = []
     at = extraction.at
 
@@ -417,14 +621,16 @@ def check_array(name, extraction, units, expect):
     for net in sorted(set(by_net) - set(expect["units"])):
         findings.append(Finding(name, False, f"{len(by_net[net])} units on {net}, which the expectation does not list"))
     for net in expect["units"]:
-        if len(extraction.named.get(net, ())) > 1:
-            findings.append(Finding(name, False, f"label {net} names {len(extraction.named[net])} separate nets"))
+        findings += label_split(name, extraction, net)
     wanted = expect["dummy_units"]
     findings.append(Finding(name, len(dummies) == wanted, f"dummy units: {len(dummies)}" + (
         "" if len(dummies) == wanted else f", expected {wanted}")))
 
     # DUMMY RING
-    for sheet in sorted({unit.sheet for unit in units}):
+    sheets = sorted({unit.sheet for unit in units}) if wanted else []
+    if not wanted:
+        findings.append(Finding(name, True, "no dummy ring expected"))
+    for sheet in sheets:
         members = [unit for unit in units if unit.sheet == sheet]
         xs = sorted({unit.box.left for unit in members})
         ys = sorted({unit.box.bottom for unit in members})
@@ -447,16 +653,17 @@ def check_array(name, extraction, units, expect):
                                                 "no inner dummy"))
 
     # CENTROIDS
-    first, second = expect["centroids"]
+    pair = expect.get("centroids", [])
     points = {}
-    for net in (first, second):
+    for net in pair:
         if net not in by_net:
             findings.append(Finding(name, False, f"no centroid for {net}, which has no units"))
         else:
             points[net] = centroid([unit.box for unit in by_net[net]])
     if len(points) == 2:
+        first, second = pair
         findings.append(compare_centroids(name, first, points[first], second, points[second], extraction.dbu))
-    return findings
+    return [Finding(finding.cell, finding.ok, title + finding.text) for finding in findings]
 
 
 def unit_nets(extraction, units):
@@ -472,17 +679,16 @@ def unit_nets(extraction, units):
     return by_net, dummies, floating
 
 
-def compare_centroids(name, first, a, second, b, dbu):
-    def text(point):
-        return f"({um(point[0], dbu)}, {um(point[1], dbu)}) um"
-
+def compare_centroids(name, first, a, second, b, dbu, title=""):
     grid = Fraction(round(tech.GRID / dbu))
     if a != b:
         offset = (b[0] - a[0], b[1] - a[1])
-        return Finding(name, False, f"centroids of {first} {text(a)} and {second} {text(b)} differ by {text(offset)}")
+        return Finding(name, False, f"{title}centroids of {first} {spot(a, dbu)} and {second} {spot(b, dbu)} "
+                                    f"differ by {spot(offset, dbu)}")
     if a[0] % grid or a[1] % grid:
-        return Finding(name, False, f"centroids of {first} and {second} coincide at {text(a)}, off the 5 nm grid")
-    return Finding(name, True, f"centroids of {first} and {second} coincide at {text(a)}")
+        return Finding(name, False, f"{title}centroids of {first} and {second} coincide at {spot(a, dbu)}, "
+                                    "off the 5 nm grid")
+    return Finding(name, True, f"{title}centroids of {first} and {second} coincide at {spot(a, dbu)}")
 
 
 # COMMAND LINE
@@ -506,8 +712,8 @@ def run(paths, expectation, library=False):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m feltile.query",
-                                     description="Check rings, dummies and capacitor centroids in built GDS files.")
+    parser = argparse.ArgumentParser(prog="python -m feltile.query", description="Check rings, dummies, matched "
+                                     "gates and capacitor arrays in built GDS files.")
     parser.add_argument("gds", nargs="*", help="GDS files to query")
     parser.add_argument("--expect", default=str(EXPECT), help=f"expectation (default {EXPECT})")
     parser.add_argument("--library", metavar="FOLDER", help="query FOLDER/CELL.gds for every test cell of the library")

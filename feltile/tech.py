@@ -90,6 +90,11 @@ RULES = {
     "lvtn.1a": 0.38,        # width
     "lvtn.2": 0.38,         # spacing
     "lvtn.4b": 0.18,        # enclosure of gate
+    "via2.1a": 0.2,         # size
+    "via2.2": 0.2,          # spacing
+    "via2.4": 0.04,         # met2 enclosure
+    "via2.5": 0.085,        # met3 enclosure, two adjacent sides
+    "m3.4": 0.065,          # via2 enclosure
     "m3.1": 0.3,            # width
     "m3.2": 0.3,            # spacing
     "m3.3cd": 0.4,          # spacing to met3 wider than 3 um

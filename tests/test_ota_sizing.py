@@ -126,7 +126,8 @@ def test_schematic_holds_the_sizes():
 
 def test_a_changed_finger_count_is_found():
     sizes = tomllib.loads(SIZES.read_text())
-    text = SCHEMATIC.read_text().replace("mult=10 m=10", "mult=11 m=11", 1)
+    text = SCHEMATIC.read_text().replace("mult=12 m=12", "mult=13 m=13", 1)
+    assert text != SCHEMATIC.read_text()
     assert any("mult" in line for line in ota.differences(sizes, text))
 
 
@@ -193,3 +194,18 @@ def test_settling_by_hand():
     assert 1e3 * ota.settled(4.11e-3, 0.53e6, 1.3e-6) == pytest.approx(0.0545, rel=1e-2)
     with pytest.raises(ota.SizingError):
         ota.settled(1e-3, 0.0, 1e-6)
+
+
+def test_replica_trim_is_centred_between_the_extremes_in_either_order():
+    errors = {"a": (0.004, 27.0), "b": (-0.002, 27.0), "c": (0.001, 27.0)}
+    both = ota.replica_trim(0.001, 27.0)
+    assert ota.centred_trim(errors) == pytest.approx(both)
+    assert ota.centred_trim(dict(reversed(list(errors.items())))) == pytest.approx(both)
+    assert ota.centred_trim({"a": (0.004, 27.0)}) == pytest.approx(ota.replica_trim(0.004, 27.0))
+
+
+def test_replica_trim_without_errors_fails():
+    with pytest.raises(ota.SizingError, match="no replica level errors"):
+        ota.centred_trim({})
+    with pytest.raises(ota.SizingError, match="must be a number"):
+        ota.centred_trim({"a": (float("nan"), 27.0)})

@@ -175,7 +175,8 @@ def test_ring_corners_keep_mcon_spacing(cells):
     (lambda: pair("nfet_01v8", l=0.1), "below the kit's minimum"),
     (lambda: pair("nokit"), "unknown device flavour 'nokit'"),
     (lambda: pair("nfet_01v8", unit_fingers=3), "even whole number"),
-    (lambda: pair("nfet_01v8", source="S", body="VSS"), "must be its ring's net"),
+    (lambda: pair("nfet_01v8", source="S", body="VSS"), "needs exit_pitch"),
+    (lambda: pair("nfet_01v8", source="S", body="GA", exit_pitch=0.46), "port of the pair"),
 ])
 def test_garbled_input_fails_clearly(make, message):
     with pytest.raises(ValueError, match=message):

@@ -53,8 +53,8 @@ def line_offsets(lines):
 
 # ASSIGNMENT
 def check_counts(counts, bottom):
-    if not isinstance(counts, dict) or len(counts) < 2:
-        raise ValueError("a capacitor array needs a dict of at least two nets and their unit counts")
+    if not isinstance(counts, dict) or not counts:
+        raise ValueError("a capacitor array needs a dict of its nets and their unit counts")
     for net, units in counts.items():
         if not isinstance(net, str) or not net.isidentifier():
             raise ValueError(f"net name {net!r} is not a plain name")
@@ -284,3 +284,26 @@ def centroid(boxes):
     x = sum(round((x0 + x1) / 2 / tech.DBU * 2) for x0, y0, x1, y1 in boxes)
     y = sum(round((y0 + y1) / 2 / tech.DBU * 2) for x0, y0, x1, y1 in boxes)
     return (Fraction(x, 2 * count), Fraction(y, 2 * count))
+
+
+def capacitor(w, l, top="TOP", bottom="BOT", name=None):
+    """One cap_mim_m3_1 on its own met3 plate, with rows of via3 to a met4 top plate over the capm."""
+    check_unit(w, l, 1)
+    if top == bottom:
+        raise ValueError(f"the two plates are both on {top}")
+    name = name or f"cap_{top}_{bottom}_w{w:g}_l{l:g}".replace(".", "p")
+    cell = Cell(name, ports=[top, bottom])
+    sheet = cell.rect("met3", -MARGIN, -MARGIN, tech.snap(w + MARGIN), tech.snap(l + MARGIN))
+    box = cell.rect("capm", 0.0, 0.0, w, l)
+    cell.units.setdefault(top, []).append(box)
+    rows = max(1, int(l // (4 * SLOT)))
+    for index in range(rows):
+        middle = tech.snap(l * (index + 0.5) / rows)
+        cell.cuts("via3", R["capm.4"], tech.snap(middle - CUT / 2), tech.snap(w - R["capm.4"]),
+                  tech.snap(middle + CUT / 2), CUT, R["via3.2"])
+    plate = cell.rect("met4", tech.snap(R["capm.4"] - R["m4.3"]), tech.snap(R["capm.4"] - R["m4.3"]),
+                      tech.snap(w - R["capm.4"] + R["m4.3"]), tech.snap(l - R["capm.4"] + R["m4.3"]))
+    cell.add_device(Capacitor("C0", MODEL, top, bottom, w, l))
+    cell.add_pin(top, "met4", plate)
+    cell.add_pin(bottom, "met3", (sheet[0], sheet[1], sheet[2], tech.snap(sheet[1] + MARGIN)))
+    return cell

@@ -51,22 +51,34 @@ def centroid_offsets(sequence, reference="REF"):
 
 
 def mirror(flavour, w, l, ratios=(4,), unit_fingers=2, reference_units=None, name=None, source=None, body=None,
-           exit_pitch=None, exit_columns=None):
+           exit_pitch=None, exit_columns=None, units=None, gates=None):
     """Diode-connected reference REF and outputs of ratios[k] times its units, on one row in one guard ring.
 
     Each unit has unit_fingers fingers with sources outside, and the unit
     order is a palindrome, so every output shares the reference's centroid.
     Ports are REF, OUT (OUT1, OUT2 ... for several outputs) and the source,
-    which is also the ring's net.  With exit_pitch every port leaves across
-    the bottom of the ring on met2, on columns k exit_pitch from the origin.
-    exit_columns may name the x of an output's exit, to meet a partner's pin.
+    which is also the ring's net.  units may give each output's unit count
+    in place of the ratios.  gates may give an output a gate port of its own
+    (a filtered copy of REF's gate, say), which needs exit_pitch.  With
+    exit_pitch every port leaves across the bottom of the ring on met2, on
+    columns k exit_pitch from the origin.  exit_columns may name the x of an
+    output's exit, to meet a partner's pin.
     """
     spec = check_size(flavour, w, l)
     pitch = None if exit_pitch is None else check_pitch(exit_pitch, "exit pitch")
     if isinstance(unit_fingers, bool) or not isinstance(unit_fingers, int) or unit_fingers < 2 or unit_fingers % 2:
         raise ValueError(f"unit_fingers must be an even whole number of at least 2, not {unit_fingers!r}")
-    ratios = check_ratios(ratios)
+    ratios = check_ratios(ratios if units is None else units)
     outputs = ["OUT"] if len(ratios) == 1 else [f"OUT{number}" for number in range(1, len(ratios) + 1)]
+    gates = dict(gates or {})
+    for out, gate in gates.items():
+        if out not in outputs:
+            raise ValueError(f"gates names {out}, which is no output of the mirror ({', '.join(outputs)})")
+        if not isinstance(gate, str) or gate in ["REF", *outputs]:
+            raise ValueError(f"the gate of {out} can't be named {gate!r}")
+    if gates and pitch is None:
+        raise ValueError("a mirror with outputs on gates of their own needs exit_pitch")
+    own_gates = list(dict.fromkeys(gates.values()))
     source = source or ("VSS" if spec["polarity"] == "n" else "VDD")
     body = body or source
     if body != source:
@@ -80,37 +92,47 @@ def mirror(flavour, w, l, ratios=(4,), unit_fingers=2, reference_units=None, nam
         reference_units = 1 if all(ratio % 2 == 0 for ratio in ratios) else 2
     if isinstance(reference_units, bool) or not isinstance(reference_units, int) or reference_units < 1:
         raise ValueError(f"reference_units must be a whole number of at least 1, not {reference_units!r}")
-    counts = {"REF": reference_units, **{out: ratio * reference_units for out, ratio in zip(outputs, ratios)}}
+    if units is None:
+        counts = {"REF": reference_units, **{out: ratio * reference_units for out, ratio in zip(outputs, ratios)}}
+    else:
+        counts = {"REF": reference_units, **dict(zip(outputs, ratios))}
     sequence = unit_sequence(counts)
 
     ratio_text = "_".join(str(ratio) for ratio in ratios)
     size_text = f"w{w:g}_l{l:g}_u{unit_fingers}".replace(".", "p")
     name = name or f"mirror_{flavour}_{size_text}_ref{reference_units}_r{ratio_text}"
-    cell = Cell(name, ports=["REF", *outputs, source])
+    cell = Cell(name, ports=["REF", *outputs, *own_gates, source])
 
     # ROW AND TRACKS
-    nets = {label: {"gate": "REF", "drain": label} for label in counts}
-    strips, gates, groups = unit_layout(sequence, unit_fingers, source, source, nets)
-    groups = [groups[0], (groups[1][0], groups[-2][1]), groups[-1]]
-    row = Row(flavour, w, l, strips, gates, groups, source, body, dummy_net=source)
+    # Units on REF's gate share one poly bar; with gates of their own every unit has its bar.
+    nets = {label: {"gate": gates.get(label, "REF"), "drain": label} for label in counts}
+    strips, gate_nets, groups = unit_layout(sequence, unit_fingers, source, source, nets)
+    if not gates:
+        groups = [groups[0], (groups[1][0], groups[-2][1]), groups[-1]]
+    row = Row(flavour, w, l, strips, gate_nets, groups, source, body, dummy_net=source)
     length = row.length
 
     order = ["REF", *outputs, source]
     tracks = {net: tech.snap(-TRACK_OFFSET - index * TRACK_PITCH) for index, net in enumerate(order)}
     gate_y = tech.snap(w + GATE_TRACK)
+    gate_lines = {"REF": gate_y, **{gate: tech.snap(gate_y + (index + 1) * TRACK_PITCH)
+                                    for index, gate in enumerate(own_gates)}}
     jumper_x = -pitch if pitch else -JUMPER
+    gate_jumpers = {gate: tech.snap(-(index + 2) * pitch) for index, gate in enumerate(own_gates)}
     exit_y = tech.snap(tracks[source] - EXIT_GAP)
 
     # RING PLACE
-    left = tech.snap(jumper_x - METAL / 2 - MARGIN)
+    left = tech.snap(min([jumper_x, *gate_jumpers.values()]) - METAL / 2 - MARGIN)
     right = tech.snap(length + JUMPER + METAL / 2 + MARGIN)
-    ring_top = tech.snap(gate_y + METAL / 2 + MARGIN)
+    ring_top = tech.snap(max(gate_lines.values()) + METAL / 2 + MARGIN)
     ring_bottom = tech.snap(tracks[source] - METAL / 2 - (EXIT_MARGIN if pitch else MARGIN))
     inner = (left, ring_bottom, right, ring_top)
 
     # DRAW ROW
     drawer = Drawer(cell, row, 0.0, 0.0)
-    drawer.draw(tracks, {1: gate_y}, dummy_rail_y=tech.snap(ring_top + RING / 2))
+    reach = {number: gate_lines[gate_nets[first]] for number, (first, _) in enumerate(groups)
+             if gate_nets[first] != source}
+    drawer.draw(tracks, reach, dummy_rail_y=tech.snap(ring_top + RING / 2))
     implants(cell, flavour, (0.0, 0.0, length, w))
     labels = ["dummy"] + [label for label in sequence for _ in range(unit_fingers)] + ["dummy"]
     for index, label in enumerate(labels):
@@ -118,10 +140,14 @@ def mirror(flavour, w, l, ratios=(4,), unit_fingers=2, reference_units=None, nam
     for device in row.devices("M"):
         cell.add_device(device)
 
-    # DIODE JUMPER FROM THE GATE TRACK TO THE REF TRACK
-    first, last = row.groups[1]
-    middle = tech.snap((row.gate_x(first) + tech.snap(row.gate_x(last - 1) + l)) / 2)
-    track(cell, tech.snap(jumper_x - VIA_END), tech.snap(middle + VIA_END), gate_y)
+    # GATE TRACKS, AND THE DIODE JUMPER FROM REF'S GATE TRACK TO THE REF TRACK
+    middles = {}
+    for first, last in row.groups[1:-1]:
+        middle = tech.snap((row.gate_x(first) + tech.snap(row.gate_x(last - 1) + l)) / 2)
+        middles.setdefault(gate_nets[first], []).append(middle)
+    for gate, line in gate_lines.items():
+        start = jumper_x if gate == "REF" else gate_jumpers[gate]
+        track(cell, tech.snap(start - VIA_END), tech.snap(max(middles[gate]) + VIA_END), line)
     via(cell, jumper_x, gate_y)
     via(cell, jumper_x, tracks["REF"])
     jumper_low = exit_y if pitch else tracks["REF"]
@@ -147,9 +173,17 @@ def mirror(flavour, w, l, ratios=(4,), unit_fingers=2, reference_units=None, nam
             cell.add_pin(out, "met2", lines[out])
         return cell
 
+    # OWN GATES DOWN PAST THE TRACKS
+    for gate, x in gate_jumpers.items():
+        via(cell, x, gate_lines[gate])
+        cell.rect("met1", tech.snap(x - METAL / 2), tech.snap(exit_y - VIA_END), tech.snap(x + METAL / 2),
+                  tech.snap(gate_lines[gate] + VIA_END))
+
     # PORT EXITS
     edge = cell.bbox()[1]
     cell.add_pin("REF", "met2", exit_stub(cell, jumper_x, exit_y, edge))
+    for gate, x in gate_jumpers.items():
+        cell.add_pin(gate, "met2", exit_stub(cell, x, exit_y, edge))
     taken = set()
     for out in outputs:
         x, riser = riser_column(row, order, out, pitch, taken, (exit_columns or {}).get(out))
@@ -163,7 +197,7 @@ def mirror(flavour, w, l, ratios=(4,), unit_fingers=2, reference_units=None, nam
             cell.rect("met2", tech.snap(low - VIA_END), tech.snap(exit_y - METAL / 2),
                       tech.snap(high + VIA_END), tech.snap(exit_y + METAL / 2))
         cell.add_pin(out, "met2", exit_stub(cell, x, exit_y, edge, with_via=riser == x))
-    source_x = tech.snap(-2 * pitch)
+    source_x = tech.snap(-(2 + len(own_gates)) * pitch)
     cell.add_pin(source, "met2", exit_stub(cell, source_x, tech.snap(ring_bottom - RING / 2), edge))
     return cell
 

@@ -139,8 +139,9 @@ class Drawer:
         self.cuts("mcon", centre - half, low, centre + half, high, R["ct.1"], R["ct.2"])
         count = int((high - low + R["ct.2"]) / (R["ct.1"] + R["ct.2"]) + 1e-9)
         span = count * R["ct.1"] + (count - 1) * R["ct.2"]
-        top = tech.snap((low + high + span) / 2 + R["m1.5"])
-        bottom = tech.snap((low + high - span) / 2 - R["m1.5"])
+        # The cuts are centred and snapped, so they can sit half a grid step off the middle.
+        top = tech.snap_up((low + high + span) / 2 + R["m1.5"] + tech.GRID / 2)
+        bottom = -tech.snap_up(-((low + high - span) / 2 - R["m1.5"] - tech.GRID / 2))
         if track_y is not None:
             local = self.local(track_y)
             bottom = min(bottom, tech.snap(local - VIA_END))
@@ -184,6 +185,19 @@ class Drawer:
                 self.via(middle, local)
         low, high = sorted((self.y(pad[1]), self.y(pad[3])))
         return (tech.snap(self.x0 + pad[0]), low, tech.snap(self.x0 + pad[2]), high)
+
+    def short_dummy(self, gate, strip, pad):
+        """Join a dummy's gate pad to the strip beside it on met1, so that the dummy is a shorted device.
+
+        The strip's met1 runs up past the diffusion's gate side to the pad.
+        """
+        w = self.row.w
+        centre = tech.snap(self.row.strip_x(strip) + STRIP / 2)
+        low, high = sorted((self.local(pad[1]), self.local(pad[3])))
+        self.rect("met1", centre - METAL / 2, tech.snap(w / 2), centre + METAL / 2, high)
+        x0, x1 = pad[0] - self.x0, pad[2] - self.x0
+        left, right = (centre - METAL / 2, x1) if strip <= gate else (x0, centre + METAL / 2)
+        self.rect("met1", tech.snap(left), low, tech.snap(right), high)
 
     def gate_box(self, index):
         """Channel of one finger, in absolute um."""

@@ -55,10 +55,13 @@ def pair(flavour="nfet_01v8", w=1.0, l=0.5, unit_fingers=2, name=None, source=No
     """Two matched devices A and B as ABBA columns over BAAB, in one guard ring.
 
     Each letter is a unit of unit_fingers fingers.  Ports are DA DB GA GB and
-    the source, which is also the ring's net, so the dummies at the row ends
-    have gate, source and drain on the rail.  With exit_pitch every port
-    leaves across the top of the ring on met2, on columns k exit_pitch from
-    the origin, for a channel router above.
+    the source, which is also the ring's net unless body names another, so
+    the dummies at the row ends have gate, source and drain on the rail.
+    With a body of its own (an n-well on VDD under a pfet pair, say) the ring
+    is on the body, the dummies are shorted to the source and the body is a
+    port too; that needs exit_pitch.  With exit_pitch every port leaves across
+    the top of the ring on met2, on columns k exit_pitch from the origin, for
+    a channel router above.
     """
     spec = check_size(flavour, w, l)
     pitch = None if exit_pitch is None else check_pitch(exit_pitch, "exit pitch")
@@ -66,12 +69,14 @@ def pair(flavour="nfet_01v8", w=1.0, l=0.5, unit_fingers=2, name=None, source=No
         raise ValueError(f"unit_fingers must be an even whole number of at least 2, not {unit_fingers!r}")
     source = source or ("VSS" if spec["polarity"] == "n" else "S")
     body = body or source
-    if body != source:
-        raise ValueError(f"the pair's source ({source}) must be its ring's net ({body}): "
-                         "the dummies share the diffusion and are tied to the rail")
+    tied = body == source
+    if not tied and pitch is None:
+        raise ValueError(f"a pair with its body ({body}) apart from its source ({source}) needs exit_pitch")
+    if body in ("DA", "DB", "GA", "GB"):
+        raise ValueError(f"the body can't be named {body}, which is a port of the pair")
     name = name or f"pair_{flavour}_w{w:g}_l{l:g}_u{unit_fingers}".replace(".", "p")
     nets = {"A": {"gate": "GA", "drain": "DA"}, "B": {"gate": "GB", "drain": "DB"}}
-    cell = Cell(name, ports=["DA", "DB", "GA", "GB", source])
+    cell = Cell(name, ports=["DA", "DB", "GA", "GB", source] + ([] if tied else [body]))
 
     # ROWS AND TRACKS
     order = ["DA_t", "DB_t", "S", "DB_b", "DA_b"]
@@ -97,8 +102,10 @@ def pair(flavour="nfet_01v8", w=1.0, l=0.5, unit_fingers=2, name=None, source=No
         jumper_x = {"DA": -JUMPER, "GA": -GATE_JUMPER,
                     "DB": tech.snap(length + JUMPER), "GB": tech.snap(length + GATE_JUMPER)}
 
+    source_x = tech.snap(-3 * pitch) if pitch else None
+
     # RING PLACE
-    left = tech.snap(jumper_x["GA"] - METAL / 2 - MARGIN)
+    left = tech.snap((jumper_x["GA"] if tied else source_x) - METAL / 2 - MARGIN)
     right = tech.snap(jumper_x["GB"] + METAL / 2 + MARGIN)
     ring_top = tech.snap(gate_y["GB_t"] + METAL / 2 + (EXIT_MARGIN if pitch else MARGIN))
     ring_bottom = tech.snap(gate_y["GB_b"] - METAL / 2 - MARGIN)
@@ -110,7 +117,10 @@ def pair(flavour="nfet_01v8", w=1.0, l=0.5, unit_fingers=2, name=None, source=No
         strip_tracks = {"DA": tracks[f"DA_{end}"], "DB": tracks[f"DB_{end}"], source: tracks["S"]}
         gate_tracks = {number + 1: gate_y[f"G{side}_{end}"] for number, side in enumerate(pattern)}
         rail_y = tech.snap(ring_top + RING / 2) if end == "t" else tech.snap(ring_bottom - RING / 2)
-        drawer.draw(strip_tracks, gate_tracks, dummy_rail_y=rail_y)
+        pads = drawer.draw(strip_tracks, gate_tracks, dummy_rail_y=rail_y if tied else None)
+        if not tied:
+            drawer.short_dummy(0, 0, pads[0])
+            drawer.short_dummy(len(row.gates) - 1, len(row.strips) - 1, pads[-1])
         implants(cell, flavour, (0.0, min(drawer.y(0), drawer.y(w)), length, max(drawer.y(0), drawer.y(w))))
 
         for index, net in enumerate(row.strips):
@@ -141,16 +151,22 @@ def pair(flavour="nfet_01v8", w=1.0, l=0.5, unit_fingers=2, name=None, source=No
         jumpers[net] = cell.rect("met1", tech.snap(x - METAL / 2), tech.snap(lower - VIA_END),
                                  tech.snap(x + METAL / 2), tech.snap((exit_y if pitch else upper) + VIA_END))
 
-    # SOURCE TRACK TO THE RING
-    ring_left, ring_right = tech.snap(left - RING / 2), tech.snap(right + RING / 2)
-    spans["S"] += [ring_left, ring_right]
-    for x in (ring_left, ring_right):
-        via(cell, x, tracks["S"])
+    # SOURCE TRACK TO THE RING, OR UP TO ITS OWN EXIT
+    if tied:
+        ring_left, ring_right = tech.snap(left - RING / 2), tech.snap(right + RING / 2)
+        spans["S"] += [ring_left, ring_right]
+        for x in (ring_left, ring_right):
+            via(cell, x, tracks["S"])
+    else:
+        spans["S"].append(source_x)
+        via(cell, source_x, tracks["S"])
+        cell.rect("met1", tech.snap(source_x - METAL / 2), tech.snap(tracks["S"] - VIA_END),
+                  tech.snap(source_x + METAL / 2), tech.snap(exit_y + VIA_END))
 
     for key, xs in spans.items():
         track(cell, tech.snap(min(xs) - VIA_END), tech.snap(max(xs) + VIA_END), lines[key])
 
-    guard_ring(cell, source, spec["polarity"], inner=inner)
+    guard_ring(cell, body, spec["polarity"], inner=inner)
     if not pitch:
         for net in ("DA", "DB", "GA", "GB"):
             cell.add_pin(net, "met1", jumpers[net])
@@ -160,8 +176,12 @@ def pair(flavour="nfet_01v8", w=1.0, l=0.5, unit_fingers=2, name=None, source=No
     edge = cell.bbox()[3]
     for net in ("DA", "DB", "GA", "GB"):
         cell.add_pin(net, "met2", exit_stub(cell, jumper_x[net], exit_y, edge))
-    source_x = tech.snap(-3 * pitch)
-    cell.add_pin(source, "met2", exit_stub(cell, source_x, tech.snap(ring_top + RING / 2), edge))
+    rail_y = tech.snap(ring_top + RING / 2)
+    if tied:
+        cell.add_pin(source, "met2", exit_stub(cell, source_x, rail_y, edge))
+    else:
+        cell.add_pin(source, "met2", exit_stub(cell, source_x, exit_y, edge))
+        cell.add_pin(body, "met2", exit_stub(cell, tech.snap(jumper_x["GB"] + pitch), rail_y, edge))
     return cell
 
 

@@ -85,14 +85,13 @@ def noise_design(netlist, points, folder, corner="ss_hot"):
     """The schematic's own noise figures at a corner, with the kit's drain noise of each device."""
     devices, caps = ota.schematic_sizes(netlist)
     kappa = {}
+    copies = devices["XB1"]["mult"] / devices["XB0"]["mult"]
     for name in ("XB", "XNB", "XN2", "XP2", "XB1", "XBP"):
         item = devices[name]
-        current = abs(points[name]["id"]) if name in points else (
-            ota.IBIAS * item["mult"] if name == "XB1" else ota.IBIAS * devices["XB1"]["mult"])
+        current = abs(points[name]["id"]) if name in points else ota.IBIAS * copies
         kappa[name] = opoint.drain_noise(item["model"], corner, item["w"], item["l"], item["mult"], current,
                                          Path(folder) / f"drain_{name.lower()}")["kappa"]
     gate = lambda name: ota.C_GATE * devices[name]["w"] * devices[name]["l"] * devices[name]["mult"]
-    copies = devices["XB1"]["mult"]
     bias = ota.IBIAS * copies
     units = len(caps)
     return noise.Design(
@@ -156,11 +155,16 @@ def main(argv=None):
     design, units = noise_design(netlist, points, out / "drain_ss_hot")
     parked = opoint.device_op(netlist, ["xota.xrp", "xota.xrn"], "ss_hot", out / "parked_ss_hot", PARKED)
     replica_unit = abs(parked["xota.xrp"]["id"]) / schematic_count(netlist, "XRP")
-    reset_gate = points["XN2"]["vgs"] + abs(points["XS2"]["vds"])
-    replica_trim = ota.replica_trim(parked["xota.xrn"]["vgs"] - reset_gate, temp)
+
+    # REPLICA LEVEL CENTRED ON THE SECOND STAGE'S GATE OVER THE CORNERS AND CROSSINGS
+    reset = {name: operating_points(netlist, name, out / f"op_{name}") for name in opoint.CORNERS}
+    errors = {}
+    for name, state in reset.items():
+        level = opoint.device_op(netlist, ["xota.xrn"], name, out / f"parked_{name}", PARKED)["xota.xrn"]["vgs"]
+        errors[name] = (level - state["XN2"]["vgs"] - abs(state["XS2"]["vds"]), opoint.CORNERS[name].temp)
+    replica_trim = ota.centred_trim(errors)
 
     # SWITCHES, FOR THE GBW OF EVERY CORNER AND CROSSING
-    reset = {name: operating_points(netlist, name, out / f"op_{name}") for name in opoint.CORNERS}
     cc_units = ota.least_cc_units(design, units)
     cc = ota.mim_cap(cc_units)
     gbw = {name: points["XB"]["gm"] * cc_units / units / (2 * math.pi * cc) for name, points in reset.items()}

@@ -40,7 +40,9 @@ LOAD_DENSITY = 0.95e-6
 PMOS_DENSITY = 0.05e-6
 PAIR_DENSITY = 0.17e-6
 PAIR_STEP = 4           # pair units come in fours for the ABBA and BAAB rows
+PMOS_STEP = 4           # PMOS fingers on PB, so that every device there has an even count of two-finger units
 BIAS_COPIES = 38        # IBIAS copies into the PMOS diode; its current sets how fast PB settles at enable
+DIODE_FINGERS = 2       # the IBIAS diode is one two-finger unit of its mirror
 UNITS = {               # flavour, W, L of one repeated finger
     "pair": ("pfet_01v8_lvt", 4.0, 4.0),
     "load": ("nfet_01v8_lvt", None, 4.0),
@@ -50,7 +52,7 @@ UNITS = {               # flavour, W, L of one repeated finger
     "replica_copy": ("pfet_01v8", 4.0, 0.5),
     "replica": ("nfet_01v8_lvt", 4.0, 2.0),
 }
-LOAD_FINGERS = 2
+LOAD_FINGERS = 4       # two two-finger units a side, interdigitated
 NULLING = (1.5, 1.25)   # nfet_01v8 on VDD, near 2.5/gm6
 FILTER = (0.42, 20.0)   # nfet_01v8_lvt on VDD from PB to PB2, near 1 MOhm
 # Start-up kick of PB: one cap_mim_m3_1 from PB to an inverse of EN. When EN rises it takes PB most of the
@@ -59,7 +61,7 @@ FILTER = (0.42, 20.0)   # nfet_01v8_lvt on VDD from PB to PB2, near 1 MOhm
 KICK = 32.0             # um
 KICK_PULL_UP = (0.42, 2.0)  # weak PMOS of the inverse: it returns slowly in power-down while PB sits on VDD
 C_GATE = 5e-15          # gate capacitance in weak inversion, per um2
-MIM_UNIT = 22.2         # um, one cap_mim_m3_1 of Cc
+MIM_UNIT = 22.9         # um, one cap_mim_m3_1 of Cc
 MIM_DENSITY = 2e-15     # F/um2 over W and L grown by 0.15 um, typical
 MIM_GROW = 0.15
 C1_PER_UM2 = C_GATE     # gate of the second stage
@@ -135,17 +137,17 @@ def size(cc_units, pair_gm_id, second_gm_id, replica_unit=1e-6, clamp=(2.0, 0.15
     pair_flavour, pair_w, pair_l = UNITS["pair"]
     pair_units = PAIR_STEP * math.ceil(tail / 2 / PAIR_DENSITY / (pair_w / pair_l) / PAIR_STEP)
     load_flavour, _, load_l = UNITS["load"]
-    load_w = tech.snap(tail / 2 / LOAD_DENSITY * load_l / LOAD_FINGERS)
+    load_w = even_width(tail / 2 / LOAD_DENSITY * load_l / LOAD_FINGERS)
 
     # SECOND STAGE
     second_flavour, second_w, second_l = UNITS["second"]
     pmos_flavour, pmos_w, pmos_l = UNITS["pmos"]
     bias = BIAS_COPIES * IBIAS
-    pmos_units = max(1, round(bias / (PMOS_DENSITY * pmos_w / pmos_l)))
+    pmos_units = PMOS_STEP * max(1, math.ceil(bias / (PMOS_DENSITY * pmos_w / pmos_l) / PMOS_STEP))
     unit_current = bias / pmos_units
-    tail_units = max(1, round(tail / unit_current))
+    tail_units = PMOS_STEP * max(1, round(tail / unit_current / PMOS_STEP))
     gm6 = 0.0
-    load_units = pmos_units
+    load_units = PMOS_STEP * math.ceil(pmos_units / PMOS_STEP)
     for _ in range(400):
         current = load_units * unit_current
         second_units = max(1, round(current / NMOS_DENSITY / (second_w / second_l)))
@@ -155,11 +157,11 @@ def size(cc_units, pair_gm_id, second_gm_id, replica_unit=1e-6, clamp=(2.0, 0.15
         gm6 = current * second_gm_id
         if gm6 >= needed:
             break
-        load_units += 1
+        load_units += PMOS_STEP
     else:
         raise SizingError("the second stage did not converge on its current")
     diode_flavour, _, diode_l = UNITS["diode"]
-    diode_w = tech.snap(IBIAS / NMOS_DENSITY * diode_l)
+    diode_w = even_width(IBIAS / NMOS_DENSITY * diode_l / DIODE_FINGERS)
 
     # PARK REPLICA
     copy_flavour, copy_w, copy_l = UNITS["replica_copy"]
@@ -175,8 +177,8 @@ def size(cc_units, pair_gm_id, second_gm_id, replica_unit=1e-6, clamp=(2.0, 0.15
                      "second_ua": round(load_units * unit_current * 1e6, 4)},
         "compensation": {"cc_pf": round(cc * 1e12, 4), "cc_units": cc_units, "cc_unit_um": MIM_UNIT},
         "devices": {
-            "XB0": device(diode_flavour, diode_w, diode_l, 1),
-            "XB1": device(diode_flavour, diode_w, diode_l, BIAS_COPIES),
+            "XB0": device(diode_flavour, diode_w, diode_l, DIODE_FINGERS),
+            "XB1": device(diode_flavour, diode_w, diode_l, BIAS_COPIES * DIODE_FINGERS),
             "XBP": device(pmos_flavour, pmos_w, pmos_l, pmos_units),
             "XT": device(pmos_flavour, pmos_w, pmos_l, tail_units),
             "XA": device(pair_flavour, pair_w, pair_l, pair_units),
@@ -205,6 +207,11 @@ def size(cc_units, pair_gm_id, second_gm_id, replica_unit=1e-6, clamp=(2.0, 0.15
             "XCZ": device("nfet_01v8", clamp[0], clamp[1], 1),
         },
     }
+
+
+def even_width(w):
+    """A width on the 10 nm grid, so that the centre of every gate of a mirror lies on the 5 nm grid."""
+    return tech.snap(2 * tech.snap(w / 2))
 
 
 def device(flavour, w, l, count):
@@ -330,6 +337,18 @@ def split_noise(at_1k, at_100k):
         raise SizingError(f"noise densities must be positive numbers, not {at_1k!r} and {at_100k!r}")
     coefficient = max(0.0, (low - high) / (1 / 1e3 - 1 / 1e5))
     return high - coefficient / 1e5, coefficient
+
+
+def centred_trim(errors, slope=1.3):
+    """Trim that puts the replica's level midway between its highest and lowest errors.
+
+    errors maps each corner to its level error in V and its temperature in C.
+    """
+    if not errors:
+        raise SizingError("no replica level errors to centre")
+    low = min(errors, key=lambda name: errors[name][0])
+    high = max(errors, key=lambda name: errors[name][0])
+    return math.sqrt(replica_trim(*errors[low], slope) * replica_trim(*errors[high], slope))
 
 
 def replica_trim(error, temp_c, slope=1.3):
