@@ -797,3 +797,79 @@ sample (0.009 mV or less), the source-switch fault at ff, 85 C, 1.98 V
 (10253 nA), a 10 ns time step in the supply bench (iavg_ua moves by 0.003%),
 and the supply bench's sources against the controller's rules.
 
+
+OTA layout
+----------
+
+The OTA was laid out from the primitives and judged after "rc" extraction.
+Every row of ``signoff/ota.toml`` (the OTA's rows O1 to O6 above among them)
+is now covered by ``signoff run signoff/ota.toml`` on the extracted netlist at
+tt, ss_hot and ff_cold in CI, and once outside CI at the crossings on a scratch
+configuration (the OTA layout notes). The cases below come from that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 19 14
+
+   * - Find
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - OL1
+     - The sized OTA could not be drawn with the matched primitives. The tail
+       (19) and the second-stage load (31) had odd fingers beside a 10-finger
+       diode, the first-stage load two fingers a side, the IBIAS diode one,
+       and Cc 17 units, which fill no grid inside a dummy ring.
+     - major
+     - The sizing rules give PB devices in fours (12, 24, 40), four fingers
+       a side for the load, two for the IBIAS diode, and Cc in 16 units of
+       22.9 um (17.0 pF as before). The tail and the second stage carry
+       7.6 uA and 12.7 uA instead of 7.22 uA and 11.78 uA.
+     - tests/test_ota_layout.py (every schematic device drawn at its size),
+       LVS in ``signoff run signoff/ota.toml``, the front end's rows on the
+       schematic in ``signoff run signoff/frontend.toml``.
+     - fixed
+   * - OL2
+     - After extraction the replica's clamp level stood 10.2 mV above the
+       second stage's gate at ff_cold and 11.1 mV at ff, 85 C, 1.98 V, over
+       the 10 mV of row ota_clamp. The trim aimed at ss_hot alone, and the
+       replica's 60 uA of park current lifted its ground by 2.8 mV through
+       0.26 um channel trunks.
+     - major
+     - Sources on a ring's net run straight into the ring, the nfet rings
+       join a 3 um met1 ground spine that carries the VSS pin, and the
+       replica is trimmed midway between its extremes over the corners and
+       crossings (169 fingers).
+     - Row ota_clamp after extraction (-4.3 mV to 5.5 mV), crossings run
+       outside CI (-5.1 mV to 7.6 mV), tests/test_ota_sizing.py for the
+       trim.
+     - fixed
+   * - OL3
+     - Mirror units of 3.895 um and 0.665 um put every gate's centre, and
+       so the mirrors' centroids, half a grid step off the 5 nm grid.
+     - minor
+     - Widths of mirror units lie on the 10 nm grid (3.89 um and 0.67 um).
+     - ``make check-layout`` on the OTA.
+     - fixed
+   * - OL4
+     - The halved tail starts up in 1.46 us to 1.81 us after extraction,
+       inside the 2 us row, so the planted fault is not caught.
+     - minor
+     - None. The design is not slowed to catch it.
+     - Fault tail_halved in ``signoff/ota.toml``.
+     - listed in signoff/pending
+   * - OL5
+     - The straps put INM (the front end's summing node) beside INP and n1,
+       with 29.9 fF to INP, 15.7 fF to PB2 and 13.8 fF from INP to n1. PB2
+       moves while OUT ramps, which puts about 1.6 mV at OUT per volt on PB2
+       through the 10 pF bank.
+     - minor
+     - Not changed. The front-end floorplan must judge it with the bank.
+     - Extracted netlist of ``signoff run signoff/ota.toml`` (the OTA layout
+       notes, Parasitics).
+     - open, issue of the front-end layout
+
+The layout had no review by anyone outside the work. The cases above come
+from the signoff runs and the scratch runs named.

@@ -683,25 +683,31 @@ peak of 2.08 mA at tt, and the start-up park and the fall of EN 9.1 pC and
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-From ``signoff run signoff/frontend.toml`` at the commit that rebuilt the
-linearity bench in the product's frames and added the supply bench, on the
-schematic (items ROW/schematic). The layout rows stay open.
+From ``signoff run signoff/frontend.toml`` at the commit that laid out the
+OTA, on the schematic (items ROW/schematic), with the OTA sizes that its
+layout needed (the design review, OL1 and OL2). The layout rows stay open.
 
 ================  =========  =========  =========  ==================
 Row               tt         ss_hot     ff_cold    Limit
 ================  =========  =========  =========  ==================
-startup           1.12 us    1.19 us    1.35 us    2.0 us
-inl               0.0065%    0.0158%    0.0019%    0.1%
-inl_chained       0.021%     0.032%     0.012%     0.1% (own, stretch)
-supply_avg        0.403 uA   0.386 uA   0.420 uA   2.0 uA
-supply_frame      0.902 uA   0.868 uA   0.943 uA   2.0 uA (stretch)
-vref_off          0.37 nA    0.42 nA    0.33 nA    10 nA (own)
-noise             76.0 uV    87.9 uV    61.9 uV    150 uV
-swing             1.176 V    1.191 V    1.254 V    1.0 V at 1.8 V
-psrr              83.5 dB    82.9 dB    79.0 dB    60 dB (stretch)
-noise_agreement   0.91       0.89       0.88       0.8 to 1.2 (own)
-noise_shape       0.95       0.93       0.92       0.8 to 1.2 (own)
+startup           1.06 us    1.36 us    1.25 us    2.0 us
+inl               0.0056%    0.0132%    0.0017%    0.1%
+inl_chained       0.016%     0.018%     0.009%     0.1% (own, stretch)
+supply_avg        0.404 uA   0.388 uA   0.422 uA   2.0 uA
+supply_frame      0.933 uA   0.895 uA   0.978 uA   2.0 uA (stretch)
+vref_off          0.31 nA    0.34 nA    0.27 nA    10 nA (own)
+noise             69.5 uV    81.3 uV    57.0 uV    150 uV
+swing             1.228 V    1.225 V    1.266 V    1.0 V at 1.8 V
+psrr              82.1 dB    79.5 dB    78.5 dB    60 dB (stretch)
+noise_agreement   0.86       0.83       0.86       0.8 to 1.2 (own)
+noise_shape       0.90       0.93       0.92       0.8 to 1.2 (own)
 ================  =========  =========  =========  ==================
+
+The mismatch row reads -0.049% (3 sigma of 40 samples at tt) in the same run.
+noise_agreement has lost about 0.05 against the sizes before the layout and
+keeps 0.03 above its bound at ss_hot. The paragraphs below, up to the
+crossings, come from the run at the commit that rebuilt the linearity bench,
+with the sizes before the layout.
 
 The two-part ``.noise`` figure (noise_lti_uv) is 83.2 uV, 98.9 uV and
 70.3 uV, of which the reset part is 51.2 uV, 61.4 uV and 41.8 uV. The
@@ -786,6 +792,25 @@ bench), because its replica sat 9 mV above the second stage's gate level there
 and the clamp's release left 0.9 mV at RST fall. The replica still sits 8.7 mV
 high there (row ota_clamp at that crossing), but the larger Cc takes the
 release kick. In the product's frames INL is 0.013% there.
+
+The same benches less the chained one ran again at the commit that laid out
+the OTA, with the sizes that its layout needed:
+
+=================================  ========  ========  ========  ==========  ========
+Crossing                           startup   inl       swing     crosstalk   iavg_ua
+=================================  ========  ========  ========  ==========  ========
+ss, -40 C, 1.62 V, low MiM         1.36 us   0.008%    1.021 V   -0.0001%    0.338
+ss, -40 C, 1.62 V, high MiM        1.48 us   0.005%    0.994 V   -0.0006%    0.344
+tt, 1.62 V, typical MiM            1.15 us   0.008%    1.049 V   -0.0002%    0.380
+ss, 85 C, 1.62 V, high MiM         1.50 us   0.013%    1.042 V   -0.0002%    0.396
+ff, 85 C, 1.62 V, high MiM         1.50 us   0.011%    1.047 V   -0.0002%    0.418
+ff, 85 C, 1.98 V, high MiM         1.48 us   0.007%    1.413 V   -0.0002%    0.469
+=================================  ========  ========  ========  ==========  ========
+
+Every crossing again meets the start-up, INL and supply_avg rows. The
+replica, now centred over the corners and crossings, sits at most 7.6 mV from
+the second stage's gate level (the OTA layout notes), and the swing at
+1.62 V grows to 0.99 V to 1.05 V, still short of the 1.145 V step.
 
 The swing at 1.62 V is now 0.84 V to 1.00 V, short of the 1.145 V step
 (and of the 0.88 V step with high MiM at ss, -40 C), against 1.17 V before

@@ -198,6 +198,29 @@ ports are then these stubs, not the jumpers and tracks of the tables above.
   partner's pin, and a column that breaks these rules is refused. The source
   leaves two pitches left of the row.
 
+Blocks need a few variants of these, all with port exits.
+
+- A pair can have a body apart from its source (``body``), as the OTA's pfet
+  pair has its n-well on VDD and its source on TAIL. The ring is then on the
+  body, the end dummies are shorted to the source by a met1 strap from the
+  outer strip to the gate pad, and the source leaves three pitches left of the
+  row from its own jumper. The body leaves from the ring one pitch right of GB.
+- A mirror can take each output's unit count (``units``) in place of the
+  ratios, and an output can have a gate of its own (``gates``), as the OTA's
+  second-stage load sits on PB2 in the row of the PB diode. Each unit then has
+  its own poly bar, each gate net its own track above the row, and each own
+  gate a jumper one more pitch to the left, with the source one pitch further.
+- ``feltile/primitives/group.py`` draws plain devices side by side in one
+  ring (``device_group``): each part is one diffusion of fingers with its gate
+  pad above and a drain and a source track below, which rise on met1 risers
+  beyond the part's end. Every net leaves across the top on the column grid,
+  and the ring's net on column 0. A part whose source is the ring's net also
+  runs its source strips straight down into the ring. ``ring=False`` leaves
+  the ring out.
+- ``capacitor_array`` takes a single net (the OTA's Cc), and ``capacitor``
+  draws one lone unit on its own met3 plate, its top plate on met4 over rows
+  of via3.
+
 Channel router
 --------------
 
@@ -373,8 +396,9 @@ Layout query
 ``python -m feltile.query`` reads built GDS files with ``klayout.db`` and
 checks, without simulation, the parts of the layout that matching rests on:
 the guard rings, the dummy gates at the row ends, the dummy ring of each
-capacitor array and the centroids of its nets. ``make check-layout`` runs it
-on the GDS of every test cell, and ``make check`` includes that step. What
+capacitor array and the centroids of its nets and of its matched MOS devices.
+``make check-layout`` runs it on the GDS of every test cell and of the OTA,
+and ``make check`` includes that step. What
 each cell must hold is written by hand in ``views/layout.toml``, one table a
 cell, from what each generator is meant to draw.
 
@@ -397,8 +421,9 @@ gates          every nfet gate (poly over diff off the nwell) lies in a hole
                of a p-tap ring, every pfet gate (in the nwell) in a hole of an
                n-tap ring, and the gates of each type match the expectation
 ring nets      every ring's net carries a label
-dummy gates    the gates whose gate, source and drain are all on the net of
-               their own ring match the expectation in number
+dummy gates    the gates inside a ring of their type whose gate, source and
+               drain are all on one net (shorted devices, which LVS drops)
+               match the expectation in number
 row ends       in a matched cell, the first and the last gate along each
                diffusion (ordered along its longer side) are such dummies
 units          the units (capm rectangles, all of one size) on each labelled
@@ -409,6 +434,18 @@ dummy ring     the units over each met3 sheet fill a whole grid, every unit
 centroids      the area-weighted centroids of the two named nets are equal,
                computed exactly as fractions of the database unit, and lie
                on the 5 nm grid
+arrays         with ``arrays``, each met3 sheet is matched to the table whose
+               nets are exactly its units' top-plate nets, and the unit,
+               dummy, ring and centroid checks run on each array alone.
+               ``dummy_units = 0`` is a lone capacitor or an array with no
+               dummy ring.
+pairs          the non-dummy gates on each of two named gate nets have equal
+               centroids on the 5 nm grid, whatever order the names come in
+mirrors        for each named reference net, its diode-connected gates exist,
+               and every group of gates that shares their diffusion and
+               their source but drains into another net has the reference's
+               centroid on the 5 nm grid. An output's gate may be another
+               net (the OTA's second-stage load on PB2).
 =============  ================================================================
 
 The query prints one line per finding, ``CELL: ok ...`` or ``CELL: MISS ...``,
@@ -431,9 +468,8 @@ The query does not check:
   that it carries one
 - the wiring of the capacitor nets beyond connectivity (coupling and
   resistance are judged by the benches)
-- several arrays in one cell apart. Each met3 sheet gets its own dummy ring
-  check, but unit counts and centroids are taken over the whole cell, and
-  only one pair of nets is compared.
+- a mirror whose reference and outputs sit on separate diffusions, which
+  the mirror check refuses
 - a via3 across a capm edge, which it reads as joining both plates (such a
   via3 breaks capm.4)
 
@@ -453,3 +489,6 @@ Planted faults
   for pfets only, so row_nfet and row_nfet_lvt lose their p-tap ring, and
   ``make check-layout`` must fail with "nfet gates outside a closed p-tap
   ring".
+- ``tests/faults/ota_ring_deleted.patch`` draws the OTA's third nfet group
+  without its ring, and ``make check-layout`` must fail with "ota: MISS 71
+  nfet gates outside a closed p-tap ring".

@@ -18,19 +18,19 @@ Circuit
   inversion, in an n-well on VDD. A standard-Vt pfet would leave the tail no
   headroom at 1.62 V. The body effect lifts the tail by about 0.15 V, which
   leaves the load room to run in moderate inversion.
-- The first-stage mirror load is nfet_01v8_lvt, two fingers of 7.79/4 a side
+- The first-stage mirror load is nfet_01v8_lvt, four fingers of 3.89/4 a side
   at 0.95 uA a square. In the kit's noise model an nfet carries about 1.7
   times 2 q Id of drain noise and the lvt pfet about 0.6, so the load is the
   largest noise source, and moderate inversion cuts its gm for the current.
-- The second stage is the nfet_01v8_lvt common source (39 fingers of 4/2) with a
-  pfet_01v8 load (31 units of 12/1.5) and the power-down source switch
+- The second stage is the nfet_01v8_lvt common source (42 fingers of 4/2) with a
+  pfet_01v8 load (40 units of 12/1.5) and the power-down source switch
   (nfet_01v8 4/0.15) below it.
-- Cc is seventeen cap_mim_m3_1 of 22.2 um (17.0 pF). The nulling resistor is a
+- Cc is sixteen cap_mim_m3_1 of 22.9 um (17.0 pF). The nulling resistor is a
   triode nfet_01v8 (1.5/1.25, about 8.7 kOhm at ss_hot) with its gate on VDD,
   between n1 and Cc.
-- IBIAS (100 nA) feeds an always-on nfet_01v8_lvt diode. Its 38 copies, gated
-  in their drains by EN, feed the pfet_01v8 diode (10 units) that biases the
-  tail (19 units, 7.22 uA) and the second-stage load. A pull-up holds that
+- IBIAS (100 nA) feeds an always-on nfet_01v8_lvt diode (two fingers of
+  0.67/2). Its 38 copies, gated in their drains by EN, feed the pfet_01v8 diode
+  (12 units) that biases the tail (24 units, 7.6 uA) and the second-stage load. A pull-up holds that
   diode's gate at VDD while EN is low.
 - The start-up kick is one cap_mim_m3_1 of 32 um from PB to an inverse of EN
   (nfet 0.42/0.15, pfet 0.42/2). When EN rises, its bottom plate falls by VDD
@@ -43,7 +43,7 @@ Circuit
   gate capacitance. A transmission gate bypasses it while PARK is high, so PB2
   follows PB during every park, and a pull-up holds PB2 at VDD while EN is
   low. The filter keeps the noise of the IBIAS diode, which the 38 copies and
-  the 3.1 to 1 mirror carry into the second stage, out of OUT above the loop's
+  the 3.3 to 1 mirror carry into the second stage, out of OUT above the loop's
   crossover.
 - During the park (PARK high) a replica of the second stage runs: a pfet copy
   switched in its drain by PARK into an nfet_01v8_lvt diode at the second
@@ -77,9 +77,11 @@ schematic by ``make sizes``, and the noise figures of the noise model below.
   noise model meets 150 uV with the 25% margin of finding R5 and a further
   factor of 1.2 for the model's spread and three standard errors of the
   200-cycle noise bench (100 uV), at a GBW held at 0.5 MHz. The model scales
-  the schematic's first stage with Cc. That takes 17 units, 99.6 uV.
+  the schematic's first stage with Cc. That took 17 units of 22.2 um (99.6 uV)
+  and now takes 16 units of 22.9 um, the same 17.0 pF, because the layout
+  draws Cc as a full grid inside a ring of dummy units.
 - The tail carries twice gm1/(gm/id) with gm1 = 2 pi GBW Cc, in units of the
-  PMOS diode's unit current: 7.22 uA. The PMOS diode carries 38 IBIAS copies
+  PMOS diode's unit current: 7.6 uA. The PMOS diode carries 38 IBIAS copies
   (3.8 uA), whatever the tail, because its current sets how fast PB settles at
   enable.
 - The pair runs at 0.17 uA a square or less, in multiples of four fingers for
@@ -87,12 +89,20 @@ schematic by ``make sizes``, and the noise figures of the noise model below.
   second stage at 0.15 uA a square and the PMOS at 0.05 uA a square, which
   keeps the second-stage load in saturation at 1.445 V on a 1.62 V supply.
   PMOS units are 12/1.5, because 8/1 left 65.7 dB at ff, 85 C, 1.62 V.
+- The layout draws each matched row in units of two fingers with the order a
+  palindrome, so the PMOS devices on PB come in fours (12, 24 and 40 fingers)
+  and at most one device of a row has an odd unit count. The first-stage load
+  takes four fingers a side and the IBIAS diode two. Widths of the mirror
+  units lie on the 10 nm grid, so that every gate's centre and each
+  mirror's centroid lie on the 5 nm grid.
 - The second stage carries the least current whose gm puts the second pole at
   2.2 GBW with 25 pF and the 5 pF hold on OUT and the gate of the second stage
-  at 5 fF/um2: 11.8 uA.
+  at 5 fF/um2: 12.7 uA.
 - The replica's copy carries twice Cc times 1.145 V over the 0.7 us park, and
   its diode's finger count is trimmed on the operating points until its level
-  meets the second stage's gate in reset at ss_hot.
+  sits midway between its highest and lowest error against the second
+  stage's gate in reset over the corners and crossings (169 fingers). Trimmed
+  at ss_hot alone, it stood 11.1 mV high at ff, 85 C, 1.98 V after extraction.
 - Every PMOS whose source stays at VDD through power-down has L of 0.5 um or
   more (finding R6).
 
@@ -252,9 +262,10 @@ Planted fault
 -------------
 
 ``tests/faults/tail_halved.patch`` halves the tail's W in the schematic and
-in the sizes. It must fail the start-up row on the schematic, and with the
-present OTA it does not: 1.36 us (tt), 1.30 us (ss_hot) and 1.67 us
-(ff_cold) against 2 us, after the 0.8 us park. It is listed as a miss in
+in the sizes (12 of its 24 fingers), so the layout follows. It must fail the
+start-up row after extraction, and with the present OTA it does not: 1.46 us
+(tt), 1.81 us (ss_hot) and 1.49 us (ff_cold) against 2 us, after the 0.8 us
+park (the OTA layout notes). It is listed as a miss in
 signoff/pending. With the park of fixed length the faulted start-up is the
 tail's own settling after the clamp opens, which takes about twice as long as
 the good OTA's, but the release kick is only a few millivolts at these
@@ -265,12 +276,14 @@ notes, Mismatch bench).
 Not covered here
 ----------------
 
-- The OTA has no layout yet, so every row holds only on the schematic.
+- The prediction table and the figures after it come from the sizes before
+  the layout. The rows with the present sizes, on the schematic and after
+  extraction, are in the OTA layout notes.
 - The start-up bench starts from a DC point. The case where the OTA is powered
   down 20 us after a full-scale reading was run only once outside CI (the
   design review's noise-change table).
-- The replica level moves by 8.5 mV over the corners, because its copy is a
-  short 4/0.5 pfet next to the 12/1.5 bias diode. The park bench leaves at most
-  0.11 mV at OUT with it.
+- The replica level moves by 9.4 mV over the corners and 12.7 mV over the
+  crossings, because its copy is a short 4/0.5 pfet next to the 12/1.5 bias
+  diode. The park bench leaves at most 0.25 mV at OUT with it.
 - The crossings run in ``make sizes`` (operating points and gain) and once
   through the benches outside CI (the front-end notes).

@@ -79,10 +79,11 @@ def shares(total, weights):
     return counts
 
 
-def halves(devices, name, units=1):
+def halves(devices, name):
+    """Two-finger units of a device in a matched row."""
     count = devices[name]["mult"]
-    if count % (2 * units):
-        raise ValueError(f"{name} has {count} fingers, which is no whole number of {2 * units}-finger units")
+    if count % 2:
+        raise ValueError(f"{name} has {count} fingers, which is no whole number of two-finger units")
     return count // 2
 
 

@@ -115,9 +115,8 @@ def device_group(parts, body=None, exit_pitch=None, name="group", ring=True):
         x0 = column_up(source_x + PART_GAP, pitch)
 
     # RING AND EXITS
-    inner = (tech.snap(2 * pitch - MARGIN - 0.5), ring_bottom,
-             tech.snap(right + METAL / 2 + MARGIN), tech.snap(exit_y - EXIT_GAP + METAL / 2 + EXIT_MARGIN))
-    inner = (tech.snap(min(inner[0], -METAL / 2 - MARGIN)), *inner[1:])
+    inner = (tech.snap(-METAL / 2 - MARGIN), ring_bottom, tech.snap(right + METAL / 2 + MARGIN),
+             tech.snap(exit_y - EXIT_GAP + METAL / 2 + EXIT_MARGIN))
     if ring:
         guard_ring(cell, body, polarity, inner=inner)
     edge = cell.bbox()[3]

@@ -33,13 +33,13 @@ Every named package is served under its own name, so no stand-in is used.
 
 | folder | contents |
 |---|---|
-| `feltile/` | `tech.py` (layers and rules), `cell.py`, `primitives/`, `library.py` (the test cells) |
+| `feltile/` | `tech.py` (layers and rules), `cell.py`, `primitives/`, `blocks/ota.py` (the OTA's layout), `library.py` (the test cells and the OTA) |
 | `schematics/` | SPICE schematics of the test cells and of the OTA, written apart from the layout |
 | `xschem/` | the front end's xschem schematic, written by `python -m feltile.xschem` from `design/sizes.toml` and netlisted by `make` |
 | `benches/` | ngspice decks |
-| `views/` | committed pin and netlist views of the test cells, held equal to the build, and the layout query's expectation (`layout.toml`, written by hand) |
+| `views/` | committed pin and netlist views of the test cells and the OTA, held equal to the build, and the layout query's expectation (`layout.toml`, written by hand) |
 | `design/sizes.toml` | OTA and switch sizes written by `make sizes`, held equal to `schematics/ota.spice` by a test |
 | `design/review/` | study decks of the design review (`make review`, outside CI) |
 | `signoff/` | configurations, the locked limits and the open items |
 | `tests/` | pytest, with planted faults under `tests/faults/` |
-| `doc/` | design notes and the review table |
+| `doc/` | design notes (primitives, sizing, OTA layout, front end, modulator) and the review table |
