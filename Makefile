@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := primitives ota frontend modulator
 
-.PHONY: all gds views sizes check check-layout test signoff review clean
+.PHONY: all gds views sizes check check-layout test signoff review review-startup clean
 
 all: gds build/xschem/frontend.spice
 
@@ -79,6 +79,51 @@ review:
 	  awk -v run=$$run '{ printf "%-26s %s\n", run, $$0 }' $$dir/figures.txt; \
 	done; \
 	exit $$status; }
+
+# START-UP STUDY OVER THE CROSSINGS (outside CI)
+# Every crossing runs its samples on the schematic, and the crossings named in STARTUP_EXTRACTED run them
+# again with the OTA's rc-extracted netlist in place of its schematic. Each crossing has its own run folder,
+# so an interrupted study resumes where it stopped.
+STARTUP_CONFIG := design/review/startup.toml
+STARTUP_SAMPLES ?= 40
+STARTUP_JOBS ?= 2
+STARTUP_CROSSINGS := $(shell sed -n 's/^name = "\([a-z]*_[a-z0-9]*_1v[0-9]*_[a-z]*\)"$$/\1/p' $(STARTUP_CONFIG))
+STARTUP_EXTRACTED ?= ss_85_1v62_high ss_m40_1v62_high ff_85_1v62_high ss_m40_1v62_low ss_85_1v98_high
+STARTUP_NETLIST := build/review/frontend_extracted.spice
+
+$(STARTUP_NETLIST): build/xschem/frontend.spice design/sizes.toml $(wildcard feltile/*.py feltile/*/*.py)
+	$(MAKE) --no-print-directory gds
+	mkdir -p $(dir $@)
+	signoff extract signoff/ota.toml ota
+	awk '/^\.subckt ota /{skip=1} !skip{print} /^\.ends/{skip=0}' build/xschem/frontend.spice > $@.part
+	cat build/extracted/ota.spice >> $@.part
+	mv $@.part $@
+
+build/review/startup/schematic/%/spec/values.csv: build/xschem/frontend.spice $(STARTUP_CONFIG)
+	signoff sim $(STARTUP_CONFIG) startup --corner $* --samples $(STARTUP_SAMPLES) -j $(STARTUP_JOBS) \
+	  --out build/review/startup/schematic/$*
+
+build/review/startup/extracted/%/spec/values.csv: $(STARTUP_NETLIST) $(STARTUP_CONFIG)
+	signoff sim $(STARTUP_CONFIG) startup --corner $* --samples $(STARTUP_SAMPLES) -j $(STARTUP_JOBS) \
+	  -D netlist=$(STARTUP_NETLIST) --out build/review/startup/extracted/$*
+
+# Every crossing once without mismatch, on each netlist
+STARTUP_COMMA := ,
+build/review/startup/schematic_nominal/spec/table.md: build/xschem/frontend.spice $(STARTUP_CONFIG)
+	signoff sim $(STARTUP_CONFIG) startup --corner $(subst $(eval) ,$(STARTUP_COMMA),$(STARTUP_CROSSINGS)) \
+	  --samples 0 -j $(STARTUP_JOBS) --out build/review/startup/schematic_nominal
+
+build/review/startup/extracted_nominal/spec/table.md: $(STARTUP_NETLIST) $(STARTUP_CONFIG)
+	signoff sim $(STARTUP_CONFIG) startup --corner $(subst $(eval) ,$(STARTUP_COMMA),$(STARTUP_CROSSINGS)) \
+	  --samples 0 -j $(STARTUP_JOBS) -D netlist=$(STARTUP_NETLIST) --out build/review/startup/extracted_nominal
+
+review-startup: $(VENV)/installed \
+  build/review/startup/schematic_nominal/spec/table.md build/review/startup/extracted_nominal/spec/table.md \
+  $(foreach crossing,$(STARTUP_CROSSINGS),build/review/startup/schematic/$(crossing)/spec/values.csv) \
+  $(foreach crossing,$(STARTUP_EXTRACTED),build/review/startup/extracted/$(crossing)/spec/values.csv)
+	$(PYTHON) design/review/startup_table.py build/review/startup --samples $(STARTUP_SAMPLES) \
+	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with changes')" \
+	  --out design/review/startup.csv
 
 clean:
 	rm -rf build

@@ -498,6 +498,9 @@ set island = $&island
 echo capacitances $cint $cisland gain $island
 alterparam island=$island
 reset
+* ngspice 45 has no noise analysis with KLU, and reset restores the deck's options, so the noise runs
+* go back to the default solver here
+option sparse
 
 * RESET, FROZEN CHARGE AT OUT
 alter vrst dc=$supply

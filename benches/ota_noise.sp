@@ -10,6 +10,8 @@ cl out 0 25p
 
 .control
 set num_threads=1
+* ngspice 45 has no noise analysis with KLU, so this run goes back to the default solver
+option sparse
 noise v(out) vin dec 20 1k 1meg
 setplot noise1
 * 20 points a decade from 1 kHz, so points 0 and 40 are 1 kHz and 100 kHz

@@ -873,3 +873,101 @@ configuration (the OTA layout notes). The cases below come from that work.
 
 The layout had no review by anyone outside the work. The cases above come
 from the signoff runs and the scratch runs named.
+
+Start-up over the crossings
+---------------------------
+
+The startup row was judged under mismatch only at the three corners of row
+startup_samples. The start-up study of the front-end notes (section Start-up
+over the crossings, ``make review-startup``) runs 40 fixed-seed samples of the
+startup bench at every crossing on the schematic and at the five slowest
+with the OTA's rc-extracted netlist. A review that had no part in the change
+then worked the cases below on the changed schematic with 40 samples each
+(scratch decks, outside CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 19 14
+
+   * - Find
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - S1
+     - At the commit that laid out the OTA, 9 schematic samples took over
+       2 us, all at -40 C and 1.62 V: 3 of 40 at ss with low MiM (worst
+       2.27 us), 3 at ss with high MiM (2.23 us), 2 at tt with low MiM and 1
+       with high MiM. With the extracted OTA one sample in 40 took 2.04 us at
+       ss, -40 C, 1.62 V with high MiM and 2.01 us with low MiM. PB was still
+       up to 10 mV above its level when the start-up park ended.
+     - blocker
+     - The kick capacitor from 32 um to 40 um, and the replica centred 2 mV
+       below the second stage's gate (177 fingers of the replica diode).
+     - ``make review-startup`` (1.64 us at most on the schematic, 1.85 us
+       with the extracted OTA), row startup_samples at the three corners.
+     - fixed
+   * - S2
+     - Mean plus 3 sigma of 40 samples with the extracted OTA is 1.76 us at
+       ss, -40 C, 1.62 V with high MiM and 1.72 us at ss, 85 C, 1.62 V with
+       high MiM, above the 1.7 us aimed for. On the schematic the ff, 85 C
+       crossings read 2.02 us and 1.87 us, from two groups of samples (worst
+       1.61 us and 1.56 us).
+     - minor
+     - None in this change. A faster reset loop or a release whose kick does
+       not depend on the clamp error would be needed.
+     - ``make review-startup``.
+     - open, listed in signoff/pending
+   * - S3
+     - Before the change the reset between channels at ss, -40 C, 1.62 V with
+       high MiM left 4.83 mV in the worst of 40 samples against the 1 mV of
+       row reset_residual, and -0.089% to +0.183% of gain mismatch at 3 sigma.
+       The crossing is not one of the three corners.
+     - major
+     - The same change. After it the worst residual is 0.373 mV and the gain
+       mismatch -0.040% to +0.063%.
+     - The review's mismatch runs at that crossing, outside CI.
+     - fixed, not in CI
+   * - S4
+     - The larger kick pulls PB 139 mV to 151 mV below its level in the
+       start-up park (67 mV to 75 mV before), so the largest 0.7 us mean of
+       VDD current rises from 104.2 uA to 118.6 uA at ff_cold and from
+       137.0 uA to 174.4 uA at ff, 85 C, 1.98 V with high MiM. ion_ua (row
+       supply_on) does not move, and iavg_ua rises by about 6%.
+     - minor
+     - None. It adds to finding L4.
+     - Supply bench at ff_cold and at that crossing.
+     - open, with L4 in signoff/pending
+   * - S5
+     - ngspice 45 refuses a noise analysis with KLU, so with KLU in every
+       configuration the noise bench and ota_noise gave no figure.
+     - major
+     - The ``.noise`` decks set ``option sparse`` and run on the default
+       solver. The transients keep KLU.
+     - tests/test_noise_bench.py, rows noise and ota_noise in CI.
+     - fixed
+   * - S6
+     - Benches with the extracted OTA are slow: the startup bench took 181 s
+       and the mismatch bench 1062 s at tt on one core, and a full run of
+       the front end's rows on extracted netlists projects to 39 hours on
+       two cores.
+     - major
+     - KLU in every configuration, with the same figures to the printed
+       digits at tt (the front-end notes, Solver and cost). It still
+       projects to about 12 hours, so the front-end layout needs short forms.
+     - The solver comparison and cost table of the front-end notes.
+     - open, issue of the front-end layout
+
+Cases that held in that review, after the change: start-up after exactly 1.0 us
+of power-down, 1.83 us at most over every crossing and 40 samples, so the
+power-down rule of 1 us still holds (0.5 us gives 2.96 us). After a
+full-scale reading and 1.0 us of power-down the worst sample at ss, -40 C,
+1.62 V with high MiM took 1.93 us, 71 ns inside the row. PB rises at most
+119 mV above VDD when EN falls, where the junctions on PB draw tens of
+picoamperes. Row ota_clamp on the schematic reads -2.47 mV, -6.74 mV and
++3.08 mV at the three corners and -7.02 mV to +4.75 mV over the crossings.
+Reset residual, gain mismatch and crosstalk hold at ss_hot, ff_cold and ff,
+85 C, 1.62 V with high MiM, and PSRR is 78.6 dB or more. The review did not
+run the extracted OTA, stability, gain, swing, noise or linearity, and the
+study did not run the halved-tail fault over the crossings.

@@ -187,11 +187,13 @@ tail and the second-stage load. PARK is also high for the first 0.8 us after
 EN rises, so start-up begins with n1 and CZ at their level whatever came
 before the power-down. A start-up kick brings PB near its level as soon as EN
 rises. An inverse of EN inside the OTA drives the bottom plate of one
-cap_mim_m3_1 of 32 um (about 2 pF) whose top plate is PB. When EN rises, the
+cap_mim_m3_1 of 40 um (about 3.3 pF) whose top plate is PB. When EN rises, the
 bottom plate falls by VDD and takes PB most of the way from VDD to its level.
-Before the kick, the 3.8 uA of the 38 IBIAS copies left PB short of its level
+Without the kick, the 3.8 uA of the 38 IBIAS copies left PB short of its level
 when a 0.8 us park ended at ss, -40 C, 1.62 V with high MiM, and start-up
-there took up to 3.05 us under mismatch. The inverse has a weak PMOS (0.42/2),
+there took up to 3.05 us under mismatch. A 32 um kick still left PB up to
+10 mV high there, and PB2 and the replica carried that error past the park
+(section Start-up over the crossings). The inverse has a weak PMOS (0.42/2),
 so the plate returns slowly in power-down while PB is held at VDD.
 
 The sizing code now sets the sizes (the sizing note, ``make sizes``). The
@@ -322,7 +324,7 @@ from the controller gives each its own length and no spread.
   at ff, 85 C, 1.62 V the OTA needs about 1 us after the park to settle from
   the clamp's release (the replica there sits 8.7 mV above the second stage's
   gate level, row ota_clamp). The park is therefore as short as the slow
-  crossing allows. In the six worst mismatch samples, with the kick, start-up
+  crossing allows. In the six worst mismatch samples, with the 32 um kick, start-up
   parks of 0.6 us, 0.7 us and 0.8 us gave start-up of up to 2.00 us, 1.61 us
   and 1.37 us at ss, -40 C, 1.62 V with high MiM, and 2.02 us, 1.89 us and
   1.89 us at ff, 85 C, 1.62 V. Without the kick, parks of 1.0 us, 1.2 us and
@@ -340,7 +342,11 @@ from the controller gives each its own length and no spread.
 - EN stays low for at least 1 us between frames. The kick's bottom plate
   returns through the weak PMOS in about 1 us, and after 0.5 us and 0.3 us
   of power-down the start-up at ss, -40 C, 1.62 V with high MiM took 1.92 us
-  and 2.43 us.
+  and 2.43 us with the 32 um kick. With the 40 um kick ENB reaches 1.571 V of
+  1.62 V after 1 us, and a start-up after exactly 1 us of power-down took
+  1.83 us at most over every crossing and 40 samples, and 1.93 us at ss,
+  -40 C, 1.62 V with high MiM when the power-down followed a full-scale
+  reading (0.5 us gives 2.96 us).
 - SEL changes while EN is low, or while PARK, RST and EN are all high and at
   least 0.1 us before PARK falls. While IN is parked, the select switches'
   charge goes to VREF. In the mismatch runs at ff, 85 C, 1.62 V, ss_hot and
@@ -496,17 +502,18 @@ beside 1.12 us from the startup bench, which starts from a DC point with
 sample gives no figure when a frame, a reading or a park end is missing, or a
 full-scale reading lies outside 0.7 V to 1.3 V.
 
-From ``signoff run signoff/frontend.toml`` at the commit that added the
-bench, on the schematic, 40 samples at each corner:
+From ``signoff run signoff/frontend.toml`` at the commit that enlarged the
+start-up kick and moved the replica's centre, on the schematic, 40 samples at
+each corner:
 
 =====================  ==================  ==================  ==================  ==============
 Row                    tt                  ss_hot              ff_cold             Limit
 =====================  ==================  ==================  ==================  ==============
-mismatch (3 sigma)     -0.059% to +0.014%                                          0.2%
-mismatch_corners                           -0.070% to +0.022%  -0.043% to +0.023%  0.2% (own)
-reset_residual         0.21 mV             0.29 mV             0.15 mV             1 mV (own)
-startup_samples        1.43 us             1.27 us             1.48 us             2 us (own)
-crosstalk              -0.0003%            -0.0004%            -0.0002%            0.05% (own)
+mismatch (3 sigma)     -0.055% to +0.013%                                          0.2%
+mismatch_corners                           -0.051% to +0.027%  -0.045% to +0.021%  0.2% (own)
+reset_residual         0.26 mV             0.37 mV             0.09 mV             1 mV (own)
+startup_samples        1.29 us             1.47 us             1.36 us             2 us (own)
+crosstalk              -0.0005%            -0.0008%            -0.0003%            0.05% (own)
 park_startup           0.81 us             0.81 us             0.81 us             stretch
 park_reset             0.71 us             0.71 us             0.71 us             stretch
 =====================  ==================  ==================  ==================  ==============
@@ -516,7 +523,7 @@ The residual, start-up and crosstalk figures are the worst of the 40 samples.
 A hand calculation checks the sense and size of the mean. A residual r on IN
 when RST falls moves r (Cpd + Cin)/Cint onto the bank, with Cpd + Cin near
 11.2 pF, and the step from the fall of RST also loses r itself. The mean
-residuals of the signoff run differ between the reset and the start-up by
+residuals of the run at the commit that added the bench differ between the reset and the start-up by
 0.197 mV (tt), 0.236 mV (ss_hot) and 0.084 mV (ff_cold), which predicts
 -0.022%, -0.027% and -0.009% for gain_mismatch_pct and -0.042%, -0.047% and
 -0.019% for the step definition. The samples' means are -0.023%, -0.024% and
@@ -683,27 +690,32 @@ peak of 2.08 mA at tt, and the start-up park and the fall of EN 9.1 pC and
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-From ``signoff run signoff/frontend.toml`` at the commit that laid out the
-OTA, on the schematic (items ROW/schematic), with the OTA sizes that its
-layout needed (the design review, OL1 and OL2). The layout rows stay open.
+From ``signoff run signoff/frontend.toml`` at the commit that enlarged the
+start-up kick and moved the replica's centre (section Start-up over the
+crossings), on the schematic (items ROW/schematic). The layout rows stay open.
 
 ================  =========  =========  =========  ==================
 Row               tt         ss_hot     ff_cold    Limit
 ================  =========  =========  =========  ==================
-startup           1.06 us    1.36 us    1.25 us    2.0 us
-inl               0.0056%    0.0132%    0.0017%    0.1%
-inl_chained       0.016%     0.018%     0.009%     0.1% (own, stretch)
-supply_avg        0.404 uA   0.388 uA   0.422 uA   2.0 uA
-supply_frame      0.933 uA   0.895 uA   0.978 uA   2.0 uA (stretch)
+startup           1.23 us    1.43 us    1.16 us    2.0 us
+inl               0.0055%    0.0132%    0.0017%    0.1%
+inl_chained       0.020%     0.027%     0.010%     0.1% (own, stretch)
+supply_avg        0.424 uA   0.402 uA   0.447 uA   2.0 uA
+supply_frame      0.952 uA   0.910 uA   1.003 uA   2.0 uA (stretch)
+supply_on         26.0 uA    24.9 uA    27.2 uA    100 uA (stretch)
 vref_off          0.31 nA    0.34 nA    0.27 nA    10 nA (own)
-noise             69.5 uV    81.3 uV    57.0 uV    150 uV
+noise             69.3 uV    81.3 uV    56.9 uV    150 uV
 swing             1.228 V    1.225 V    1.266 V    1.0 V at 1.8 V
-psrr              82.1 dB    79.5 dB    78.5 dB    60 dB (stretch)
+psrr              82.8 dB    80.5 dB    78.6 dB    60 dB (stretch)
 noise_agreement   0.86       0.83       0.86       0.8 to 1.2 (own)
 noise_shape       0.90       0.93       0.92       0.8 to 1.2 (own)
 ================  =========  =========  =========  ==================
 
-The mismatch row reads -0.049% (3 sigma of 40 samples at tt) in the same run.
+The mismatch row reads -0.055% to +0.013% (3 sigma of 40 samples at tt) in
+the same run. The larger kick raised supply_avg by about 5% and the park's
+peak (finding S4 of the design review). In the same run the planted fault
+``tests/faults/tail_halved.patch`` starts up in 1.43 us, 1.79 us and 1.43 us,
+inside the row, and stays a listed miss.
 noise_agreement has lost about 0.05 against the sizes before the layout and
 keeps 0.03 above its bound at ss_hot. The paragraphs below, up to the
 crossings, come from the run at the commit that rebuilt the linearity bench,
@@ -821,6 +833,154 @@ current stops, when PB2 has recovered, so the readings hold (INL above). A
 capacitor from PB2 to VDD cuts the pull but slows PB2 in the park: 2 pF made
 start-up 5.8 us to 9.1 us at these crossings. This is finding N3 of the design
 review and stays open.
+
+Start-up over the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The startup row must hold in every mismatch sample over the whole operating
+range, not only at the three corners of row startup_samples. ``make
+review-startup`` (outside CI) runs the startup bench through ``signoff sim``
+on ``design/review/startup.toml``, whose corners are the 24 crossings of
+process (tt, ss, ff), temperature (-40 C, 85 C), supply (1.62 V, 1.98 V) and
+MiM (low, high). Every crossing runs once without mismatch and with 40
+fixed-seed samples on the schematic. Once without mismatch and again with 40
+samples, the same crossings run with the OTA's rc-extracted netlist
+(``signoff extract signoff/ota.toml ota``) in place of its schematic. The
+samples with the extracted OTA were cut to five crossings: those whose worst
+schematic sample, moved by the difference between the extracted and the
+schematic nominal run, lies within 0.15 us of the largest such estimate, and
+ff, 85 C, 1.62 V with high MiM, which has the widest spread on the schematic.
+``design/review/startup_table.py`` writes the results to
+``design/review/startup.csv``. Its mean and sigma agree with the summary line that
+``signoff sim`` prints for the same samples (sigma 0.0765 us at ss, -40 C,
+1.62 V with high MiM with the extracted OTA). The design before the change below is in
+``design/review/startup_1b1a14c.csv``, from the same study run on the commit
+that laid out the OTA.
+
+The slowest crossings, worst sample and mean plus 3 sigma of 40 samples:
+
+=================================  =========  ===============  ===============  ===============
+Crossing                           Netlist    Before           Kick alone       After
+=================================  =========  ===============  ===============  ===============
+ss, -40 C, 1.62 V, high MiM        schematic  2.23 / 2.23 us   1.59 / 1.59 us   1.64 / 1.66 us
+ss, -40 C, 1.62 V, low MiM         schematic  2.27 / 2.24 us   1.56 / 1.55 us   1.59 / 1.58 us
+tt, -40 C, 1.62 V, low MiM         schematic  2.12 / 2.18 us   1.17 / 1.39 us   1.38 / 1.43 us
+ss, 85 C, 1.62 V, high MiM         schematic  1.55 / 1.60 us   1.55 / 1.59 us   1.63 / 1.65 us
+ff, 85 C, 1.62 V, high MiM         schematic  1.70 / 2.02 us   1.74 / 2.07 us   1.61 / 2.02 us
+ss, -40 C, 1.62 V, high MiM        extracted  2.04 / 2.07 us                    1.85 / 1.76 us
+ss, -40 C, 1.62 V, low MiM         extracted  2.01 / 2.02 us                    1.82 / 1.67 us
+ss, 85 C, 1.62 V, high MiM         extracted                                    1.71 / 1.72 us
+ff, 85 C, 1.62 V, high MiM         extracted                                    1.32 / 1.46 us
+=================================  =========  ===============  ===============  ===============
+
+Before the change, 9 schematic samples at four crossings took over 2 us, all
+at -40 C and 1.62 V, and one sample in 40 at each of the two slow crossings
+with the extracted OTA. In the slow samples PB was still up to 10 mV above its
+level when the 0.8 us start-up park ended. 40 ns after EN rose the 32 um
+kick had left PB about 0.2 V above its level, and the 3.8 uA of the IBIAS copies slewed the rest
+against the gates on PB, so the mismatch of the IBIAS mirror spread the end
+point. Over 40 samples at ss, -40 C, 1.62 V with high MiM on the schematic
+(scratch runs with PB, PB2 and n1 recorded), start-up followed PB's error at
+the park's end with a correlation of 0.99. PB2 keeps that error
+after the park (its filter relaxes in about 1 us) and the replica follows PB,
+so the clamp released n1 away from its level and OUT left the 1 mV band late.
+
+The change has two parts, both set by the sizing code:
+
+- The kick capacitor grows from 32 um to 40 um, which takes PB to its level
+  at the cold crossings. 48 um and 56 um were faster there but slowed
+  ff, 85 C, 1.62 V, where the kick overshoots PB. With the kick alone no
+  sample exceeded 2 us, and ff, 85 C, 1.62 V became the slowest crossing.
+- The replica is centred 2 mV below the second stage's gate (177 fingers of
+  the replica diode in place of 169). At ff, 85 C the clamp sat 7 mV to 9 mV
+  above the gate level at the end of the park, and at ss, -40 C 5 mV below,
+  so the DC centring left the two ends unequal in start-up. Replica diodes of
+  150, 175, 182 and 190 fingers were run with the 40 um kick at the four
+  slowest crossings. Fewer fingers speed up the ss crossings and slow ff,
+  85 C, and more do the opposite.
+
+After the change every sample of every crossing starts up within 2 us, on
+the schematic (1.64 us at most) and with the extracted OTA (1.85 us at most).
+Mean plus 3 sigma stays above the 1.7 us aimed for at two crossings with the
+extracted OTA (1.76 us and 1.72 us) and at the ff crossings on the schematic.
+At ff, 85 C the samples form two groups: those whose release kick and offset
+leave OUT inside the 1 mV band start up when the park ends (0.8 us to
+0.9 us), and the rest settle in 1.3 us to 1.6 us. The sigma of such a
+spread overstates its tail, and the worst of 40 samples there is 1.61 us.
+The extracted OTA is 0.05 us to 0.07 us slower than the schematic in the
+nominal runs at the ss crossings. Its strap column couples PARK, PARKB, EN
+and ENB onto CZ, n1 and OUT, which the OTA floorplan is to remove, and the
+study did not separate that part. The halved-tail fault was not run over the
+crossings.
+
+Solver and cost
+~~~~~~~~~~~~~~~
+
+Every configuration runs ngspice with KLU (``[spice] options = "klu"``).
+ngspice 45 has no noise analysis with KLU, so the ``.noise`` runs of the noise
+bench and of the OTA's ota_noise bench set ``option sparse`` in their control
+block and use the default solver. With and without KLU at tt, every bench of
+signoff/primitives.toml, signoff/ota.toml (extracted) and signoff/frontend.toml
+(on the schematic, and on the front end with the extracted OTA) printed the
+same figures to their printed digits, apart from the last digit of
+pair_n_imbalance_pct and mirror_n_error_pct, 0.06 pA of pd_current_na and
+0.0001 mV of park_error_mv. The supply bench with the extracted OTA was not
+compared, because its run without KLU was stopped at 40 minutes.
+
+Wall time and peak memory of each front-end bench at tt on one core, without
+and with KLU, on the schematic and with the OTA's rc-extracted netlist
+(``signoff sim`` under ``/usr/bin/time -v``, at the commit that laid out the
+OTA). Up to four runs shared the machine with other simulations, so the
+times are 10% to 30% long.
+
+==================  ===============  ===============  =====================  =====================
+Bench               Schematic        Schematic, KLU   Extracted OTA          Extracted OTA, KLU
+==================  ===============  ===============  =====================  =====================
+mismatch            9 s, 106 MB      8 s, 106 MB      1062 s, 822 MB         312 s, 823 MB
+linearity           16 s, 146 MB     18 s, 147 MB     2180 s, 1447 MB        595 s, 1449 MB
+linearity_chained   6 s, 102 MB      7 s, 102 MB      588 s, 673 MB          223 s, 674 MB
+startup             3 s, 102 MB      4 s, 102 MB      181 s, 422 MB          56 s, 424 MB
+supply              43 s, 280 MB     30 s, 280 MB     over 40 min            1265 s, 3574 MB
+noise               198 s, 165 MB    default solver   about 6.6 h            about 2.6 h
+swing               2 s, 102 MB      2 s, 102 MB      88 s, 389 MB           33 s, 390 MB
+psrr                1 s, 102 MB      1 s, 102 MB      10 s, 398 MB           5 s, 402 MB
+==================  ===============  ===============  =====================  =====================
+
+The supply bench without KLU reached 2.48 ms of its 5.02 ms after 40 minutes.
+The noise bench with the extracted OTA needs 128 noise sources (11 on the
+schematic). Its transfer sweeps took about 45 minutes, and as written the
+bench keeps every sweep in memory, which reached 10.9 GB after 138 of 314
+sweeps. Its transient reached 159 us of 2418 us in 25 minutes without KLU and
+502 us with it, from which the noise row's times are projected.
+
+Once every row runs on an extracted netlist, ``signoff run
+signoff/frontend.toml`` needs 120 mismatch runs (40 samples at three corners,
+shared by its seven rows) and every other bench at three corners, and the
+planted faults add 40 mismatch runs at tt and three startup and three supply
+runs. With the extracted OTA's times above that is 77.9 core-hours without
+KLU and 24.6 with it, about 12 hours on two cores against the 60 minutes of
+CI. The mismatch runs take 56% of it and the noise bench 32%, and one noise
+run alone is longer than the budget. The front-end layout will therefore
+need short forms, never fewer samples than a row names:
+
+- "c" extraction for the front end, with "rc" kept for the OTA's own rows. At
+  tt the OTA extracted with "c" gave startup_us 1.220 us against 1.268 us
+  with "rc" (-3.8%), gain_mismatch_pct -0.0368% against -0.0392%, and
+  residual_worst_mv 0.349 mV against 0.404 mV (-14%). It is optimistic. The
+  startup run took 14 s and the mismatch run 57 s with KLU, against 56 s and
+  312 s with "rc". The 160 mismatch runs then take about 2.5 core-hours,
+  still over the budget on their own.
+- Fewer noise cycles, with the standard error printed beside the figure. On
+  the schematic at tt, 150, 100 and 75 cycles gave 71.7 uV, 75.8 uV and
+  69.2 uV against 69.5 uV from 200 cycles (standard errors 4.1 uV, 5.4 uV,
+  5.7 uV and 3.5 uV). At 50 cycles the bench's own check of its flicker
+  sources fails.
+- A noise bench that frees each transfer sweep after writing it, which held
+  344 MB.
+
+These forms are not enough on their own. The mismatch bench's three parts
+(two frames and a long start-up, 148.5 us) are the next thing to shorten,
+and no shorter frame has been measured.
 
 Open points
 -----------

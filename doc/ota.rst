@@ -45,7 +45,7 @@ Stage      Below the channel                               Above the channel
   pin. Through the 0.26 um channel trunks alone the drop lifted the clamp level
   by 2.8 mV at ff_cold (design review, OTA layout).
 - Cc is 16 units of 22.9 um in a 4 by 4 grid inside one ring of 20 dummy
-  units, and the kick capacitor is one 32 um unit with no dummies.
+  units, and the kick capacitor is one 40 um unit with no dummies.
 - Every internal net carries a label in the top cell, so benches can probe
   n1, NR and S2 on the extracted netlist and the layout query can name the
   mirrors' reference nets.
@@ -63,8 +63,9 @@ Rows after extraction
 ---------------------
 
 The extracted figures are ``signoff run signoff/ota.toml`` at the commit that
-added these notes. The schematic figures are ``signoff sim signoff/ota.toml``
-of every bench with ``--schematic`` at the same commit.
+enlarged the start-up kick and moved the replica's centre (the front-end
+notes, Start-up over the crossings). The schematic figures are ``signoff sim
+signoff/ota.toml`` of every bench with ``--schematic`` at the same commit.
 
 ==============  ========  =======================  =======================  =======================
 Row             Limit     tt                       ss_hot                   ff_cold
@@ -73,36 +74,43 @@ ota_gain_low    66 dB     77.58 / 77.51            77.43 / 77.34            77.3
 ota_gain_high   66 dB     79.04 / 78.92            74.86 / 74.35            79.66 / 79.57
 ota_pm_reset    45 deg    66.1 / 65.6              65.9 / 65.5              64.4 / 63.9
 ota_pm_int      45 deg    77.0 / 76.5              78.3 / 78.0              74.9 / 74.3
-ota_startup     2 us      1.05 / 1.27              1.38 / 1.47              1.26 / 1.12
+ota_startup     2 us      1.23 / 1.34              1.45 / 1.52              1.17 / 0.18
 ota_pd_current  100 nA    0.250 / 0.261            0.227 / 0.250            0.279 / 0.287
 ota_noise       80 nV     38.6 / 38.8              44.9 / 45.0              29.8 / 30.2
-ota_clamp       10 mV     -0.48 / -0.13            -4.52 / -4.31            4.85 / 5.48
-ota_park        1 mV      -0.009 / -0.095          -0.146 / -0.246          0.054 / 0.010
+ota_clamp       10 mV     -2.47 / -2.22            -6.74 / -6.61            3.08 / 3.59
+ota_park        1 mV      -0.047 / -0.146          -0.207 / -0.314          0.043 / -0.022
 ==============  ========  =======================  =======================  =======================
 
 Each cell is schematic / extracted. Extraction costs 0.1 dB to 0.5 dB of gain
-and 0.3 to 0.6 degrees of phase margin. The clamp level moves by 0.2 mV to
-0.6 mV with the wiring that remains on the replica's ground. Start-up moves by
-up to 0.2 us in either direction, because the figure is the last time OUT
+and 0.3 to 0.6 degrees of phase margin. The clamp level moves by 0.1 mV to
+0.5 mV with the wiring that remains on the replica's ground. Start-up moves by
+up to 1 us in either direction, because the figure is the last time OUT
 leaves a 1 mV band after the clamp's release, and the release kick depends on
-the clamp level to a few hundred microvolts.
+the clamp level to a few hundred microvolts. At ff_cold with the extracted
+OTA, OUT stays within 1 mV of its level from 0.18 us after the enable, so the
+release kick there is under 1 mV. The gain, phase margin, noise and
+power-down rows did not move with the change of kick and replica, and their
+figures are those of the commit that laid out the OTA.
 
 The same benches on the extracted netlist at the crossings (a scratch
-configuration with the crossings as corners, run outside CI) meet every row:
-start-up 1.07 us to 1.61 us (worst ss, -40 C, 1.62 V), clamp level -5.1 mV to
-7.6 mV (worst ff, 85 C, 1.98 V), park -0.10 mV to 0.20 mV, gain 73.3 dB or
-more.
+configuration with the crossings as corners, run outside CI) met every row at
+the commit that laid out the OTA: start-up 1.07 us to 1.61 us (worst ss,
+-40 C, 1.62 V), clamp level -5.1 mV to 7.6 mV (worst ff, 85 C, 1.98 V), park
+-0.10 mV to 0.20 mV, gain 73.3 dB or more. With the replica's new centre the
+schematic's clamp level over the crossings is -7.02 mV to +4.75 mV (the design
+review, start-up over the crossings). The crossings were not run again after
+extraction.
 
 With ``tests/faults/tail_halved.patch`` (12 of the tail's 24 fingers in the
 sizes and the schematic, so the layout follows) the extracted OTA starts up in
-1.46 us (tt), 1.81 us (ss_hot) and 1.49 us (ff_cold), inside the 2 us row. The
+1.59 us (tt), 1.89 us (ss_hot) and 0.84 us (ff_cold), inside the 2 us row. The
 fault stays a listed miss in ``signoff/pending``.
 
 Parasitics
 ----------
 
-Wiring capacitance from the extracted netlist of the same signoff run, summed
-over the pieces of each net, to every other net:
+Wiring capacitance from the extracted netlist of the signoff run at the commit
+that laid out the OTA, summed over the pieces of each net, to every other net:
 
 =====  ========  =========================================================
 Net    Total     Largest parts
@@ -132,10 +140,10 @@ Area
 ----
 
 The OTA covers 367 um by 147 um, 54,161 um2 (figure ota.area_um2 of the same
-run). Its devices take 13,615 um2: 4,200 um2 of MOS gate, 8,391 um2 of Cc and
-1,024 um2 of kick capacitor. The dummies add 10,488 um2 of MiM and 134 um2 of
-gate, so the drawn devices fill 45% of the area. Cc with its dummies, trunk
-and ring takes 21,900 um2, and the replica diode (169 fingers of 4/2) is the
+run). Its devices take 14,255 um2: 4,264 um2 of MOS gate, 8,391 um2 of Cc and
+1,600 um2 of kick capacitor. The dummies add 10,488 um2 of MiM and 134 um2 of
+gate, so the drawn devices fill 46% of the area. Cc with its dummies, trunk
+and ring takes 21,900 um2, and the replica diode (177 fingers of 4/2) is the
 largest MOS block.
 
 Not covered

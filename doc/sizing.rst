@@ -32,12 +32,14 @@ Circuit
   0.67/2). Its 38 copies, gated in their drains by EN, feed the pfet_01v8 diode
   (12 units) that biases the tail (24 units, 7.6 uA) and the second-stage load. A pull-up holds that
   diode's gate at VDD while EN is low.
-- The start-up kick is one cap_mim_m3_1 of 32 um from PB to an inverse of EN
+- The start-up kick is one cap_mim_m3_1 of 40 um from PB to an inverse of EN
   (nfet 0.42/0.15, pfet 0.42/2). When EN rises, its bottom plate falls by VDD
-  and takes PB most of the way to its level. The size comes from mismatch runs
-  at 25 um, 32 um and 40 um (the front-end notes, Park timing). 25 um left
-  start-up at 1.88 us at ss, -40 C, 1.62 V with high MiM, and 40 um slowed
-  ff, 85 C, 1.62 V to 1.94 us.
+  and takes PB most of the way to its level. The size comes from the start-up
+  study over the crossings (the front-end notes, Start-up over the crossings),
+  which ran 32 um, 40 um, 48 um and 56 um with 40 samples at the slowest
+  crossings. At 32 um PB was still up to 10 mV above its level when the start-up
+  park ended at ss, -40 C, 1.62 V with high MiM, and 3 of 40 samples took over
+  2 us. Larger kicks overshoot PB at ff, 85 C and slow that crossing.
 - The second-stage load takes its gate from PB2, a filtered copy of PB: an
   nfet_01v8_lvt of 0.42/20 with its gate on VDD (near 1 MOhm) into the load's
   gate capacitance. A transmission gate bypasses it while PARK is high, so PB2
@@ -99,10 +101,15 @@ schematic by ``make sizes``, and the noise figures of the noise model below.
   2.2 GBW with 25 pF and the 5 pF hold on OUT and the gate of the second stage
   at 5 fF/um2: 12.7 uA.
 - The replica's copy carries twice Cc times 1.145 V over the 0.7 us park, and
-  its diode's finger count is trimmed on the operating points until its level
-  sits midway between its highest and lowest error against the second
-  stage's gate in reset over the corners and crossings (169 fingers). Trimmed
-  at ss_hot alone, it stood 11.1 mV high at ff, 85 C, 1.98 V after extraction.
+  its diode's finger count is trimmed on the operating points until the
+  midpoint of its highest and lowest error against the second stage's gate in
+  reset, over the corners and crossings, lies 2 mV below that gate
+  (REPLICA_CENTRE, 177 fingers). At the end of the start-up park the clamp sits
+  1 mV to 4 mV higher than these DC levels, because PB is still settling, and a
+  clamp above the gate level at ff, 85 C slowed start-up as much as one below it
+  at ss, -40 C. Centred on the gate (169 fingers), the slowest samples of the
+  start-up study were at ff, 85 C, 1.62 V. Trimmed at ss_hot alone, the replica
+  stood 11.1 mV high at ff, 85 C, 1.98 V after extraction.
 - Every PMOS whose source stays at VDD through power-down has L of 0.5 um or
   more (finding R6).
 
@@ -263,8 +270,8 @@ Planted fault
 
 ``tests/faults/tail_halved.patch`` halves the tail's W in the schematic and
 in the sizes (12 of its 24 fingers), so the layout follows. It must fail the
-start-up row after extraction, and with the present OTA it does not: 1.46 us
-(tt), 1.81 us (ss_hot) and 1.49 us (ff_cold) against 2 us, after the 0.8 us
+start-up row after extraction, and with the present OTA it does not: 1.59 us
+(tt), 1.89 us (ss_hot) and 0.84 us (ff_cold) against 2 us, after the 0.8 us
 park (the OTA layout notes). It is listed as a miss in
 signoff/pending. With the park of fixed length the faulted start-up is the
 tail's own settling after the clamp opens, which takes about twice as long as

@@ -13,7 +13,7 @@ XBU PB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 mult=1 m=1
 * START-UP KICK: ENB falls as EN rises and pulls PB down through XCK; in power-down ENB returns slowly
 XKN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 mult=1 m=1
 XKP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 mult=1 m=1
-XCK PB ENB sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+XCK PB ENB sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 
 * FIRST STAGE
 XT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=1.5 mult=24 m=24
@@ -57,7 +57,7 @@ XPI PARKB PARK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 mult=1 m=1
 XPN PARKB PARK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 mult=1 m=1
 XRP RS PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 mult=61 m=61
 XRS NR PARKB RS VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 mult=1 m=1
-XRN NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 mult=169 m=169
+XRN NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 mult=177 m=177
 XCL N1 PARK NR VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 mult=1 m=1
 XCZ CZ PARK NR VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 mult=1 m=1
 .ends

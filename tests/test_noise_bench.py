@@ -265,3 +265,13 @@ def test_the_bench_needs_signoff_to_run_it(monkeypatch, capsys):
     code, figures = figures_of([], capsys)
     assert code != 0
     assert not figures
+
+
+# SOLVER
+def test_every_noise_analysis_runs_on_the_default_solver():
+    decks = {"noise.py": noise.lti_deck("header.spice", "cells.spice"),
+             "ota_noise.sp": (BENCHES / "ota_noise.sp").read_text()}
+    for name, deck in decks.items():
+        lines = [line.strip() for line in deck.splitlines()]
+        first = next(index for index, line in enumerate(lines) if line.startswith("noise "))
+        assert "option sparse" in lines[:first], name

@@ -8,7 +8,7 @@ import test_noise_model
 
 from feltile.sizing import noise, ota
 from feltile.sizing.__main__ import main as sizing_main
-from feltile.sizing.kt_c import BOLTZMANN
+from feltile.sizing.kt_c import BOLTZMANN, KELVIN
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "sizes.toml"
@@ -133,10 +133,12 @@ def test_a_changed_finger_count_is_found():
 
 def test_a_changed_kick_capacitor_is_found_and_not_counted_in_cc():
     sizes = tomllib.loads(SIZES.read_text())
-    text = SCHEMATIC.read_text().replace("XCK PB ENB sky130_fd_pr__cap_mim_m3_1 W=32 L=32",
-                                         "XCK PB ENB sky130_fd_pr__cap_mim_m3_1 W=31 L=32")
+    kick = sizes["devices"]["XCK"]
+    line = f"XCK PB ENB sky130_fd_pr__cap_mim_m3_1 W={kick['w']:g} L={kick['l']:g}"
+    assert line in SCHEMATIC.read_text()
+    text = SCHEMATIC.read_text().replace(line, line.replace(f"W={kick['w']:g}", f"W={kick['w'] - 1:g}"))
     found = ota.differences(sizes, text)
-    assert found == ["XCK w: schematic 31.0, sizes 32.0"]
+    assert found == [f"XCK w: schematic {kick['w'] - 1}, sizes {kick['w']}"]
 
 
 def test_a_device_without_w_is_refused():
@@ -202,6 +204,17 @@ def test_replica_trim_is_centred_between_the_extremes_in_either_order():
     assert ota.centred_trim(errors) == pytest.approx(both)
     assert ota.centred_trim(dict(reversed(list(errors.items())))) == pytest.approx(both)
     assert ota.centred_trim({"a": (0.004, 27.0)}) == pytest.approx(ota.replica_trim(0.004, 27.0))
+
+
+@pytest.mark.parametrize("centre", [-0.002, 0.0015])
+def test_replica_trim_puts_the_midpoint_at_its_centre(centre):
+    errors = {"ss": (-0.006, 85.0), "ff": (0.008, 85.0), "tt": (0.001, 85.0)}
+    trim = ota.centred_trim(errors, centre=centre)
+    # a trim t moves each level by -slope UT ln t, so the midpoint after the trim lands on the centre
+    moved = [error - 1.3 * BOLTZMANN * (85.0 + KELVIN) / 1.602176634e-19 * math.log(trim)
+             for error, _ in errors.values()]
+    assert (min(moved) + max(moved)) / 2 == pytest.approx(centre, abs=1e-9)
+    assert (ota.centred_trim(errors, centre=centre) > ota.centred_trim(errors)) == (centre < 0)
 
 
 def test_replica_trim_without_errors_fails():

@@ -162,7 +162,7 @@ def main(argv=None):
     for name, state in reset.items():
         level = opoint.device_op(netlist, ["xota.xrn"], name, out / f"parked_{name}", PARKED)["xota.xrn"]["vgs"]
         errors[name] = (level - state["XN2"]["vgs"] - abs(state["XS2"]["vds"]), opoint.CORNERS[name].temp)
-    replica_trim = ota.centred_trim(errors)
+    replica_trim = ota.centred_trim(errors, centre=ota.REPLICA_CENTRE)
 
     # SWITCHES, FOR THE GBW OF EVERY CORNER AND CROSSING
     cc_units = ota.least_cc_units(design, units)

@@ -58,7 +58,7 @@ FILTER = (0.42, 20.0)   # nfet_01v8_lvt on VDD from PB to PB2, near 1 MOhm
 # Start-up kick of PB: one cap_mim_m3_1 from PB to an inverse of EN. When EN rises it takes PB most of the
 # way from VDD to its level at once; the 38 IBIAS copies alone left PB short of it at the end of the 0.8 us
 # start-up park at ss, -40 C, 1.62 V. Swept at 25, 32 and 40 um in the mismatch runs of the front-end notes.
-KICK = 32.0             # um
+KICK = 40.0             # um
 KICK_PULL_UP = (0.42, 2.0)  # weak PMOS of the inverse: it returns slowly in power-down while PB sits on VDD
 C_GATE = 5e-15          # gate capacitance in weak inversion, per um2
 MIM_UNIT = 22.9         # um, one cap_mim_m3_1 of Cc
@@ -66,6 +66,10 @@ MIM_DENSITY = 2e-15     # F/um2 over W and L grown by 0.15 um, typical
 MIM_GROW = 0.15
 C1_PER_UM2 = C_GATE     # gate of the second stage
 RESET_TIME = 2e-6
+# The replica is centred below the second stage's gate level. At the end of the 0.8 us start-up park the
+# clamp sits 1 mV to 4 mV higher than the DC levels give (PB is still settling), and the start-up study over
+# the crossings under mismatch has its slowest samples at ss, -40 C and at ff, 85 C balanced near this centre.
+REPLICA_CENTRE = -2e-3  # V, replica level less the gate level, midway between the extremes
 
 
 class SizingError(ValueError):
@@ -339,8 +343,8 @@ def split_noise(at_1k, at_100k):
     return high - coefficient / 1e5, coefficient
 
 
-def centred_trim(errors, slope=1.3):
-    """Trim that puts the replica's level midway between its highest and lowest errors.
+def centred_trim(errors, slope=1.3, centre=0.0):
+    """Trim that puts the midpoint of the replica's highest and lowest level errors at centre.
 
     errors maps each corner to its level error in V and its temperature in C.
     """
@@ -348,7 +352,8 @@ def centred_trim(errors, slope=1.3):
         raise SizingError("no replica level errors to centre")
     low = min(errors, key=lambda name: errors[name][0])
     high = max(errors, key=lambda name: errors[name][0])
-    return math.sqrt(replica_trim(*errors[low], slope) * replica_trim(*errors[high], slope))
+    return math.sqrt(replica_trim(errors[low][0] - centre, errors[low][1], slope)
+                     * replica_trim(errors[high][0] - centre, errors[high][1], slope))
 
 
 def replica_trim(error, temp_c, slope=1.3):

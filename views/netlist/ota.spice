@@ -289,6 +289,8 @@ Xota_second_RN_29 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
 Xota_second_RN_30 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
 Xota_second_RN_31 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
 Xota_second_RN_32 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
+Xota_second_RN_33 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
+Xota_second_RN_34 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
 Xota_filter_RN_0 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
 Xota_filter_RN_1 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
 Xota_filter_RN_2 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
@@ -356,6 +358,9 @@ Xota_filter_RN_63 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
 Xota_filter_RN_64 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
 Xota_filter_RN_65 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
 Xota_filter_RN_66 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
+Xota_filter_RN_67 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
+Xota_filter_RN_68 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
+Xota_filter_RN_69 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
 Xota_filter_RF_0 PB VDD PB2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20
 Xota_filter_FN_0 PB PARK PB2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 Xota_filter_BS_0 PB EN BD VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
@@ -428,6 +433,9 @@ Xota_switch_RN_65 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
 Xota_switch_RN_66 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
 Xota_switch_RN_67 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
 Xota_switch_RN_68 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
+Xota_switch_RN_69 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
+Xota_switch_RN_70 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
+Xota_switch_RN_71 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
 Xota_switch_KN_0 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 Xota_switch_PN_0 PARKB PARK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 Xota_bias_M0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.67 L=2
@@ -546,5 +554,5 @@ XCC_C5_2 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
 XCC_C5_3 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
 XCC_C5_4 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
 XCC_C5_5 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCK_C0 PB ENB sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+XCK_C0 PB ENB sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 .ends
