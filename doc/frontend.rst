@@ -899,8 +899,9 @@ The change has two parts, both set by the sizing code:
   slowest crossings. Fewer fingers speed up the ss crossings and slow ff,
   85 C, and more do the opposite.
 
-After the change every sample of every crossing starts up within 2 us, on
-the schematic (1.64 us at most) and with the extracted OTA (1.85 us at most).
+After the change every sample starts up within 2 us, at every crossing on
+the schematic (1.64 us at most) and at the five crossings run with the
+extracted OTA (1.85 us at most).
 Mean plus 3 sigma stays above the 1.7 us aimed for at two crossings with the
 extracted OTA (1.76 us and 1.72 us) and at the ff crossings on the schematic.
 At ff, 85 C the samples form two groups: those whose release kick and offset

@@ -57,7 +57,8 @@ NULLING = (1.5, 1.25)   # nfet_01v8 on VDD, near 2.5/gm6
 FILTER = (0.42, 20.0)   # nfet_01v8_lvt on VDD from PB to PB2, near 1 MOhm
 # Start-up kick of PB: one cap_mim_m3_1 from PB to an inverse of EN. When EN rises it takes PB most of the
 # way from VDD to its level at once; the 38 IBIAS copies alone left PB short of it at the end of the 0.8 us
-# start-up park at ss, -40 C, 1.62 V. Swept at 25, 32 and 40 um in the mismatch runs of the front-end notes.
+# start-up park at ss, -40 C, 1.62 V. At 32 um PB was still up to 10 mV high when that park ended, and 48 um
+# and 56 um overshoot PB at ff, 85 C and slow start-up there (the start-up study over the crossings).
 KICK = 40.0             # um
 KICK_PULL_UP = (0.42, 2.0)  # weak PMOS of the inverse: it returns slowly in power-down while PB sits on VDD
 C_GATE = 5e-15          # gate capacitance in weak inversion, per um2
