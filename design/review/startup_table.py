@@ -87,8 +87,9 @@ def collect(folder, samples):
                    for path in sorted(Path(folder, f"{netlist}_nominal", "spec", "startup").glob("*/post.log"))}
         sampled = {path.parent.parent.name: read_values(path, samples)
                    for path in sorted(Path(folder, netlist).glob("*/spec/values.csv"))}
-        for crossing in sorted(set(sampled) - set(nominal)):
-            raise TableError(f"{netlist} {crossing}: samples but no nominal run")
+        unmatched = sorted(set(sampled) - set(nominal))
+        if unmatched:
+            raise TableError(f"{netlist} {unmatched[0]}: samples but no nominal run")
         for crossing in sorted(nominal, key=lambda name: (name not in sampled, name)):
             row = dict.fromkeys(COLUMNS, "")
             if crossing in sampled:
