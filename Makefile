@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := primitives ota frontend modulator
 
-.PHONY: all gds views sizes check check-layout test signoff review review-startup clean
+.PHONY: all gds views sizes check check-layout test signoff review review-startup review-coupling clean
 
 all: gds build/xschem/frontend.spice
 
@@ -124,6 +124,11 @@ review-startup: $(VENV)/installed \
 	$(PYTHON) design/review/startup_table.py build/review/startup --samples $(STARTUP_SAMPLES) \
 	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with changes')" \
 	  --out design/review/startup.csv
+
+# Wiring capacitance of the OTA from its rc-extracted netlist, the tables of the OTA layout notes
+review-coupling: gds
+	signoff extract signoff/ota.toml ota
+	$(PYTHON) design/review/coupling.py build/extracted/ota.spice
 
 clean:
 	rm -rf build

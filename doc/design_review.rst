@@ -971,3 +971,152 @@ Reset residual, gain mismatch and crosstalk hold at ss_hot, ff_cold and ff,
 85 C, 1.62 V with high MiM, and PSRR is 78.6 dB or more. The review did not
 run the extracted OTA, stability, gain, swing, noise or linearity, and the
 study did not run the halved-tail fault over the crossings.
+
+OTA floorplan
+-------------
+
+A reading of the OTA layout at the commit that enlarged the kick (the GDS
+rendered, couplings from the extracted netlist of signoff's rc run) found the
+first three cases below, which the front-end layout would have inherited. The
+changed floorplan (the OTA layout notes, Floorplan) then had a review by
+someone with no part in it, who worked the plan and two drafts of the drawing
+with small Magic extractions, hand figures from the kit's Magic rules and
+ngspice runs of the extracted OTA (scratch decks, outside CI). Its faults are
+F5 to F9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 19 14
+
+   * - Find
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - F1
+     - Cc was a common-centroid grid of 16 units inside a ring of 20 dummy
+       units and a tap ring, though it is matched to nothing. The dummies
+       took 10,488 um2 (19% of the block), made it 147 um tall against a
+       stack of 81.6 um, and the one met3 sheet put 296.5 fF from OUT to VSS,
+       against about 130 fF for the 16 units alone.
+     - major
+     - Cc as 16 plain units in rows of 6, 6 and 4 (``capacitor_rows``), no
+       dummies and no tap ring, above the stack beside the kick. The OTA is
+       34,764 um2 (54,161 um2 before) and OUT to VSS is 146.9 fF.
+     - ota.area_um2 of ``signoff run signoff/ota.toml``,
+       tests/test_ota_layout.py (area at most 36,000 um2, no dummy unit),
+       ``make check-layout``, ``design/review/coupling.py`` on the
+       extracted netlist.
+     - fixed
+   * - F2
+     - The space above the stack beside Cc held only the kick capacitor:
+       11,618 um2 (21%) was empty, and the devices filled 26% of the block.
+     - minor
+     - Cc and the kick share one band above the stack. The devices fill 41%
+       of the block, and about 4,500 um2 of the band holds no capacitor.
+     - ota.area_um2 of the signoff run.
+     - fixed
+   * - F3
+     - The strap column was sorted by net name and the channel tracks
+       followed the router's order, so digital nets ran beside CZ, n1 and
+       OUT. EN, ENB, PARK and PARKB coupled 55.7 fF onto the sensitive nets
+       (CZ to EN 11.5 fF, CZ to PARK 10.4 fF, OUT to PARK 13.1 fF). Each fall
+       of PARK put 18.7 fC on CZ, several times the clamp switch's own
+       injection (about 3 fC by hand: half the channel charge of its 4 um by
+       0.15 um gate at 0.95 V of overdrive and its overlap). The OTA's start-up on the extracted netlist with and
+       without those 68 capacitors read 1.270/1.187 us at tt, 1.472/1.431 us
+       at ss, -40 C, 1.62 V with low MiM and 0.466/1.200 us at ff, 85 C,
+       1.62 V with high MiM.
+     - major
+     - Straps ordered by class with VDD and VSS between the classes, IN and
+       OUT nearest the edge. The router keeps at least two tracks between a
+       digital and a sensitive trunk (``apart`` and ``separation``) and ends
+       each trunk at its own strap. Digital onto sensitive is 9.1 fF, PARK
+       onto CZ 0.45 fF (0.8 fC).
+     - tests/test_router.py (classes apart, in both orders),
+       tests/test_ota_layout.py (strap classes, no digital trunk near a
+       sensitive one), the coupling table of the OTA layout notes.
+     - fixed
+   * - F4
+     - Every port but VSS left on a met2 stub at the top edge, in the notch
+       between the stack and Cc, and VSS 212 um away on the spine. The banks
+       (139 um by 133 um with their dummy ring) could not use the empty
+       corner, so the front end would have been about 367 um by 300 um with
+       IN and OUT climbing out of the notch.
+     - major
+     - Every port on met3 at the right edge, which faces the bank: INP, INM
+       and OUT at y 24.6 um to 27.6 um, EN and PARK 55 um higher, VSS on a
+       3 um bar along the top of the stack. The banks can sit level beside
+       the OTA, about 380 um by 162 um for the front end.
+     - tests/test_ota_layout.py (pins on the right edge, IN and OUT nearest
+       it, EN and PARK over 50 um from them), LVS in the signoff run.
+     - fixed
+   * - F5
+     - A full met4 top plate over each Cc unit, in the first draft, put
+       0.68 pF of false capacitance from CZ to OUT into the extraction
+       (Magic counts met4 over the capm as wiring to the met3 below: 46.6 fF
+       a unit with a plate, 4.0 fF with a 0.5 um line). The extracted phase
+       margin came out optimistic (ota_pm_reset 67.1 against 65.8 degrees at
+       ss_hot).
+     - major
+     - One 0.5 um met4 line a row with a row of via3 under it, and a spine
+       over the first column. CZ to OUT is 79.3 fF. The kick's full plate
+       keeps 139 fF of the same error (the OTA layout notes, Parasitics).
+     - tests/test_ota_layout.py (met4 over at most 5% of the capm), the
+       coupling table of the OTA layout notes.
+     - fixed for Cc, the kick's error listed in the OTA layout notes
+   * - F6
+     - The VSS pin at the far end of the ground bar, about 8.9 Ohm from the
+       spine, lets the park's 90 uA to 104 uA lift the OTA's ground by
+       0.8 mV to 1.1 mV during the park only, so the clamp level moves by
+       0.2 mV to 0.6 mV (by 0.26 mV at ff, 85 C, 1.98 V in the review's
+       runs, outside CI, whose setup read the clamp level a few tenths of a
+       millivolt off the signoff run, so only differences are quoted). Both
+       rows stay well inside their limits.
+     - minor
+     - None. The shift is recorded. Met2 over the bar would halve it.
+     - Rows ota_clamp and ota_park after extraction in the signoff run
+       (-2.01, -6.43 and 3.86 mV).
+     - accepted
+   * - F7
+     - The layout query's entry and the notes followed the old drawing: on
+       the draft ``make check-layout`` gave three misses (five p-tap rings
+       of six, no dummy units of 20, units that fill no grid), and the sizing
+       notes explained the 16 units by the dummy grid.
+     - blocker
+     - ``views/layout.toml`` lists five p-tap rings and Cc with no dummy
+       unit, and the notes follow.
+     - ``make check-layout``, fault ota_ring_deleted in the signoff run.
+     - fixed
+   * - F8
+     - One empty track between a digital and a sensitive trunk only halves
+       their coupling: two 100 um met1 trunks extract 9.78 fF side by side
+       and 4.84 fF one track apart, so PARK beside CZ that way would put
+       8.7 fC on CZ, several times the clamp switch's own injection.
+     - minor
+     - At least two tracks between the classes (``separation`` of 2).
+     - tests/test_router.py (separation of two), tests/test_ota_layout.py.
+     - fixed
+   * - F9
+     - The bank as drawn has its IR trunk on the far side, so the IR lead to
+       the select switch is at least 139 um longer than RED's. Over OUT metal
+       that is 24 fF, above the 20 fF budget of the bank's symmetry.
+     - major
+     - The front-end layout must route the IR lead away from OUT metal or
+       turn the bank.
+     - The front-end layout's extracted netlist.
+     - open, issue of the front-end layout
+
+Cases that held in that review: crossings of met1 over met2 (0.067 fF) and of
+met3 over met2 (0.078 fF) leave 0.7 fC to 1.2 fC on n1, CZ and OUT from PARK
+and PARKB at a 1.8 V edge. EN to CZ (2.77 fF) and ENB to OUT (0.81 fF) switch
+only while OUT is parked and n1 and CZ are clamped. The CZ lead and lines come
+to about 12 Ohm against the nulling device's 8.7 kOhm. Without dummies an
+edge bias of 0.05 um on the 18 exposed edges moves Cc by 0.24%, and the
+model's 0.065 um tolerance by 0.56%, which moves GBW by the same fraction. IN
+keeps 112 fF of wiring beside the pair's 0.96 pF of gate at ss_hot, inside the
+1.2 pF of the sizing notes. Start-up at ff, 85 C, 1.62 V with high MiM over 20
+samples fell from 1.283 us to 1.242 us with the ground bar. The review did not
+reproduce the study's mismatch draws, did not run the noise rows, and did not
+judge the substrate under Cc without its ring.

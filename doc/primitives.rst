@@ -221,6 +221,34 @@ Blocks need a few variants of these, all with port exits.
   draws one lone unit on its own met3 plate, its top plate on met4 over rows
   of via3.
 
+Rows of plain MiM units
+-----------------------
+
+``capacitor_rows(rows, w, l, top, bottom)`` draws cap_mim_m3_1 units of w by l
+um in left-aligned rows, ``rows`` giving the units of each row from the
+bottom, for a capacitor that is matched to nothing (the OTA's Cc). There are
+no dummies, no common-centroid grid and no tap ring. The bottom plates are
+one met3 sheet. Where a row is shorter than its neighbour the sheet reaches one
+gap past the shorter row, because the KLayout deck's capm.2b wants met3 under
+the corner between two units' plates grown by 0.14 um.
+
+A 0.5 um met4 line runs 1 um below the top edge of each row and reaches every
+unit of the row through a row of via3. A 1 um met4 spine over the first column
+joins the lines. A full met4 plate over each unit would be simpler, but
+Magic's extraction counts met4 over the capm as wiring to the met3 below it
+(about 0.088 fF/um2, 139 fF under the OTA's 40 um kick plate), and joining
+plates with bridges narrower than 3 um trips Magic's met4.5a.
+
+==========  =====  =====================================================
+Port        Metal  Net
+==========  =====  =====================================================
+top         met4   right end of each row's line
+bottom      met3   right edge of the sheet beside each row
+==========  =====  =====================================================
+
+An empty list of rows, a row of no units and equal top and bottom nets are
+refused.
+
 Channel router
 --------------
 
@@ -246,11 +274,21 @@ The planning works on column numbers.
 - Tracks are filled from the top by the left-edge rule. A segment waits until
   every segment that must lie above it has a track, and segments of different
   nets on one track keep at least one column apart.
+- ``apart`` lists pairs of net sets, such as the digital and the sensitive
+  nets of a block, and ``separation`` (1 by default) the tracks they must keep
+  between them. Where the spans of two such nets come within a column of each
+  other, neither shares the other's track and their tracks differ by more than
+  ``separation``. A track that nothing else can take is left empty, so the
+  channel grows by a track or two instead of failing.
+
+``x_right`` may map each net that leaves on the right to its own end, so a
+trunk stops at its own strap and does not run on past the others.
 
 With 0.46 um between tracks and between columns, 0.26 um wires and ends
 0.16 um past the via centre keep 0.14 um of spacing on both metals. The
-router returns the number of tracks, the channel's height, the shapes it
-drew, the trunk ends at the channel's ends and the doglegs. A pin off the
+router returns the number of tracks (empty ones included), the channel's
+height, the shapes it drew, each trunk segment with its net and track, the
+trunk ends at the channel's ends and the doglegs. A pin off the
 column grid or the 5 nm grid, two pins on one column of one edge, a net with
 one pin and no exit, and a channel lower than its tracks need are each
 refused with an Unroutable error.

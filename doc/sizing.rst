@@ -80,8 +80,10 @@ schematic by ``make sizes``, and the noise figures of the noise model below.
   factor of 1.2 for the model's spread and three standard errors of the
   200-cycle noise bench (100 uV), at a GBW held at 0.5 MHz. The model scales
   the schematic's first stage with Cc. That took 17 units of 22.2 um (99.6 uV)
-  and now takes 16 units of 22.9 um, the same 17.0 pF, because the layout
-  draws Cc as a full grid inside a ring of dummy units.
+  and now takes 16 units of 22.9 um, the same 17.0 pF. The count was chosen
+  when the layout drew Cc as a full grid inside a ring of dummy units. The
+  layout now draws the 16 units in plain rows of 6, 6 and 4 (the OTA layout
+  notes), and the count and unit stay as they are.
 - The tail carries twice gm1/(gm/id) with gm1 = 2 pi GBW Cc, in units of the
   PMOS diode's unit current: 7.6 uA. The PMOS diode carries 38 IBIAS copies
   (3.8 uA), whatever the tail, because its current sets how fast PB settles at

@@ -1,12 +1,13 @@
 import tomllib
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from feltile import tech
-from feltile.blocks.ota import PORTS, SIZES, ota, shares
+from feltile.blocks.ota import DIGITAL, PORTS, SENSITIVE, SEPARATION, SIZES, ota, shares, strap_order
 from feltile.cell import Capacitor
-from feltile.primitives.capacitor import capacitor, capacitor_array
+from feltile.primitives.capacitor import capacitor, capacitor_array, capacitor_rows
 from feltile.primitives.group import Part, device_group
 from feltile.primitives.mirror import mirror
 from feltile.primitives.pair import centroid, pair
@@ -58,13 +59,62 @@ def test_no_device_of_the_layout_is_missing_from_the_schematic(drawn):
         assert (device.model, device.l, frozenset({device.drain, device.source}), device.gate) in known, device
 
 
-def test_ports_are_pinned_on_the_top_edge(drawn):
-    top = drawn.bbox()[3]
+def test_ports_are_pinned_on_the_right_edge(drawn):
+    right = drawn.bbox()[2]
     assert drawn.ports == PORTS
     pinned = {pin.name: pin for pin in drawn.pins}
-    assert set(pinned) == set(PORTS)
+    assert set(pinned) == set(PORTS) and len(drawn.pins) == len(PORTS)
     for pin in pinned.values():
-        assert abs(pin.box[3] - top) < 1e-9, pin.name
+        assert abs(pin.box[2] - right) < 1e-9, pin.name
+    level = {name: (pin.box[1] + pin.box[3]) / 2 for name, pin in pinned.items()}
+    assert abs(level["INM"] - level["OUT"]) < 2.0
+    for digital in ("EN", "PARK"):
+        assert min(abs(level[digital] - level[signal]) for signal in ("INM", "INP", "OUT")) > 50.0
+
+
+def test_in_and_out_are_the_straps_nearest_the_edge(drawn):
+    order = sorted(drawn.straps, key=drawn.straps.get)
+    assert order[-2:] == ["INM", "OUT"]
+
+
+def test_straps_run_by_class_with_a_supply_between(drawn):
+    order = sorted(drawn.straps, key=drawn.straps.get)
+    kinds = ["digital" if net in DIGITAL else "sensitive" if net in SENSITIVE else net if net in ("VDD", "VSS")
+             else "bias" for net in order]
+    runs = [kind for index, kind in enumerate(kinds) if index == 0 or kind != kinds[index - 1]]
+    assert runs == ["digital", "VDD", "bias", "VSS", "sensitive"]
+
+
+@pytest.mark.parametrize("nets", [{"EN", "VDD", "PB", "VSS", "N1"}, {"N1", "VSS", "PB", "VDD", "EN"}])
+def test_strap_order_does_not_depend_on_the_order_given(nets):
+    assert strap_order(nets) == ["EN", "VDD", "PB", "VSS", "N1"]
+    assert strap_order(sorted(nets, reverse=True)) == ["EN", "VDD", "PB", "VSS", "N1"]
+
+
+def test_a_strap_column_without_its_shield_is_refused():
+    with pytest.raises(ValueError, match="needs VSS"):
+        strap_order({"EN", "VDD", "N1"})
+
+
+def test_no_digital_trunk_runs_near_a_sensitive_one(drawn):
+    checked = 0
+    for route in drawn.routes:
+        for net, track, box in route.trunks:
+            for other, other_track, other_box in route.trunks:
+                if not (net in DIGITAL and other in SENSITIVE):
+                    continue
+                checked += 1
+                overlap = box[0] <= other_box[2] + PITCH and other_box[0] <= box[2] + PITCH
+                assert not overlap or abs(track - other_track) > SEPARATION, (net, other, route.y_top)
+    assert checked > 20
+
+
+def test_cc_is_plain_units_and_the_block_is_within_its_area(drawn):
+    units = [device for device in drawn.devices if isinstance(device, Capacitor) and device.top == "CZ"]
+    assert len(units) == 16 and not any(device.dummy for device in units)
+    assert not any(device.dummy for device in drawn.devices if isinstance(device, Capacitor))
+    left, bottom, right, top = drawn.bbox()
+    assert (right - left) * (top - bottom) <= 36000.0
 
 
 def test_sizes_flow_into_the_drawing(tmp_path):
@@ -181,6 +231,43 @@ def test_group_garbled_parts_fail(parts, message):
 
 
 # CAPACITORS
+def test_rows_of_plain_units():
+    cell = capacitor_rows([3, 3, 2], w=5.0, l=5.0, top="CZ", bottom="OUT")
+    assert [(device.top, device.bottom, device.dummy) for device in cell.devices] == [("CZ", "OUT", False)] * 8
+    assert sorted({pin.name for pin in cell.pins}) == ["CZ", "OUT"]
+    for layer in ("met3", "met4"):
+        shapes = db.Region(cell.top.begin_shapes_rec(cell.layout.layer(*tech.LAYERS[layer])))
+        assert shapes.merged().count() == 1, layer
+
+
+def test_little_met4_lies_over_the_units():
+    # Magic counts met4 over a capm as wiring to the sheet below, 0.088 fF/um2, so a plate over every unit
+    # would add some 4% to Cc in every extraction.
+    cell = capacitor_rows([6, 6, 4], w=22.9, l=22.9, top="CZ", bottom="OUT")
+    region = lambda layer: db.Region(cell.top.begin_shapes_rec(cell.layout.layer(*tech.LAYERS[layer]))).merged()
+    capm = region("capm")
+    covered = (region("met4") & capm).area() / capm.area()
+    assert covered < 0.05
+
+
+def test_the_sheet_fills_the_corner_of_a_shorter_row():
+    cell = capacitor_rows([3, 2], w=5.0, l=5.0, top="CZ", bottom="OUT")
+    sheet = db.Region(cell.top.begin_shapes_rec(cell.layout.layer(*tech.LAYERS["met3"]))).merged()
+    # Unit (0, 2) and unit (1, 1), each grown by 0.14 um, face across the corner from 11.14 to 11.86 um in x
+    # and 5.14 to 5.86 um in y, which capm.2b wants covered by met3.
+    corner = db.Region(db.Box(11140, 5140, 11860, 5860))
+    assert (corner - sheet).is_empty()
+
+
+@pytest.mark.parametrize("rows, top, message", [
+    ([], "CZ", "whole number"), ([2, 0], "CZ", "whole number"), ([2, True], "CZ", "whole number"),
+    ([2], "OUT", "both on"),
+])
+def test_garbled_rows_are_refused(rows, top, message):
+    with pytest.raises(ValueError, match=message):
+        capacitor_rows(rows, w=5.0, l=5.0, top=top, bottom="OUT")
+
+
 def test_one_net_array_has_its_dummy_ring():
     cell = capacitor_array({"CZ": 4}, w=5.0, l=5.0, bottom="OUT")
     working = [device for device in cell.devices if not device.dummy]

@@ -9,7 +9,7 @@ import pytest
 from feltile import tech
 from feltile.cell import Cell
 from feltile.library import CELLS, build
-from feltile.primitives.capacitor import MARGIN, capacitor, capacitor_array, line_offsets
+from feltile.primitives.capacitor import MARGIN, capacitor, capacitor_array, capacitor_rows, line_offsets
 from feltile.primitives.guard import RING
 from feltile.primitives.mos import STRIP
 from feltile.primitives.pair import pair
@@ -472,7 +472,7 @@ def test_sheet_is_named_by_its_lowest_leftmost_unit(order):
 
 
 def test_one_net_array_beside_a_lone_capacitor_passes(tmp_path):
-    """The compensation array with its dummy ring and the kick capacitor, as the OTA holds them."""
+    """A one-net array with its dummy ring beside a lone capacitor, each on its own sheet."""
     cell = Cell("two_caps")
     array = capacitor_array({"CZ": 4}, w=4.0, l=4.0, bottom="OUT", substrate=None, name="cc")
     place_labelled(cell, array, 0.0, 0.0)
@@ -485,6 +485,24 @@ def test_one_net_array_beside_a_lone_capacitor_passes(tmp_path):
     assert "array CZ: units on CZ: 4" in found
     assert "array CZ: dummy ring complete on a grid of 4 by 4 units, no inner dummy" in found
     assert "array PB: units on PB: 1" in found
+
+
+def test_rows_of_plain_units_beside_the_kick_pass(tmp_path):
+    """Cc in rows of plain units and the kick capacitor, as the OTA holds them."""
+    cell = Cell("rows_and_kick")
+    rows = capacitor_rows([3, 3, 2], w=4.0, l=4.0, top="CZ", bottom="OUT", name="cc")
+    place_labelled(cell, rows, 0.0, 0.0)
+    place_labelled(cell, capacitor(5.0, 5.0, top="PB", bottom="ENB", name="kick"), tech.snap(rows.bbox()[2] + 3.0),
+                   0.0)
+    expectation = plain("rows_and_kick", arrays=[{"units": {"CZ": 8}, "dummy_units": 0},
+                                                 {"units": {"PB": 1}, "dummy_units": 0}])
+    path = cell.write(tmp_path)["gds"]
+    assert misses(path, expectation) == []
+    found = texts(path, expectation)
+    assert "array CZ: units on CZ: 8" in found and "array CZ: no dummy ring expected" in found
+    wrong = plain("rows_and_kick", arrays=[{"units": {"CZ": 9}, "dummy_units": 0},
+                                           {"units": {"PB": 1}, "dummy_units": 0}])
+    assert misses(path, wrong) == ["array CZ: units on CZ: 8, expected 9"]
 
 
 def test_units_with_no_array_expected_fail(built):

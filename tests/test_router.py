@@ -180,3 +180,91 @@ def test_column_pitch_below_wire_and_space_is_refused():
     drawn([(0.0, "a")], [(0.4, "a")], pitch=0.4)
     with pytest.raises(ValueError, match="pitch must be"):
         drawn([(0.0, "a")], [(0.395, "a")], pitch=0.395)
+
+
+# CLASSES KEPT APART
+DIGITAL, SENSITIVE = {"en", "park"}, {"n1", "cz"}
+
+
+def tracks_of(layout):
+    return {segment.net: segment.track for segment in layout.segments}
+
+
+def test_hostile_nets_never_take_neighbouring_tracks():
+    # By hand: n1 and en overlap on columns 1 to 3, and without classes the left-edge fill puts them on
+    # tracks 0 and 1.
+    top, bottom = {0: "n1", 1: "en"}, {3: "n1", 4: "en"}
+    assert tracks_of(plan(top, bottom)) == {"n1": 0, "en": 1}
+    layout = plan(top, bottom, apart=[(DIGITAL, SENSITIVE)])
+    assert tracks_of(layout) == {"n1": 0, "en": 2}
+    assert layout.tracks == 3
+
+
+@pytest.mark.parametrize("first, second", [("n1", "en"), ("en", "n1"), ("cz", "park"), ("park", "cz")])
+def test_apart_holds_in_either_order_of_the_classes(first, second):
+    top, bottom = {0: first, 1: second}, {3: first, 4: second}
+    for apart in ([(DIGITAL, SENSITIVE)], [(SENSITIVE, DIGITAL)]):
+        found = tracks_of(plan(top, bottom, apart=apart))
+        assert abs(found[first] - found[second]) == 2
+
+
+def test_a_third_class_fills_the_track_between():
+    top, bottom = {0: "n1", 1: "en", 2: "pb"}, {3: "n1", 4: "en", 5: "pb"}
+    found = tracks_of(plan(top, bottom, apart=[(DIGITAL, SENSITIVE)]))
+    assert found == {"n1": 0, "pb": 1, "en": 2}
+
+
+def test_separation_of_two_leaves_two_tracks():
+    top, bottom = {0: "n1", 1: "en"}, {3: "n1", 4: "en"}
+    found = tracks_of(plan(top, bottom, apart=[(DIGITAL, SENSITIVE)], separation=2))
+    assert found == {"n1": 0, "en": 3}
+
+
+def test_ends_a_column_apart_leave_the_track_and_two_columns_apart_share_it():
+    # Without classes both pairs share track 0 end to end.
+    near = ({0: "n1", 3: "en"}, {2: "n1", 5: "en"})
+    far = ({0: "n1", 4: "en"}, {2: "n1", 6: "en"})
+    assert tracks_of(plan(*near)) == {"n1": 0, "en": 0}
+    assert tracks_of(plan(*near, apart=[(DIGITAL, SENSITIVE)])) == {"n1": 0, "en": 2}
+    assert tracks_of(plan(*far, apart=[(DIGITAL, SENSITIVE)])) == {"n1": 0, "en": 0}
+
+
+def test_the_drawn_channel_is_as_high_as_its_empty_track_needs():
+    cell, route = drawn([(0.0, "n1"), (0.46, "en")], [(1.38, "n1"), (1.84, "en")],
+                        apart=[(DIGITAL, SENSITIVE)])
+    assert route.tracks == 3
+    assert route.height == pytest.approx(4 * 0.46)
+    levels = {net: round((box[1] + box[3]) / 2, 3) for net, _, box in route.trunks}
+    assert levels["n1"] - levels["en"] == pytest.approx(2 * 0.46)
+
+
+@pytest.mark.parametrize("apart, separation, message", [
+    ([({"a"}, {"a", "b"})], 1, "both sides"),
+    ([({"a"},)], 1, "pairs of net sets"),
+    (["ab"], 1, "pairs of net sets"),
+    ([], 0, "at least 1"),
+    ([], True, "at least 1"),
+])
+def test_garbled_classes_are_refused(apart, separation, message):
+    with pytest.raises(ValueError, match=message):
+        plan({0: "a"}, {1: "a"}, apart=apart, separation=separation)
+
+
+# OWN RIGHT ENDS
+PAIRS = ([(0.0, "a"), (0.46, "b")], [(0.92, "a"), (1.38, "b")])
+
+
+def test_each_net_ends_at_its_own_right_end():
+    cell, route = drawn(*PAIRS, right=("a", "b"), x_right={"a": 3.0, "b": 5.0})
+    ends = {net: box[2] for net, side, box in route.exits if side == "right"}
+    assert ends == {"a": 3.0, "b": 5.0}
+
+
+def test_a_right_net_without_its_end_is_refused():
+    with pytest.raises(Unroutable, match="no right end for b"):
+        drawn(*PAIRS, right=("a", "b"), x_right={"a": 3.0})
+
+
+def test_an_own_end_that_cuts_the_pins_is_refused():
+    with pytest.raises(Unroutable, match="cut its outer pins"):
+        drawn(*PAIRS, right=("a", "b"), x_right={"a": 3.0, "b": 1.0})

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from feltile import tech
 from feltile.cell import Cell
-from feltile.primitives.capacitor import capacitor, capacitor_array
+from feltile.primitives.capacitor import capacitor, capacitor_rows
 from feltile.primitives.group import Part, device_group
 from feltile.primitives.guard import RING
 from feltile.primitives.mirror import mirror
@@ -17,17 +17,31 @@ SIZES = Path(__file__).resolve().parents[2] / "design" / "sizes.toml"
 PORTS = ["INM", "INP", "OUT", "EN", "PARK", "IBIAS", "VDD", "VSS"]
 CAP_NETS = ["CZ", "OUT", "PB", "ENB", "VSS"]
 
+# NET CLASSES
+# Straps run in class order toward the bank, and channels keep digital trunks away from sensitive ones.
+DIGITAL = ("PARKB", "PARK", "ENB", "EN")
+SENSITIVE = ("NR", "N1", "CZ", "S2", "DA", "TAIL", "INP", "INM", "OUT")
+APART = [(set(DIGITAL), set(SENSITIVE))]
+SEPARATION = 2          # tracks that lie between a digital and a sensitive trunk, at least
+
 # FLOORPLAN (um)
 BLOCK_GAP = 2.0         # between blocks of one line, so that two n-wells keep 1.27 apart
 STAGE_GAP = 2.5         # between stages
 STRAP_GAP = 2.0         # widest block to the first strap
-CAP_GAP = 4.0           # last strap to the compensation array's ring
+EDGE = 1.5              # last strap to the right edge, where the pins are
 KICK_GAP = 3.0          # kick capacitor's plate to the first strap, room for its top plate's via
 PIN_LENGTH = 0.5
-SPINE = 3.0             # met1 ground spine left of the stack
+SPINE = 3.0             # met1 ground spine left of the stack, and the bar along its top
 SPINE_GAP = 1.5         # spine to the stack
+BAR_GAP = 1.0           # stack to the ground bar
+BAND_GAP = 1.0          # ground bar to the capacitors' sheets
 TIE = 2.0               # met1 bar from the spine to a ring
 WIRE = 0.4              # met3 from a strap to a capacitor
+CC_COLUMNS = 6          # Cc units in a row
+CC_EXIT_ROW = 1         # row of Cc whose right end faces the straps above the kick
+CC_CLEAR = 2.0          # kick's sheet to the Cc wires, beyond the 1.34 of capm to unrelated met3
+CC_LEAD = 2.0           # Cc's sheet edge to the via3 of its CZ lead
+CC_LEAD_GAP = 1.5       # OUT wire to CZ wire
 VIA2 = R["via2.1a"]
 VIA3 = R["via3.1"]
 REPLICA_SHARES = (1, 2, 2)  # the replica diode split over the three nfet groups
@@ -150,8 +164,9 @@ def blocks(devices, compensation):
         ([Block(second)], [Block(filters, flip=True)]),
         ([Block(switches)], [Block(bias, {"REF": "IBIAS", "OUT": "BD"})]),
     ]
-    cc_units, unit = compensation["cc_units"], compensation["cc_unit_um"]
-    compensation_array = capacitor_array({"CZ": cc_units}, unit, unit, bottom="OUT", substrate="VSS", name="ota_cc")
+    unit = compensation["cc_unit_um"]
+    compensation_array = capacitor_rows(cc_rows(compensation["cc_units"]), unit, unit, top="CZ", bottom="OUT",
+                                        name="ota_cc")
     kick = capacitor(devices["XCK"]["w"], devices["XCK"]["l"], top="PB", bottom="ENB", name="ota_kick")
     return stages, compensation_array, kick
 
@@ -179,11 +194,29 @@ def line(blocks):
     return x
 
 
+def strap_order(nets):
+    """Straps from the stack to the bank: digital, VDD, bias, VSS, then the sensitive nets beside the pins."""
+    missing = {"VDD", "VSS"} - set(nets)
+    if missing:
+        raise ValueError(f"the strap column needs {' and '.join(sorted(missing))} to shield its classes")
+    digital = [net for net in DIGITAL if net in nets]
+    sensitive = [net for net in SENSITIVE if net in nets]
+    bias = sorted(set(nets) - set(DIGITAL) - set(SENSITIVE) - {"VDD", "VSS"})
+    return digital + ["VDD"] + bias + ["VSS"] + sensitive
+
+
+def cc_rows(units):
+    rows = [CC_COLUMNS] * (units // CC_COLUMNS)
+    return rows + [units % CC_COLUMNS] if units % CC_COLUMNS else rows
+
+
 def ota(sizes=SIZES, name="ota"):
-    """The front end's OTA: its stages stacked with a channel in each, straps on the right, then Cc and the kick."""
+    """The front end's OTA: its stages stacked with a channel in each, straps and pins on the right, Cc and the
+    kick above."""
     devices, compensation = read_sizes(sizes)
     stages, compensation_array, kick = blocks(devices, compensation)
     cell = Cell(name, ports=list(PORTS))
+    cell.routes = []
 
     # COLUMNS
     width = max(line(lower) for lower, upper in stages)
@@ -196,14 +229,17 @@ def ota(sizes=SIZES, name="ota"):
     for nets in channels:
         for net in nets:
             seen[net] = seen.get(net, 0) + 1
-    strapped = sorted(net for net, count in seen.items() if count > 1 or net in PORTS or net in CAP_NETS)
+    strapped = strap_order({net for net, count in seen.items() if count > 1 or net in PORTS or net in CAP_NETS})
     first = column_up(width + STRAP_GAP, PITCH)
     straps = {net: tech.snap(first + index * PITCH) for index, net in enumerate(strapped)}
-    x_right = tech.snap(max(straps.values()) + VIA_END + R["m1.2"])
+    cell.straps = straps
+    ends = {net: tech.snap(x + VIA_END) for net, x in straps.items()}
+    edge = tech.snap(max(straps.values()) + EDGE)
     reach = {net: [] for net in strapped}
 
     # STAGES AND CHANNELS
     y = 0.0
+    tops = []
     for lower, upper in stages:
         for block in lower:
             block.y = 0.0
@@ -222,7 +258,10 @@ def ota(sizes=SIZES, name="ota"):
             for net, box in block.exits():
                 top.append((tech.snap((box[0] + box[2]) / 2), net))
         right = sorted({net for _, net in top + bottom} & set(strapped))
-        route = route_channel(cell, top, bottom, y_bottom, pitch=PITCH, right=right, x_right=x_right)
+        route = route_channel(cell, top, bottom, y_bottom, pitch=PITCH, right=right,
+                              x_right={net: ends[net] for net in right}, apart=APART, separation=SEPARATION)
+        tops.append(route.y_top)
+        cell.routes.append(route)
         for block in upper:
             block.y = 0.0
             block.y = tech.snap(route.y_top - block.bbox()[1])
@@ -234,25 +273,38 @@ def ota(sizes=SIZES, name="ota"):
         y = tech.snap(max(block.bbox()[3] for block in upper) + STAGE_GAP)
     stack_top = tech.snap(y - STAGE_GAP)
 
-    # COMPENSATION ARRAY RIGHT OF THE STRAPS
-    left, bottom_edge, _, _ = compensation_array.bbox()
-    cc = Block(compensation_array, x=tech.snap(max(straps.values()) + CAP_GAP - left), y=tech.snap(-bottom_edge))
-    place(cell, cc, "CC_")
-    pins = {(pin.name, pin.layer): cc.absolute(pin.box) for pin in compensation_array.pins}
-    trunk = pins["CZ", "met4"]
-    sheet = pins["OUT", "met3"]
-    ring = pins["VSS", "met1"]
-    cz_y = tech.snap(trunk[1] + 2.0)
-    strap_wire(cell, straps["CZ"], tech.snap((trunk[0] + trunk[2]) / 2), cz_y, reach["CZ"], up=True)
-    out_y = tech.snap(cz_y + 2.0)
-    strap_wire(cell, straps["OUT"], tech.snap(sheet[0] + 1.0), out_y, reach["OUT"])
-    vss_y = tech.snap((ring[1] + ring[3]) / 2)
-    strap_wire(cell, straps["VSS"], tech.snap(ring[0] + 1.0), vss_y, reach["VSS"], down=True)
+    # GROUND SPINE AND BAR
+    # The replica sinks tens of uA in the park, so its ground returns to the VSS pin on wide met1 and not
+    # through the channels, whose drop would lift the clamp level.
+    spine = (tech.snap(-SPINE_GAP - SPINE), tech.snap(-SPINE_GAP))
+    bar = (tech.snap(stack_top + BAR_GAP), tech.snap(stack_top + BAR_GAP + SPINE))
+    ties = []
+    for lower, upper in stages:
+        for block in (lower[0], upper[0]):
+            ring = [block.absolute(pin.box) for pin in block.cell.pins if pin.layer == "met1" and pin.name == "VSS"]
+            if not ring:
+                continue
+            _, low, _, high = block.bbox()
+            middle = tech.snap((low + high) / 2)
+            half = tech.snap(min(TIE, high - low - 2.0) / 2)
+            cell.rect("met1", spine[0], tech.snap(middle - half), tech.snap(ring[0][0] - RING / 2),
+                      tech.snap(middle + half))
+            ties.append(tech.snap(middle - half))
+    cell.rect("met1", spine[0], min(ties), spine[1], bar[1])
+    cell.rect("met1", spine[0], bar[0], edge, bar[1])
+    middle = tech.snap((bar[0] + bar[1]) / 2)
+    via(cell, straps["VSS"], middle)
+    reach["VSS"].append(middle)
+    cell.add_pin("VSS", "met1", (tech.snap(edge - PIN_LENGTH), bar[0], edge, bar[1]))
 
-    # KICK CAPACITOR ABOVE THE STACK
-    kick_left, kick_bottom, kick_right, _ = kick.bbox()
-    plate = Block(kick, x=tech.snap(first - KICK_GAP - 2.5 - kick_right), y=tech.snap(stack_top + STAGE_GAP - kick_bottom))
+    # COMPENSATION CAPACITOR AND KICK ABOVE THE STACK
+    band = tech.snap(bar[1] + BAND_GAP)
+    cc = Block(compensation_array, x=-compensation_array.bbox()[0], y=tech.snap(band - compensation_array.bbox()[1]))
+    place(cell, cc, "CC_")
+    _, kick_bottom, kick_right, _ = kick.bbox()
+    plate = Block(kick, x=tech.snap(first - KICK_GAP - 2.5 - kick_right), y=tech.snap(band - kick_bottom))
     place(cell, plate, "CK_")
+
     pins = {(pin.name, pin.layer): plate.absolute(pin.box) for pin in kick.pins}
     top_plate, bottom_plate = pins["PB", "met4"], pins["ENB", "met3"]
     sheet_right = plate.bbox()[2]
@@ -264,38 +316,41 @@ def ota(sizes=SIZES, name="ota"):
               tech.snap(pb_y + WIRE / 2))
     strap_wire(cell, straps["PB"], pb_x, pb_y, reach["PB"], up=True)
 
-    # GROUND SPINE
-    # The replica sinks tens of uA in the park, so its ground returns to the VSS pin on wide met1 and not
-    # through the channels, whose drop would lift the clamp level.
-    top_edge = tech.snap(max(cell.bbox()[3], stack_top) + 1.0)
-    spine = (tech.snap(-SPINE_GAP - SPINE), tech.snap(-SPINE_GAP))
-    ties = []
-    for lower, upper in stages:
-        for block in (lower[0], upper[0]):
-            ring = [block.absolute(pin.box) for pin in block.cell.pins if pin.layer == "met1" and pin.name == "VSS"]
-            if not ring:
-                continue
-            _, low, _, high = block.bbox()
-            middle = tech.snap((low + high) / 2)
-            bar = tech.snap(min(TIE, high - low - 2.0) / 2)
-            cell.rect("met1", spine[0], tech.snap(middle - bar), tech.snap(ring[0][0] - RING / 2),
-                      tech.snap(middle + bar))
-            ties.append(tech.snap(middle - bar))
-    cell.rect("met1", spine[0], min(ties), spine[1], top_edge)
-    cell.add_pin("VSS", "met1", (spine[0], tech.snap(top_edge - PIN_LENGTH), spine[1], top_edge))
+    # Cc leaves from the right end of its second row, above the kick: OUT on the sheet and CZ on its line.
+    row = [cc.absolute(pin.box) for pin in compensation_array.pins if pin.name == "CZ"][CC_EXIT_ROW]
+    sheet = [cc.absolute(pin.box) for pin in compensation_array.pins if pin.name == "OUT"][CC_EXIT_ROW]
+    cz_y = tech.snap((row[1] + row[3]) / 2)
+    out_y = tech.snap(cz_y - CC_LEAD_GAP)
+    if out_y - WIRE / 2 < plate.bbox()[3] + CC_CLEAR - 1e-9:
+        raise ValueError(f"the kick reaches {plate.bbox()[3]} um, too high for Cc's wires to pass above it")
+    strap_wire(cell, straps["OUT"], tech.snap(sheet[2] - 1.0), out_y, reach["OUT"])
+    lead = tech.snap(sheet[2] + CC_LEAD)
+    cell.rect("met4", row[0], tech.snap(cz_y - WIRE / 2), tech.snap(lead + VIA3 / 2 + R["m4.3"]),
+              tech.snap(cz_y + WIRE / 2))
+    strap_wire(cell, straps["CZ"], lead, cz_y, reach["CZ"], up=True)
 
-    # STRAPS, PORT PINS AND NET LABELS
+    # PORT PINS ON THE RIGHT EDGE
+    # The signal pins sit over the first stage's channel, the bias and supply in the middle and the digital
+    # inputs at the top of the stack, away from IN and OUT.
+    levels = {"INP": tops[0] + 1.0, "INM": tops[0] + 2.5, "OUT": tops[0] + 4.0, "VDD": tops[1] + 1.0,
+              "IBIAS": tops[2] + 1.0, "EN": stack_top - 2.5, "PARK": stack_top - 1.0}
+    for net in PORTS:
+        if net == "VSS":
+            continue
+        level = tech.snap(levels[net])
+        enclosure = tech.snap(VIA2 / 2 + R["via3.5"])
+        strap_wire(cell, straps[net], tech.snap(edge - enclosure), level, reach[net])
+        cell.add_pin(net, "met3", (tech.snap(edge - PIN_LENGTH), tech.snap(level - WIRE / 2), edge,
+                                   tech.snap(level + WIRE / 2)))
+
+    # STRAPS AND NET LABELS
     for net, x in straps.items():
         ys = reach[net]
         if not ys:
             raise ValueError(f"strap {net} joins nothing")
-        high = top_edge if net in PORTS else tech.snap(max(ys) + VIA_END)
-        low = tech.snap(min(ys) - VIA_END)
+        low, high = tech.snap(min(ys) - VIA_END), tech.snap(max(ys) + VIA_END)
         cell.rect("met2", tech.snap(x - METAL / 2), low, tech.snap(x + METAL / 2), high)
-        if net in PORTS and net != "VSS":
-            cell.add_pin(net, "met2", (tech.snap(x - METAL / 2), tech.snap(high - PIN_LENGTH),
-                                       tech.snap(x + METAL / 2), high))
-        else:
+        if net not in PORTS:
             cell.label("met2.label", net, x, tech.snap((low + high) / 2))
     labelled = set(straps)
     for lower, upper in stages:
@@ -307,8 +362,8 @@ def ota(sizes=SIZES, name="ota"):
     return cell
 
 
-def strap_wire(cell, strap, x, y, reach, up=False, down=False):
-    """met3 from a via2 on a strap to x; up ends on a via3 to met4 there, down on a via2 and via to met1."""
+def strap_wire(cell, strap, x, y, reach, up=False):
+    """met3 from a via2 on a strap to x; up ends on a via3 to met4 there."""
     met3_enclosure = tech.snap(VIA2 / 2 + R["via3.5"])
     across = tech.snap(VIA2 / 2 + 0.05)
     along = tech.snap(VIA2 / 2 + R["via2.5"])
@@ -320,8 +375,4 @@ def strap_wire(cell, strap, x, y, reach, up=False, down=False):
     if up:
         cell.square("via3", x, y, VIA3)
         cell.square("met4", x, y, tech.snap(VIA3 + 2 * R["m4.3"]))
-    if down:
-        cell.square("via2", x, y, VIA2)
-        cell.square("met2", x, y, tech.snap(2 * along))
-        cell.square("via", x, y, R["via.1a"])
     reach.append(y)

@@ -19,6 +19,8 @@ TRUNK_GAP = 2.0         # met3 edge to the first trunk, room for jumpers that ke
 TRUNK_SPACE = 1.0       # between two trunks on one side
 JUMPER = 0.4            # met3 jumper under an inner trunk
 RING_MARGIN = 1.0       # tap ring beyond the trunks and the sheet
+LINE_FROM_TOP = 1.0     # centre of a row's met4 line below the units' top edge
+SPINE_WIDTH = 1.0       # met4 joining the rows' lines over the first column
 CUT = R["via3.1"]
 TIE_REACH = tech.snap(R["capm.4"] + CUT / 2)    # tie via centre from the capm edge, inside and outside
 
@@ -306,4 +308,66 @@ def capacitor(w, l, top="TOP", bottom="BOT", name=None):
     cell.add_device(Capacitor("C0", MODEL, top, bottom, w, l))
     cell.add_pin(top, "met4", plate)
     cell.add_pin(bottom, "met3", (sheet[0], sheet[1], sheet[2], tech.snap(sheet[1] + MARGIN)))
+    return cell
+
+
+def capacitor_rows(rows, w, l, top="TOP", bottom="BOT", name=None):
+    """Plain cap_mim_m3_1 units in left-aligned rows on one met3 sheet, with no dummies and no ring.
+
+    rows lists the units of each row from the bottom.  A met4 line near the
+    top of each row reaches every unit of the row through a row of via3, and
+    a met4 spine over the first column joins the lines.  The top pin is the
+    right end of each row's line and the bottom pin the sheet's right edge.
+    """
+    check_unit(w, l, 1)
+    if top == bottom:
+        raise ValueError(f"the two plates are both on {top}")
+    if not rows or any(not isinstance(count, int) or isinstance(count, bool) or count < 1 for count in rows):
+        raise ValueError(f"rows must list a whole number of at least one unit in each row, not {rows!r}")
+    name = name or f"cap_rows_{top}_{bottom}_w{w:g}_l{l:g}".replace(".", "p")
+    cell = Cell(name, ports=[top, bottom])
+    pitch_x, pitch_y = tech.snap(w + GAP), tech.snap(l + GAP)
+
+    # SHEET
+    for row, count in enumerate(rows):
+        y0 = tech.snap(row * pitch_y)
+        right = tech.snap(count * pitch_x - GAP + MARGIN)
+        cell.rect("met3", -MARGIN, tech.snap(y0 - MARGIN), right, tech.snap(y0 + l + MARGIN))
+        if row + 1 < len(rows):
+            # Where two rows differ in length the sheet reaches one gap past the shorter, so that the grown
+            # plates of the corner units keep their 1.2 um of isolation over met3.
+            shorter = min(count, rows[row + 1])
+            shared = tech.snap(shorter * pitch_x + (MARGIN if count != rows[row + 1] else MARGIN - GAP))
+            cell.rect("met3", -MARGIN, tech.snap(y0 + l), shared, tech.snap(y0 + pitch_y))
+            if rows[row + 1] < count:
+                cell.rect("met3", -MARGIN, tech.snap(y0 + pitch_y), shared, tech.snap(y0 + pitch_y + l / 2))
+            elif rows[row + 1] > count:
+                cell.rect("met3", -MARGIN, tech.snap(y0 + l / 2), shared, tech.snap(y0 + l))
+
+    # UNITS AND LINES
+    # Lines rather than a plate over each unit: Magic counts met4 over the capm as wiring to the met3 sheet,
+    # so a full plate would add some 0.09 fF/um2 of false top-to-bottom capacitance.
+    lines = []
+    for row, count in enumerate(rows):
+        y0 = tech.snap(row * pitch_y)
+        middle = tech.snap(y0 + l - LINE_FROM_TOP)
+        for column in range(count):
+            x0 = tech.snap(column * pitch_x)
+            box = cell.rect("capm", x0, y0, tech.snap(x0 + w), tech.snap(y0 + l))
+            cell.units.setdefault(top, []).append(box)
+            cell.cuts("via3", tech.snap(x0 + R["capm.4"]), tech.snap(middle - CUT / 2),
+                      tech.snap(x0 + w - R["capm.4"]), tech.snap(middle + CUT / 2), CUT, R["via3.2"])
+            cell.add_device(Capacitor(f"C{row}_{column}", MODEL, top, bottom, w, l))
+        lines.append(cell.rect("met4", 0.0, tech.snap(middle - LINE / 2), tech.snap(count * pitch_x - GAP),
+                               tech.snap(middle + LINE / 2)))
+    if len(rows) > 1:
+        cell.rect("met4", 0.0, lines[0][1], SPINE_WIDTH, lines[-1][3])
+
+    # PINS
+    for row, count in enumerate(rows):
+        line_box = lines[row]
+        cell.add_pin(top, "met4", (tech.snap(line_box[2] - 1.0), line_box[1], line_box[2], line_box[3]))
+        edge = tech.snap(count * pitch_x - GAP + MARGIN)
+        y0 = tech.snap(row * pitch_y)
+        cell.add_pin(bottom, "met3", (tech.snap(edge - MARGIN), y0, edge, tech.snap(y0 + l)))
     return cell

@@ -38,7 +38,8 @@ class Plan:
 
     @property
     def tracks(self):
-        return len({segment.track for segment in self.segments})
+        """Tracks of the channel's height, counting any left empty between two classes."""
+        return max(segment.track for segment in self.segments) + 1
 
 
 @dataclass
@@ -49,6 +50,7 @@ class Route:
     shapes: list = field(default_factory=list)      # (layer, box) in um
     exits: list = field(default_factory=list)       # (net, side, box) of each trunk end at a channel end
     doglegs: list = field(default_factory=list)
+    trunks: list = field(default_factory=list)      # (net, track, box) of each trunk segment
 
 
 def check_pitch(pitch, what="pitch"):
@@ -131,7 +133,24 @@ def split(segments, segment, column):
     return [item for item in segments if item is not segment] + [first, second]
 
 
-def plan(top, bottom, left=(), right=()):
+def check_apart(apart):
+    """Pairs of net sets whose trunks must not lie on neighbouring tracks."""
+    checked = []
+    for item in apart:
+        if not isinstance(item, (tuple, list)) or len(item) != 2:
+            raise ValueError(f"apart takes pairs of net sets, not {item!r}")
+        first, second = (frozenset(nets) for nets in item)
+        if first & second:
+            raise ValueError(f"nets {', '.join(sorted(first & second))} are on both sides of an apart pair")
+        checked.append((first, second))
+    return checked
+
+
+def hostile(one, other, apart):
+    return any((one in first and other in second) or (one in second and other in first) for first, second in apart)
+
+
+def plan(top, bottom, left=(), right=(), apart=(), separation=1):
     """Trunk segments and tracks for pins given as column index to net on each side.
 
     left and right name the nets that leave at the channel's ends.  Vertical
@@ -139,8 +158,14 @@ def plan(top, bottom, left=(), right=()):
     cycle of constraints is broken by a dogleg, first at a pin column of one
     of its nets and else at a column that holds no pin.  Tracks are filled
     from the top by the left-edge rule, each segment below all that must lie
-    above it.
+    above it.  apart lists pairs of net sets (digital and sensitive nets, say)
+    whose trunks keep more than separation tracks apart where their spans come
+    within a column of each other; tracks are left empty between them when
+    nothing else fits.
     """
+    apart = check_apart(apart)
+    if isinstance(separation, bool) or not isinstance(separation, int) or separation < 1:
+        raise ValueError(f"separation must be a whole number of tracks of at least 1, not {separation!r}")
     top, bottom = dict(top), dict(bottom)
     left, right = set(left), set(right)
     columns = sorted(set(top) | set(bottom))
@@ -201,34 +226,43 @@ def plan(top, bottom, left=(), right=()):
 
     # LEFT-EDGE TRACKS
     waiting = sorted(segments, key=lambda item: (item.low, item.high, item.net))
-    track = 0
+    near = lambda one, other: 1 if hostile(one.net, other.net, apart) else 0
+    track, recent = 0, []
     while waiting:
-        placed = []
+        placed, kept_apart = [], False
         for segment in waiting:
             if any(upper.track is None for upper in above[segment]):
                 continue
-            if any(other.net != segment.net and other.low <= segment.high and segment.low <= other.high
-                   for other in placed):
+            if any(other.net != segment.net and other.low <= segment.high + near(segment, other)
+                   and segment.low <= other.high + near(segment, other) for other in placed):
+                continue
+            if any(near(segment, other) and other.low <= segment.high + 1 and segment.low <= other.high + 1
+                   for other in recent):
+                kept_apart = True
                 continue
             segment.track = track
             placed.append(segment)
-        if not placed:
+        if not placed and not kept_apart:
             raise Unroutable("no segment could be placed on a new track")
         waiting = [segment for segment in waiting if segment.track is None]
+        recent = [segment for segment in segments if segment.track is not None and segment.track > track - separation]
         track += 1
     return Plan(segments, doglegs, first, last, top, bottom)
 
 
 # DRAWING
 def route_channel(cell, top, bottom, y_bottom, y_top=None, origin=0.0, pitch=PITCH, left=(), right=(),
-                  x_left=None, x_right=None, trunk="met1", branch="met2", track_pitch=TRACK_PITCH):
+                  x_left=None, x_right=None, trunk="met1", branch="met2", track_pitch=TRACK_PITCH, apart=(),
+                  separation=1):
     """Route the pins of two facing rows across a horizontal channel.
 
     top and bottom list (x, net) of the pins on the channel's upper and lower
     edges, each on the branch metal and on the column grid origin + k pitch.
     Trunks run on the trunk metal, branches and doglegs on the other.  Nets
-    in left and right also run out to x_left and x_right.  Without y_top the
-    channel is made as high as its tracks need.  Returns a Route.
+    in left and right also run out to x_left and x_right, which may also map
+    each net on the right to its own end.  Without y_top the channel is made
+    as high as its tracks need.  apart is as in plan.
+    Returns a Route.
     """
     if {trunk, branch} != {"met1", "met2"}:
         raise ValueError(f"trunk and branch metals must be met1 and met2 in either order, not {trunk} and {branch}")
@@ -254,7 +288,7 @@ def route_channel(cell, top, bottom, y_bottom, y_top=None, origin=0.0, pitch=PIT
                 raise Unroutable(f"pins {side[index]} and {net} share the column at x = {x} um on one edge")
             side[index] = net
         sides.append(side)
-    layout = plan(sides[0], sides[1], left, right)
+    layout = plan(sides[0], sides[1], left, right, apart, separation)
 
     # HEIGHT AND ENDS
     needed = tech.snap((layout.tracks + 1) * track_pitch)
@@ -271,7 +305,11 @@ def route_channel(cell, top, bottom, y_bottom, y_top=None, origin=0.0, pitch=PIT
         x_left = tech.snap(low_x - reach)
     if x_right is None:
         x_right = tech.snap(high_x + reach)
-    if x_left > low_x + 1e-9 or x_right < high_x - 1e-9:
+    ends = dict(x_right) if isinstance(x_right, dict) else {net: x_right for net in right}
+    missing = sorted(set(right) - set(ends))
+    if missing:
+        raise Unroutable(f"no right end for {', '.join(missing)}")
+    if x_left > low_x + 1e-9 or any(end < high_x - 1e-9 for net, end in ends.items() if net in right):
         raise Unroutable(f"the channel's ends at {x_left} and {x_right} um cut its outer pins")
     y_of = lambda track: tech.snap(y_top - (track + 1) * track_pitch)
     route = Route(layout.tracks, tech.snap(y_top - y_bottom), y_top, doglegs=list(layout.doglegs))
@@ -286,8 +324,9 @@ def route_channel(cell, top, bottom, y_bottom, y_top=None, origin=0.0, pitch=PIT
     for segment in layout.segments:
         y = y_of(segment.track)
         x0 = x_left if segment.low == layout.left else x_of(segment.low) - VIA_END
-        x1 = x_right if segment.high == layout.right else x_of(segment.high) + VIA_END
+        x1 = ends[segment.net] if segment.high == layout.right else x_of(segment.high) + VIA_END
         box = draw(trunk, x0, y - half, x1, y + half)
+        route.trunks.append((segment.net, segment.track, box))
         if segment.low == layout.left:
             route.exits.append((segment.net, "left", box))
         if segment.high == layout.right:

@@ -518,41 +518,21 @@ Xota_bias_M76 BD IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.67 L=2
 Xota_bias_M77 BD IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.67 L=2
 Xota_bias_M78 BD IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.67 L=2
 Xota_bias_M79 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.67 L=2
-XCC_C0_0 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C0_1 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C0_2 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C0_3 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C0_4 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C0_5 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C1_0 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
+XCC_C0_0 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
+XCC_C0_1 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
+XCC_C0_2 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
+XCC_C0_3 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
+XCC_C0_4 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
+XCC_C0_5 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
+XCC_C1_0 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
 XCC_C1_1 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
 XCC_C1_2 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
 XCC_C1_3 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
 XCC_C1_4 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C1_5 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C2_0 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
+XCC_C1_5 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
+XCC_C2_0 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
 XCC_C2_1 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
 XCC_C2_2 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
 XCC_C2_3 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C2_4 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C2_5 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C3_0 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C3_1 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C3_2 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C3_3 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C3_4 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C3_5 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C4_0 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C4_1 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C4_2 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C4_3 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C4_4 CZ OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C4_5 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C5_0 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C5_1 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C5_2 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C5_3 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C5_4 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
-XCC_C5_5 OUT OUT sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
 XCK_C0 PB ENB sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 .ends
