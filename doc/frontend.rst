@@ -909,10 +909,13 @@ leave OUT inside the 1 mV band start up when the park ends (0.8 us to
 0.9 us), and the rest settle in 1.3 us to 1.6 us. The sigma of such a
 spread overstates its tail, and the worst of 40 samples there is 1.61 us.
 The extracted OTA is 0.05 us to 0.07 us slower than the schematic in the
-nominal runs at the ss crossings. Its strap column couples PARK, PARKB, EN
-and ENB onto CZ, n1 and OUT, which the OTA floorplan is to remove, and the
-study did not separate that part. The halved-tail fault was not run over the
-crossings.
+nominal runs at the ss crossings. Its strap column coupled PARK, PARKB, EN
+and ENB onto CZ, n1 and OUT, and the study did not separate that part. With
+the OTA floorplan that removed most of it (the OTA layout notes, Floorplan and
+Rows after extraction) the five extracted crossings ran again
+(``design/review/startup_floorplan.csv``): every mean fell by 17 ns to 73 ns,
+the worst sample is 1.75 us and mean plus 3 sigma is 1.707 us at ss, -40 C,
+1.62 V with high MiM. The halved-tail fault was not run over the crossings.
 
 Solver and cost
 ~~~~~~~~~~~~~~~

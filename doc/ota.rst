@@ -94,8 +94,8 @@ Rows after extraction
 ---------------------
 
 The extracted figures are ``signoff run signoff/ota.toml`` at the commit that
-drew the present floorplan (Cc without dummies, straps by class, pins on the
-right edge), before it in parentheses where the figure moved. The schematic
+drew the present floorplan (579c1bf: Cc without dummies, straps by class, pins
+on the right edge), before it (3f487ad) in parentheses where the figure moved. The schematic
 figures are ``signoff sim signoff/ota.toml`` of every bench with
 ``--schematic`` at the commit that enlarged the start-up kick and moved the
 replica's centre (the front-end notes, Start-up over the crossings); the
@@ -135,24 +135,34 @@ schematic's clamp level over the crossings is -7.02 mV to +4.75 mV (the design
 review, start-up over the crossings). The crossings were not run again after
 extraction with the present floorplan, except the start-up study below.
 
-The start-up study's worst crossing (ss, -40 C, 1.62 V with high MiM, the
-front-end notes, Start-up over the crossings) ran again with the OTA's
-extracted netlist of the present floorplan spliced into the front end: 40
-fixed-seed samples of the startup bench (``signoff sim
-design/review/startup.toml startup --corner ss_m40_1v62_high --samples 40``
-with ``-D netlist=`` the spliced netlist, as ``make review-startup`` builds
-it). Every sample started within 2 us:
+The start-up study's five extracted crossings (the front-end notes, Start-up
+over the crossings) ran again with the OTA's extracted netlist of the present
+floorplan spliced into the front end as ``make review-startup`` splices it: 40
+fixed-seed samples each of the startup bench (``signoff sim
+design/review/startup.toml startup --corner CROSSING --samples 40 -D
+netlist=...`` with ``--out build/review/startup25/extracted/CROSSING``, and the
+nominal runs with ``--samples 0``), tabled by ``design/review/startup_table.py
+build/review/startup25`` into ``design/review/startup_floorplan.csv``. Every
+sample started within 2 us. Mean plus three sigma and the worst sample, before
+(``design/review/startup.csv``, run at 1d02204) and after:
 
-==================  ==========  ==========  ============  ===========
-Floorplan           Mean        Sigma       Mean + 3 sd   Worst
-==================  ==========  ==========  ============  ===========
-before (1d02204)    1.527 us    0.077 us    1.757 us      1.851 us
-present             1.504 us    0.068 us    1.707 us      1.751 us
-==================  ==========  ==========  ============  ===========
+=========================  ======================  ======================
+Crossing (MiM)             Mean + 3 sigma (us)     Worst sample (us)
+=========================  ======================  ======================
+ss, -40 C, 1.62 V (high)   1.757 / 1.707           1.851 / 1.751
+ss, 85 C, 1.62 V (high)    1.718 / 1.662           1.712 / 1.666
+ss, -40 C, 1.62 V (low)    1.671 / 1.631           1.815 / 1.741
+ss, 85 C, 1.98 V (high)    1.597 / 1.540           1.589 / 1.538
+ff, 85 C, 1.62 V (high)    1.456 / 1.395           1.317 / 1.529
+=========================  ======================  ======================
 
-Mean plus three sigma is still 7 ns above the 1.7 us aimed for (finding S2
-of the design review). The other four extracted crossings of the study were
-not run again.
+Every mean fell by 17 ns to 73 ns, as OUT lost half its wiring capacitance to
+VSS and the digital nets their coupling to CZ and OUT. Mean plus three sigma at
+ss, -40 C, 1.62 V with high MiM is still 7 ns above the 1.7 us aimed for
+(finding S2 of the design review). At ff, 85 C the worst sample rose by
+212 ns and stays 0.47 us inside the row. There 30 of the 40 samples start in
+0.81 us to 0.84 us and the rest spread up to 1.53 us, so sigma (0.168 us) and
+the worst sample move with a few samples of the tail.
 
 With ``tests/faults/tail_halved.patch`` (12 of the tail's 24 fingers in the
 sizes and the schematic, so the layout follows) the extracted OTA starts up in
@@ -163,8 +173,9 @@ Parasitics
 ----------
 
 Wiring capacitance from the extracted netlist of the signoff run, summed over
-the pieces of each net by ``design/review/coupling.py`` (``make review-coupling``), before (the commit
-that laid out the OTA, 3f487ad) and after the present floorplan:
+the pieces of each net by ``design/review/coupling.py`` (``make
+review-coupling``), before the present floorplan (3f487ad) and after it
+(579c1bf):
 
 =====  ===============  ====================================================================
 Net    Total            Largest parts, after
@@ -267,7 +278,10 @@ so the reset switch and the select switches can sit at the bottom of the
 switch column, beside the bank's lower corner where its OUT sheet and its
 trunks begin. EN and PARK enter at the top, 55 um away, where the phase logic
 can sit above the switches. VSS enters on the 3 um bar at the top of the stack
-and VDD in the middle of the edge.
+and VDD in the middle of the edge. The bank as drawn has its IR trunk on the
+side away from the OTA, so its lead to the select switch is at least 139 um
+longer than RED's and must not run over OUT metal (finding F9 of the design
+review).
 
 Not covered
 -----------
@@ -276,7 +290,7 @@ Not covered
   runs the schematic OTA.
 - The halved tail is not caught after extraction (above).
 - The crossings after extraction ran once outside CI at the commit that laid
-  out the OTA, and with the present floorplan only the start-up study's worst
-  crossing ran.
+  out the OTA. With the present floorplan only the start-up study's five
+  extracted crossings ran, outside CI.
 - The kick capacitor's full plate is extracted 139 fF (4%) larger than drawn
   (Parasitics).

@@ -131,3 +131,12 @@ def test_an_unreadable_file_fails(tmp_path):
     path.write_bytes(b"\xff\xfe\x00garbage")
     with pytest.raises(table.TableError):
         table.collect(tmp_path, 2)
+
+
+def test_the_header_names_the_netlists_and_the_run_folder(tmp_path):
+    values_file(tmp_path, "extracted", "ss_m40_1v62_high", [1.5, 1.6])
+    out = tmp_path / "table.csv"
+    assert table.main([str(tmp_path), "--samples", "2", "--commit", "abc1234", "--out", str(out)]) == 0
+    header = out.read_text().splitlines()[:2]
+    assert f"in {tmp_path} at abc1234" in header[0]
+    assert "with the OTA's rc-extracted netlist, and once" in header[1] and "schematic" not in header[1]
