@@ -134,7 +134,7 @@ def split(segments, segment, column):
 
 
 def check_apart(apart):
-    """Pairs of net sets whose trunks must not lie on neighbouring tracks."""
+    """Pairs of net sets whose trunks are kept apart, each pair as two frozensets."""
     checked = []
     for item in apart:
         if not isinstance(item, (tuple, list)) or len(item) != 2:
@@ -261,7 +261,7 @@ def route_channel(cell, top, bottom, y_bottom, y_top=None, origin=0.0, pitch=PIT
     Trunks run on the trunk metal, branches and doglegs on the other.  Nets
     in left and right also run out to x_left and x_right, which may also map
     each net on the right to its own end.  Without y_top the channel is made
-    as high as its tracks need.  apart is as in plan.
+    as high as its tracks need.  apart and separation are as in plan.
     Returns a Route.
     """
     if {trunk, branch} != {"met1", "met2"}:
