@@ -7,8 +7,11 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-DIGITAL = ("EN", "ENB", "PARK", "PARKB")
-SENSITIVE = ("INM", "INP", "N1", "CZ", "OUT", "NR", "S2", "DA", "TAIL")
+from feltile.blocks import ota
+
+# The classes are the generator's own, in its strap order, so the table reads the nets its floorplan keeps apart.
+DIGITAL = ota.DIGITAL
+SENSITIVE = ota.SENSITIVE
 WATCHED = ("N1", "OUT", "INM", "INP", "CZ")
 SUPPLY = "VSS"
 SWING_V = 1.8               # nominal supply, the edge of every digital net
