@@ -1,13 +1,13 @@
 linearity: seven currents from 10 nA to 1 uA, each in its own product frame on red and then infrared
 
-* Frame k starts at sk with EN rising after 20 us of power-down with RST high, and runs the mismatch
+* Frame k starts at sk with EN rising after 5 us of power-down with RST high, and runs the mismatch
 * bench's frame A: the 2 us start-up, the current on red for 10 us, the 2 us sample, the 2 us reset with
 * SEL changing 0.6 us after RST rises, the same current on infrared for 10 us and the sample.
 * The controller's parks last 0.8 us from the enable and 0.7 us from each rise of RST.
 * OUT carries 2 pF of wiring and a 5 pF hold for each channel, closed from the fall of RST before its
 * integration to the instant it samples, 2 us after the current stops. The holds keep their last reading
 * between frames. The photodiode is 10 pF with 1 GOhm on IN, and vsense reads its current.
-.param s1=20u s2=68.1u s3=116.2u s4=164.3u s5=212.4u s6=260.5u s7=308.6u
+.param s1=2u s2=35.12u s3=68.24u s4=101.36u s5=134.48u s6=167.6u s7=200.72u
 .param i1=10n i2=30n i3=100n i4=200n i5=400n i6=700n i7=1u
 vdd vdd 0 {vdd}
 vref vref 0 0.3
@@ -73,7 +73,7 @@ vcir cir 0 pwl(0 0
 
 .control
 set num_threads=1
-tran 5n 337u 0 10n
+tran 5n 229.12u 0 50n
 wrdata linearity.txt v(out) v(vref) v(en) v(rst) v(sel) i(vsense)
 .endc
 .end

@@ -25,7 +25,7 @@ iph pd 0 pwl(0 0 3.05u 0 3.06u 10n 13.05u 10n 13.06u 0 17.15u 0 17.16u 30n 27.15
 
 .control
 set num_threads=1
-tran 5n 102.20u 0 10n
+tran 5n 102.20u 0 50n
 wrdata linearity_chained.txt v(out) i(vsense)
 .endc
 .end

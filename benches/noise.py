@@ -21,7 +21,8 @@ TOP = 10e6                  # Hz, over ten times the 0.7 MHz loop crossover, top
 GATED = 0.01                # density ratio below which a source is off in the other state
 
 STEP = 20e-9                # s, noise sample time
-CYCLES = 200
+CYCLES = 100                # counted in the transient
+RECORD_CYCLES = 200         # drawn for each source and checked against its density
 WARM_UP = 1                 # integrations after the start-up that are not counted
 START_UP = 5e-6             # s of RST high after EN rises
 RESET = 2e-6
@@ -33,6 +34,7 @@ GRID = 40e-9                # s, waveform step, on every other noise sample
 PERIOD = RESET + INTEGRATION
 STOP = START_UP + (WARM_UP + CYCLES) * PERIOD + 0.5 * RESET
 SAMPLES = math.ceil(STOP / STEP) + 2
+RECORD = math.ceil((START_UP + (WARM_UP + RECORD_CYCLES) * PERIOD + 0.5 * RESET) / STEP) + 2
 
 SEED = 1                    # when signoff gives none
 CALIBRATION_SEGMENT = 16384
@@ -521,7 +523,8 @@ write noise_int_psd.raw
 
 
 def transfer_deck(header, netlist, island, places):
-    sweep = f"dec {PER_DECADE} {FIRST:g} {LAST:g}"
+    # The fits and the shape check stop at TOP, so the sweeps do too.
+    sweep = f"dec {PER_DECADE} {FIRST:g} {TOP:g}"
     sources = "\n".join(f"ih{index} {drain} {source} dc 0 ac 0" for index, (drain, source) in enumerate(places))
     runs = []
     for state, output in (("reset", "v(q)"), ("int", "v(out)")):
@@ -529,8 +532,8 @@ def transfer_deck(header, netlist, island, places):
             runs.append("alter vrst dc=0")
         for index in range(len(places)):
             runs += [f"alter @ih{index}[acmag]=1", f"ac {sweep}", f"write noise_transfer_{state}_{index}.raw {output}",
-                     f"alter @ih{index}[acmag]=0"]
-    return f"""noise_transfer: current into each source's place, to the output of each state
+                     "destroy all", f"alter @ih{index}[acmag]=0"]
+    return f"""noise_transfer: current between each pair of nodes that holds a source, to the output of each state
 {includes(header, netlist)}
 {states_bench(island)}
 {sources}
@@ -628,24 +631,39 @@ def lti(folder, header, netlist):
     return result
 
 
+def node_pairs(places):
+    """Each pair of nodes once, in the order first met.
+
+    The fingers of an extracted device sit on the same two nodes, and the magnitude of a transfer does not
+    depend on the direction of the current, so one sweep serves every device on a pair.
+    """
+    return list(dict.fromkeys(tuple(sorted(place)) for place in places))
+
+
 def size_sources(folder, header, netlist, noise, candidates, instances):
     """A fitted noise source for each candidate device, from its .noise part over its own transfer."""
     places = [ends(device, *instances[device]) for device in candidates]
-    ngspice(folder, "noise_transfer", transfer_deck(header, netlist, noise["island"], places))
-    frequency = noise["reset"]["frequency"]
-    fitted = frequency <= TOP * 1.001
+    pairs = node_pairs(places)
+    ngspice(folder, "noise_transfer", transfer_deck(header, netlist, noise["island"], pairs))
+    fitted = noise["reset"]["frequency"] <= TOP * 1.001
+    frequency = noise["reset"]["frequency"][fitted]
 
-    sources = {}
-    for index, device in enumerate(candidates):
-        transfer, density = {}, {}
+    transfers = {}
+    for index, pair in enumerate(pairs):
         for state in STATES:
             vectors = read_plot(folder / f"noise_transfer_{state}_{index}.raw", "AC Analysis")
             output = "q" if state == "reset" else "out"
             if output not in vectors or "frequency" not in vectors:
                 raise BenchError(f"noise_transfer_{state}_{index}.raw lacks frequency or {output}")
-            frequencies_match(frequency, np.real(vectors["frequency"]), f"the transfer to {device}")
-            transfer[state] = np.abs(vectors[output]) ** 2
-            contribution = noise[state]["spectra"].get(device, np.zeros_like(frequency))
+            frequencies_match(frequency, np.real(vectors["frequency"]), f"the transfer from {pair[0]} to {pair[1]}")
+            transfers[pair, state] = np.abs(vectors[output]) ** 2
+
+    sources = {}
+    for index, device in enumerate(candidates):
+        transfer, density = {}, {}
+        for state in STATES:
+            transfer[state] = transfers[tuple(sorted(places[index])), state]
+            contribution = noise[state]["spectra"].get(device, np.zeros(fitted.size))[fitted]
             with np.errstate(divide="ignore", invalid="ignore"):
                 density[state] = np.where(transfer[state] > 0, contribution / transfer[state], 0.0)
 
@@ -653,9 +671,9 @@ def size_sources(folder, header, netlist, noise, candidates, instances):
         power = {state: noise[state]["devices"].get(device, 0.0) for state in STATES}
         main = max(STATES, key=lambda state: (power[state], state))
         other = STATES[1 - STATES.index(main)]
-        white, flicker, alpha = fit(frequency[fitted], density[main][fitted])
+        white, flicker, alpha = fit(frequency, density[main])
         with np.errstate(divide="ignore", invalid="ignore"):
-            ratio = float(np.median(density[other][fitted] / density[main][fitted]))
+            ratio = float(np.median(density[other] / density[main]))
         drain, source = places[index]
         sources[device] = {"device": device, "drain": drain, "source": source,
                            "gate": "both" if ratio >= GATED else main, "white": white, "flicker": flicker,
@@ -673,7 +691,7 @@ def shape(noise, sources):
         for source in sources:
             if source["gate"] in ("both", state):
                 model += (source_density(frequency[inside], source["white"], source["flicker"], source["alpha"])
-                          * source["transfer"][state][inside])
+                          * source["transfer"][state])
         table[state] = decade_ratios(frequency[inside], model, noise[state]["spectrum"][inside])
     ratios = [ratio for rows in table.values() for _, ratio in rows]
     return table, furthest(ratios, "ratio of the sources' spectrum to the .noise spectrum")
@@ -696,7 +714,7 @@ def complete(noise, sources, chosen):
                                                      if device in spectra else 0.0, device)))
 
 
-def calibrate(sources, seed, count=SAMPLES):
+def calibrate(sources, seed, count=RECORD):
     """Draw each source's samples and check the density of its white and 1/f parts against the fit."""
     ratios = {"white": [], "flicker": []}
     for index, source in enumerate(sources):
@@ -782,9 +800,11 @@ def bench():
     (folder / "noise_sources.txt").write_text(summary)
     sys.stderr.write(summary)
 
+    # The transient reads the start of each checked record, the same samples that a run of RECORD_CYCLES
+    # would read, so its cycles are the first of that run's.
     files = [f"noise_samples_{index}.txt" for index in range(len(sources))]
     for name, source in zip(files, sources):
-        write_samples(folder / name, source["samples"])
+        write_samples(folder / name, source["samples"][:SAMPLES])
     ngspice(folder, "noise_tran", transient_deck(header, netlist, sources, files))
     cycles = waveform_figures(folder / "noise_tran.raw")
 

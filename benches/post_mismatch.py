@@ -7,6 +7,7 @@ import waveform
 from waveform import NoFigure
 
 FILE = "mismatch.txt"
+LEVEL_FILE = "mismatch_level.txt"   # OUT at the operating point of the enabled reset state
 VECTORS = 7                 # OUT, VREF, EN, RST, SEL, the park that reaches the OTA, the photocurrent
 READ_DELAY = 2e-6           # s after the current stops: the instant the hold samples OUT
 RESIDUAL_LEAD = 5e-9        # s before RST falls
@@ -109,7 +110,7 @@ def frame(time, out, vref, rst, sel, park, currents, span):
     return readings, residuals, parks
 
 
-def measure(time, out, vref, enable, rst, sel, park, current):
+def measure(time, out, vref, enable, rst, sel, park, current, level):
     spans = windows(time, enable)
     if len(spans) != 3:
         raise NoFigure(f"{len(spans)} enabled windows in the file, expected 3 (two frames and a start-up)")
@@ -120,11 +121,12 @@ def measure(time, out, vref, enable, rst, sel, park, current):
     if set(dark[0]) != {"ir"}:
         raise NoFigure("the second frame must read the infrared channel after a dark red one")
 
-    # the settled reset level from the last window, held in reset
+    # The last window is held in reset only until OUT is inside the band, because the settled level is the
+    # operating point of that state and not the end of a long wait.
     start = spans[2][0]
-    last = time >= start - 1e-6
-    settled = post_startup.measure(time[last], out[last], enable[last])
-    level = settled["reset_level_v"]
+    if abs(out[-1] - level) > post_startup.SETTLED_SPAN:
+        raise NoFigure(f"OUT ends {1e3 * (out[-1] - level):.3f} mV from the reset state's operating point")
+    startup = post_startup.band_exit(time, out, start, level) - start
 
     red, ir = full[0]["red"], full[0]["ir"]
     for name, value in (("red", red["reading"]), ("infrared", ir["reading"])):
@@ -141,7 +143,7 @@ def measure(time, out, vref, enable, rst, sel, park, current):
         "residual_startup_mv": residuals[0],
         "residual_reset_mv": residuals[1],
         "residual_worst_mv": abs(worst),
-        "startup_us": settled["startup_us"],
+        "startup_us": 1e6 * startup,
         "park_startup_us": 1e6 * full[2][0],
         "park_reset_us": 1e6 * full[2][1],
     }
@@ -149,7 +151,7 @@ def measure(time, out, vref, enable, rst, sel, park, current):
 
 def main(argv=None):
     return waveform.main(argv, "Red/IR gain mismatch, reset residuals and parks from the mismatch bench's waveform.",
-                         FILE, VECTORS, measure, "gain_mismatch_pct")
+                         FILE, VECTORS, measure, "gain_mismatch_pct", [LEVEL_FILE])
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -23,14 +23,33 @@ def rising_crossing(time, values, level):
 
 
 # START-UP
-def measure(time, out, enable):
+def enable_time(time, enable):
     final = enable[-1]
     if final <= 0:
         raise NoFigure(f"EN ends at {final:.3g} V, so the enable is not in the file")
     enabled = rising_crossing(time, enable, final / 2)
     if enabled is None:
         raise NoFigure("EN never rises through half its final value")
+    return enabled
 
+
+def band_exit(time, out, enabled, level):
+    """Last instant at which OUT leaves the band around the level, which it must end inside."""
+    deviation = out - level
+    if abs(deviation[-1]) > BAND:
+        raise NoFigure(f"OUT ends {1e3 * deviation[-1]:.3f} mV from its level, outside the "
+                       f"{1e3 * BAND:.0f} mV band")
+    outside = np.flatnonzero(np.abs(deviation) > BAND)
+    if outside.size == 0 or time[outside[-1]] < enabled:
+        raise NoFigure("OUT stays within 1 mV of its level from the enable on, "
+                       "which a parked dead OTA would also do")
+    k = outside[-1]
+    edge = math.copysign(BAND, deviation[k])
+    return time[k] + (edge - deviation[k]) / (deviation[k + 1] - deviation[k]) * (time[k + 1] - time[k])
+
+
+def measure(time, out, enable):
+    enabled = enable_time(time, enable)
     if time[-1] - enabled < LEVEL_DELAY:
         raise NoFigure(f"the file ends {1e6 * (time[-1] - enabled):.3f} us after the enable, "
                        f"short of {1e6 * LEVEL_DELAY:.0f} us")
@@ -41,18 +60,8 @@ def measure(time, out, enable):
         raise NoFigure(f"OUT has not settled: it moves {1e3 * span:.2f} mV over the last "
                        f"{1e6 * LAST_WINDOW:.0f} us")
 
-    # last exit from the band
     level = out[-1]
-    deviation = out - level
-    outside = np.flatnonzero(np.abs(deviation) > BAND)
-    if outside.size == 0 or time[outside[-1]] < enabled:
-        raise NoFigure("OUT stays within 1 mV of its level from the enable on, "
-                       "which a parked dead OTA would also do")
-    k = outside[-1]
-    edge = math.copysign(BAND, deviation[k])
-    exit_time = time[k] + (edge - deviation[k]) / (deviation[k + 1] - deviation[k]) * (time[k + 1] - time[k])
-
-    return {"startup_us": 1e6 * (exit_time - enabled), "reset_level_v": level}
+    return {"startup_us": 1e6 * (band_exit(time, out, enabled, level) - enabled), "reset_level_v": level}
 
 
 def worst_startup(values):

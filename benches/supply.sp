@@ -43,9 +43,11 @@ vcred cred 0 pwl(0 0 2022.01u 0 2022.02u {vdd} 2034.06u {vdd} 2034.07u 0 3022.01
 vcir cir 0 pwl(0 0 2036.07u 0 2036.08u {vdd} 2048.11u {vdd} 2048.12u 0 3036.07u 0 3036.08u {vdd} 3048.11u {vdd} 3048.12u 0
 + 4036.07u 0 4036.08u {vdd} 4048.11u {vdd} 4048.12u 0)
 
+* Steps of up to 1 us. The currents change slowly through the power-downs, and in the enabled windows the
+* truncation error and the sources' edges keep the steps far shorter.
 .control
 set num_threads=1
-tran 5n 5020u 0 50n
+tran 5n 5020u 0 1u
 wrdata supply.txt v(en) i(vdd) i(vref) i(vsense)
 .endc
 .end

@@ -61,9 +61,28 @@ def read_waveform(path, vectors):
     return (time,) + tuple(data[:, column] for column in range(1, 2 * vectors, 2))
 
 
+def read_point(path):
+    """Last value of a one-row wrdata file, such as an operating point written beside the waveform."""
+    path = Path(path)
+    try:
+        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise WaveformError(f"{path}: cannot read ({error})") from None
+    rows = [row for row in rows if is_number(row[0])]
+    if len(rows) != 1 or not all(is_number(field) for field in rows[0]):
+        raise WaveformError(f"{path}: expected one row of numbers, found {len(rows)}")
+    value = float(rows[0][-1])
+    if not math.isfinite(value):
+        raise WaveformError(f"{path}: value is not finite")
+    return value
+
+
 # COMMAND LINE
-def main(argv, description, file, vectors, measure, figure):
-    """Read a bench's waveform, print its figures, or the reason there is none."""
+def main(argv, description, file, vectors, measure, figure, points=()):
+    """Read a bench's waveform, print its figures, or the reason there is none.
+
+    Each file named in points is read beside the waveform, and its value goes to measure after the vectors.
+    """
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--file", type=Path, help=f"waveform file (default: $SIGNOFF_DIR/{file})")
     args = parser.parse_args(argv)
@@ -77,7 +96,8 @@ def main(argv, description, file, vectors, measure, figure):
         path = Path(os.environ["SIGNOFF_DIR"]) / file
 
     try:
-        figures = measure(*read_waveform(path, vectors))
+        values = [read_point(path.parent / point) for point in points]
+        figures = measure(*read_waveform(path, vectors), *values)
     except WaveformError as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1

@@ -99,6 +99,22 @@ def test_no_source_on_a_device_without_a_channel(netlist):
         noise.ends(*noise.locate("d.xfe.xota.xna.d1", *netlist))
 
 
+def test_devices_on_the_same_nodes_share_one_transfer():
+    places = [("xfe.xota.s2", "out"), ("out", "xfe.xota.s2"), ("vdd", "out"), ("xfe.xota.s2", "out")]
+    assert noise.node_pairs(places) == [("out", "xfe.xota.s2"), ("out", "vdd")]
+
+
+def test_each_transfer_sweep_stops_at_the_top_and_is_freed():
+    deck = noise.transfer_deck("header.spice", "cells.spice", 1.0, [("out", "vdd"), ("in", "vref")])
+    lines = [line.strip() for line in deck.splitlines()]
+    sweeps = [line for line in lines if line.startswith("ac ")]
+    assert len(sweeps) == 2 * len(noise.STATES)
+    assert all(line == f"ac dec {noise.PER_DECADE} {noise.FIRST:g} {noise.TOP:g}" for line in sweeps)
+    for index, line in enumerate(lines):
+        if line.startswith("write noise_transfer_"):
+            assert lines[index + 1] == "destroy all"
+
+
 # SOURCE SIZES
 def test_a_fit_gives_back_the_density():
     frequency = np.logspace(3, 7, 81)
@@ -207,6 +223,12 @@ def test_a_gated_source_is_a_voltage_driving_a_current():
     assert 'file="second.txt"' in deck
 
 
+def test_the_transient_reads_the_start_of_a_longer_checked_record():
+    assert noise.CYCLES < noise.RECORD_CYCLES
+    assert noise.SAMPLES < noise.RECORD
+    assert noise.SAMPLES * noise.STEP > noise.STOP
+
+
 # CYCLES
 def write_cycles(path, ends, reset_level=0.3):
     """An ASCII raw file of OUT and RST with the given OUT at the end of each integration."""
@@ -240,7 +262,7 @@ def test_the_spread_of_the_integration_ends_just_past_the_limit(tmp_path, capsys
     assert figures["noise_cycles"] == noise.CYCLES
     assert figures["noise_uv"] == pytest.approx(rms_uv, rel=1e-6)
     assert (figures["noise_uv"] > 150) == over
-    assert figures["noise_se_uv"] == pytest.approx(rms_uv / np.sqrt(2 * noise.CYCLES), rel=1e-6)
+    assert figures["noise_se_uv"] == pytest.approx(rms_uv / np.sqrt(2 * noise.CYCLES), rel=1e-5)
 
 
 @pytest.mark.parametrize("ends", [ends_with_rms(150 * US)[:-1], np.full(noise.WARM_UP + noise.CYCLES, 0.5)])

@@ -126,7 +126,7 @@ MISMATCH = (ROOT / "benches" / "mismatch.sp").read_text()
     (("tsel=0.6u", "tsel=1.5u"), "outside a park"),
     (("trp=0.7u", "trp=0.91u"), "the park ends 1.080 us before RST falls"),
     (("tsu=0.8u", "tsu=0.91u"), "the park ends 1.080 us before RST falls"),
-    (("68.10u 0 68.11u {vdd}", "49.00u 0 49.01u {vdd}"), "EN is low for 0.880 us"),
+    (("tdown=5u", "tdown=0.88u"), "EN is low for 0.880 us"),
 ])
 def test_a_park_or_sel_just_past_the_rule_is_found(change, fault):
     assert any(fault in line for line in park_faults(MISMATCH.replace(*change)))

@@ -63,6 +63,22 @@ def test_startup_gives_no_figure_until_settled(tmp_path, capsys, out_after, end,
     assert reason in lines[0]
 
 
+@pytest.mark.parametrize("level", [0.3052, 0.3054, 0.3050])
+def test_band_exit_against_a_given_level(level):
+    # 20 mV decaying to 0.3052 V leaves the 1 mV band at 2 us; a level 0.2 mV higher moves the band's edge
+    # to 1.2 mV of the decay, a level 0.2 mV lower to 0.8 mV
+    time = np.arange(0, 6 * US, 1e-9)
+    tau = 2.0 / math.log(20)
+    last_exit = tau * math.log(20 / (1 + 1e3 * (level - 0.3052)))
+    assert startup.band_exit(time, settle(2.0 * US)(time), 0.0, level) / US == pytest.approx(last_exit, abs=1e-3)
+
+
+def test_band_exit_needs_out_to_end_inside_the_band():
+    time = np.arange(0, 6 * US, 1e-9)
+    with pytest.raises(startup.NoFigure, match="outside the 1 mV band"):
+        startup.band_exit(time, settle(2.0 * US)(time), 0.0, 0.3040)
+
+
 def test_worst_startup_in_either_order():
     assert startup.worst_startup({"tt": 1.2, "ss_hot": 1.9}) == ("ss_hot", 1.9)
     assert startup.worst_startup({"ss_hot": 1.9, "tt": 1.2}) == ("ss_hot", 1.9)

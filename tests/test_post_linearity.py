@@ -3,8 +3,8 @@ import pytest
 
 from post_helpers import LEVEL, US, VDD, VREF, fails, load, run, spoil
 
-END = 337 * US
-STARTS = [20, 68.1, 116.2, 164.3, 212.4, 260.5, 308.6]         # us, rise of EN in each frame
+END = 229.12 * US
+STARTS = [2, 35.12, 68.24, 101.36, 134.48, 167.6, 200.72]      # us, rise of EN in each frame
 CURRENTS = [10e-9, 30e-9, 100e-9, 200e-9, 400e-9, 700e-9, 1e-6]
 NAMES = ["10na", "30na", "100na", "200na", "400na", "700na", "1ua"]
 BOW = np.array([0, 0.2, 0.5, 0.8, 1.0, 0.6, 0])                  # of its peak, zero at both end points
@@ -109,7 +109,7 @@ def one_missing(index, value=None):
     ({"ir": line(gain=1.31e6)}, "ir reading of 1000 nA is 1.3100 V, outside 0.7 V to 1.3 V"),
     ({"red": [0.01, 0.03, 0.2, 0.1, 0.4, 0.7, 1.0]}, "red readings do not rise"),
     ({"ir": [0.5] * 6 + [1.0]}, "ir readings do not rise"),
-    ({"red_start": 1.05}, "red current at 21.05 us does not flow with RST low"),
+    ({"red_start": 1.05}, "red current at 3.06 us does not flow with RST low"),
     ({"width": 7}, "lasts 7.00 us, not 10 us"),
     ({"width": 9.94}, "lasts 9.94 us, not 10 us"),
     ({"red_currents": CURRENTS[:6] + [0.98e-6], "ir_currents": CURRENTS[:6] + [0.98e-6],
