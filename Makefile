@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := primitives ota frontend modulator
 
-.PHONY: all gds views sizes check check-layout test signoff review review-startup review-coupling clean
+.PHONY: all gds views sizes check check-layout test signoff review review-startup review-coupling figures clean
 
 all: gds build/xschem/frontend.spice
 
@@ -82,8 +82,9 @@ review:
 
 # START-UP STUDY OVER THE CROSSINGS (outside CI)
 # Every crossing runs its samples on the schematic, and the crossings named in STARTUP_EXTRACTED run them
-# again with the OTA's rc-extracted netlist in place of its schematic. Each crossing has its own run folder,
-# so an interrupted study resumes where it stopped.
+# again on the rc extraction of the whole front end, which holds the wiring resistance that the "c" netlist
+# of signoff/frontend.toml leaves out. Each crossing has its own run folder, so an interrupted study resumes
+# where it stopped.
 STARTUP_CONFIG := design/review/startup.toml
 STARTUP_SAMPLES ?= 40
 STARTUP_JOBS ?= 2
@@ -94,10 +95,10 @@ STARTUP_NETLIST := build/review/frontend_extracted.spice
 $(STARTUP_NETLIST): build/xschem/frontend.spice design/sizes.toml $(wildcard feltile/*.py feltile/*/*.py)
 	$(MAKE) --no-print-directory gds
 	mkdir -p $(dir $@)
-	signoff extract signoff/ota.toml ota
-	awk '/^\.subckt ota /{skip=1} !skip{print} /^\.ends/{skip=0}' build/xschem/frontend.spice > $@.part
-	cat build/extracted/ota.spice >> $@.part
-	mv $@.part $@
+	sed 's/^parasitics = "c"$$/parasitics = "rc"/' signoff/frontend.toml > build/review/frontend_rc.toml
+	grep -q '^parasitics = "rc"$$' build/review/frontend_rc.toml
+	signoff extract build/review/frontend_rc.toml frontend
+	cp build/extracted/frontend.spice $@
 
 build/review/startup/schematic/%/spec/values.csv: build/xschem/frontend.spice $(STARTUP_CONFIG)
 	signoff sim $(STARTUP_CONFIG) startup --corner $* --samples $(STARTUP_SAMPLES) -j $(STARTUP_JOBS) \
@@ -125,10 +126,16 @@ review-startup: $(VENV)/installed \
 	  --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with changes')" \
 	  --out design/review/startup.csv
 
-# Wiring capacitance of the OTA from its rc-extracted netlist, the tables of the OTA layout notes
+# Wiring capacitance of the OTA (rc-extracted) and of the front end (c-extracted), the tables of their notes
 review-coupling: gds
 	signoff extract signoff/ota.toml ota
 	$(PYTHON) design/review/coupling.py build/extracted/ota.spice
+	signoff extract signoff/frontend.toml frontend
+	$(PYTHON) design/review/coupling.py build/extracted/frontend.spice --block frontend
+
+# Picture of the front end's layout in its notes, generated from the built GDS
+figures: gds
+	$(PYTHON) -m feltile.render build/gds/frontend.gds doc/frontend_layout.png
 
 clean:
 	rm -rf build

@@ -122,12 +122,13 @@ class Cell:
     def add_device(self, device):
         self.devices.append(device)
 
-    def place(self, other, x, y, prefix, nets=None, flip=False):
+    def place(self, other, x, y, prefix, nets=None, flip=False, labels=False):
         """Copy another cell's drawing moved by (x, y) um, with its devices renamed and their nets mapped.
 
-        flip mirrors the drawing in y before the move.  Labels and pin shapes
-        stay behind, so that the ports are this cell's own.  A net that nets
-        does not map takes the prefix.
+        flip mirrors the drawing in y before the move.  Pin shapes stay
+        behind, so that the ports are this cell's own, and so do labels unless
+        labels is set, which copies them with their nets mapped.  A net that
+        nets does not map takes the prefix.
         """
         for value in (x, y):
             if not tech.on_grid(value):
@@ -135,13 +136,22 @@ class Cell:
         dx, dy = int(round(x / tech.DBU)), int(round(y / tech.DBU))
         shift = db.Trans(db.Trans.M0, dx, dy) if flip else db.Trans(dx, dy)
         marks = {pair for name, pair in tech.LAYERS.items() if name.endswith((".label", ".pin"))}
-        for index in other.layout.layer_indexes():
-            info = other.layout.get_info(index)
-            if (info.layer, info.datatype) in marks:
-                continue
-            self.top.shapes(self.layout.layer(info.layer, info.datatype)).insert(other.top.shapes(index), shift)
         nets = nets or {}
         rename = lambda net: nets.get(net, f"{prefix}{net}")
+        texts = {pair for name, pair in tech.LAYERS.items() if name.endswith(".label")}
+        for index in other.layout.layer_indexes():
+            info = other.layout.get_info(index)
+            target = self.top.shapes(self.layout.layer(info.layer, info.datatype))
+            if labels and (info.layer, info.datatype) in texts:
+                for shape in other.top.shapes(index).each():
+                    if shape.is_text():
+                        text = shape.text.transformed(shift)
+                        text.string = rename(text.string)
+                        target.insert(text)
+                continue
+            if (info.layer, info.datatype) in marks:
+                continue
+            target.insert(other.top.shapes(index), shift)
         for device in other.devices:
             if isinstance(device, Device):
                 moved = replace(device, name=f"{prefix}{device.name}", drain=rename(device.drain),

@@ -2,6 +2,7 @@ import argparse
 import sys
 
 from feltile import tech
+from feltile.blocks.frontend import frontend
 from feltile.blocks.ota import ota
 from feltile.cell import Cell
 from feltile.primitives.capacitor import capacitor_array
@@ -84,6 +85,7 @@ CELLS = {
     "channel_stage": channel_stage,
     "channel_cross": channel_cross,
     "ota": ota,
+    "frontend": frontend,
 }
 
 

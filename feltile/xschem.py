@@ -31,6 +31,7 @@ class Schematic:
     count: int = 0
     pins: int = 0
     ports: int = 0
+    devices: list = field(default_factory=list)     # (name, model, nets, w, l), for the layout generator
 
     def place(self):
         x, y = 300 * (self.count % 16), 300 * (self.count // 16)
@@ -44,6 +45,7 @@ class Schematic:
     def mos(self, name, flavour, w, l, drain, gate, source, mult=1, body=None):
         polarity = flavour[0]
         body = body or ("VSS" if polarity == "n" else "VDD")
+        self.devices.append((name, flavour, (drain, gate, source, body), w, l))
         x, y = self.place()
         self.lines.append(f"C {{sky130_fd_pr/{flavour}.sym}} {x} {y} 0 0 {{name={name} L={l:g} W={w:g} nf=1 "
                           f"mult={mult} model={flavour} spiceprefix=X}}")
@@ -52,6 +54,7 @@ class Schematic:
             self.label(x + dx, y + dy, net)
 
     def cap(self, name, w, l, top, bottom):
+        self.devices.append((name, "cap_mim_m3_1", (top, bottom), w, l))
         x, y = self.place()
         self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 "
                           f"W={w:g} L={l:g} MF=1 spiceprefix=X}}")
@@ -60,6 +63,7 @@ class Schematic:
             self.label(x + dx, y + dy, net)
 
     def subcircuit(self, name, symbol, nets):
+        self.devices.append((name, symbol, tuple(nets), None, None))
         x, y = self.place()
         self.lines.append(f"C {{{symbol}.sym}} {x} {y} 0 0 {{name={name}}}")
         for index, net in enumerate(nets):
@@ -102,6 +106,10 @@ class Schematic:
 
 def frontend(sizes):
     """The two-channel front end: OTA, banks, switches and their logic."""
+    return frontend_sheet(sizes).text()
+
+
+def frontend_sheet(sizes):
     switches = sizes["switches"]
     sheet = Schematic()
     for net, kind in PORTS:
@@ -143,7 +151,7 @@ def frontend(sizes):
     sheet.nor("GSI", "SELB", "SR_D", "SI")
     sheet.inverter("ISI1", "SI", "SI_1")
     sheet.inverter("ISI2", "SI_1", "SI_D")
-    return sheet.text()
+    return sheet
 
 
 def ota_symbol():

@@ -179,3 +179,41 @@ def test_the_script_on_an_excerpt_of_the_extracted_ota(tmp_path):
     assert pairs[("OUT", "VSS")] == pytest.approx(4 * 74.135)
     assert pairs[("ENB", "NR")] == pytest.approx(2 * 0.647815)
     assert len(pairs) == 8
+
+
+# FRONT END
+FRONTEND = coupling.BLOCKS["frontend"]
+FRONTEND_PORTS = (".subckt frontend VDD VSS IN OUT VREF IBIAS EN RST SEL PARK RT IT " +
+                  " ".join(net for net in FRONTEND.digital if net not in ("EN", "RST", "SEL", "PARK")))
+
+
+def frontend_deck(folder, *lines, header=FRONTEND_PORTS):
+    path = folder / "frontend.spice"
+    path.write_text("\n".join(["* frontend, extracted by Magic", header, *lines, ".ends frontend"]) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("swing, step", [([], "0.450"), (["--swing", "1.62"], "0.405")])
+def test_front_end_step_on_out_against_a_hand_figure(tmp_path, capsys, swing, step):
+    # 1.5 fF onto IN and 1 fF onto IT from SR: 2.5 fF x 1.8 V / 10 pF = 0.45 mV
+    path = frontend_deck(tmp_path, "Cw1 sr IN 1.5e-15", "Cw2 IT sr 1e-15", "Cw3 OUT VSS 3e-13")
+    assert coupling.main([str(path), "--block", "frontend", *swing]) == 0
+    rows = [line.split() for line in capsys.readouterr().out.splitlines()]
+    assert ["SR", "1.50", "0.00", "1.00", "2.50", step] in rows
+    assert coupling.step_mv(2.5, 1.8, 10e-12) == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_front_end_worst_net_onto_a_top_plate_in_any_order(tmp_path, order):
+    lines = ["Cw1 RT si 0.5e-15", "Cw2 parksw RT 0.7e-15", "Cw3 rt SR 0.6e-15"]
+    netlist = coupling.read_netlist(frontend_deck(tmp_path, *[lines[index] for index in order]), FRONTEND)
+    assert coupling.worst(coupling.matrix(netlist, FRONTEND), "RT") == ("PARKSW", pytest.approx(0.7))
+
+
+def test_front_end_without_a_top_plate_net_fails(tmp_path, capsys):
+    path = frontend_deck(tmp_path, "Cw1 sr IN 1e-15", header=FRONTEND_PORTS.replace(" IT ", " "))
+    fails(path, capsys, "no node of IT", "--block", "frontend")
+
+
+def test_an_ota_netlist_read_as_a_front_end_fails(capsys):
+    fails(EXCERPT, capsys, "no node of", "--block", "frontend")

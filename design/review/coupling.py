@@ -7,12 +7,25 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from feltile.blocks import ota
+from feltile.blocks import frontend, ota
 
-# The classes are the generator's own, in its strap order, so the table reads the nets its floorplan keeps apart.
-DIGITAL = ota.DIGITAL
-SENSITIVE = ota.SENSITIVE
-WATCHED = ("N1", "OUT", "INM", "INP", "CZ")
+
+@dataclass
+class Classes:
+    digital: tuple
+    sensitive: tuple
+    watched: tuple
+    bank: float = None      # F, feedback capacitor that turns the charge onto the sensitive nets into a step on OUT
+
+
+# The classes are the generators' own, so the tables read the nets each floorplan keeps apart. In the front end
+# the OTA's inner digital nets carry the prefix of its instance.
+BLOCKS = {
+    "ota": Classes(ota.DIGITAL, ota.SENSITIVE, ("N1", "OUT", "INM", "INP", "CZ")),
+    "frontend": Classes(frontend.DIGITAL + ("XOTA_PARKB", "XOTA_ENB"), ("IN", "RT", "IT"), ("IN", "OUT", "RT", "IT"),
+                        bank=10e-12),
+}
+OTA = BLOCKS["ota"]
 SUPPLY = "VSS"
 SWING_V = 1.8               # nominal supply, the edge of every digital net
 PARTS = 4                   # largest parts listed for each watched net
@@ -77,7 +90,7 @@ def logical_lines(path):
     return lines
 
 
-def read_netlist(path):
+def read_netlist(path, classes=OTA):
     netlist = Netlist(str(path))
     for number, line in logical_lines(path):
         fields = line.split()
@@ -116,11 +129,11 @@ def read_netlist(path):
             nodes = [token for token in fields[1:] if "=" not in token][:-1]
             netlist.nets.update(net_of(node) for node in nodes)
 
-    check(netlist)
+    check(netlist, classes)
     return netlist
 
 
-def check(netlist):
+def check(netlist, classes=OTA):
     if not netlist.subcircuits:
         raise CouplingError(f"{netlist.path}: no .subckt")
     # Nets of the same name in two subcircuits are different nets, so only a flat extraction is summed.
@@ -131,7 +144,7 @@ def check(netlist):
         raise CouplingError(f"{netlist.path}: no capacitors, was the cell extracted without parasitics?")
     if not netlist.pairs:
         raise CouplingError(f"{netlist.path}: {netlist.capacitors} capacitors, none between two nets")
-    missing = [net for net in DIGITAL + SENSITIVE + (SUPPLY,) if net not in netlist.nets]
+    missing = [net for net in classes.digital + classes.sensitive + (SUPPLY,) if net not in netlist.nets]
     if missing:
         raise CouplingError(f"{netlist.path}: no node of {', '.join(missing)}")
 
@@ -141,14 +154,14 @@ def femtofarads(netlist, first, second):
     return netlist.pairs.get(tuple(sorted((first.upper(), second.upper()))), 0.0) * 1e15
 
 
-def matrix(netlist):
-    return {digital: {sensitive: femtofarads(netlist, digital, sensitive) for sensitive in SENSITIVE}
-            for digital in DIGITAL}
+def matrix(netlist, classes=OTA):
+    return {digital: {sensitive: femtofarads(netlist, digital, sensitive) for sensitive in classes.sensitive}
+            for digital in classes.digital}
 
 
 def worst(cells, sensitive):
     """The digital net that couples most onto one sensitive net, and its capacitance in fF."""
-    digital = max(DIGITAL, key=lambda name: cells[name][sensitive])
+    digital = max(cells, key=lambda name: cells[name][sensitive])
     return digital, cells[digital][sensitive]
 
 
@@ -178,8 +191,9 @@ def layout(header, rows, right=()):
     return "\n".join(lines)
 
 
-def report(netlist, swing):
-    cells = matrix(netlist)
+def report(netlist, swing, classes=OTA):
+    cells = matrix(netlist, classes)
+    digitals, sensitives = classes.digital, classes.sensitive
     coupled = sum(netlist.pairs.values()) * 1e15
     lines = [f"netlist {netlist.path}, subcircuit {netlist.subcircuits[0]}",
              f"{netlist.capacitors} capacitors, {netlist.capacitors - len(netlist.same_net)} between two nets "
@@ -187,17 +201,22 @@ def report(netlist, swing):
              f"left out of the tables)", ""]
 
     # digital onto sensitive
-    header = ["Digital"] + list(SENSITIVE) + ["Total"]
-    rows = [[digital] + [f"{cells[digital][sensitive]:.2f}" for sensitive in SENSITIVE]
-            + [f"{sum(cells[digital].values()):.2f}"] for digital in DIGITAL]
-    rows.append(["Total"] + [f"{sum(cells[digital][sensitive] for digital in DIGITAL):.2f}" for sensitive in SENSITIVE]
-                + [f"{sum(sum(row.values()) for row in cells.values()):.2f}"])
-    lines += ["Coupling from digital to sensitive nets (fF)", "",
-              layout(header, rows, right=set(range(1, len(header)))), ""]
+    header = ["Digital"] + list(sensitives) + ["Total"]
+    rows = [[digital] + [f"{cells[digital][sensitive]:.2f}" for sensitive in sensitives]
+            + [f"{sum(cells[digital].values()):.2f}"] for digital in digitals]
+    if classes.bank:
+        header.append("OUT step (mV)")
+        for row, digital in zip(rows, digitals):
+            row.append(f"{step_mv(sum(cells[digital].values()), swing, classes.bank):.3f}")
+    rows.append(["Total"] + [f"{sum(cells[digital][sensitive] for digital in digitals):.2f}" for sensitive in sensitives]
+                + [f"{sum(sum(row.values()) for row in cells.values()):.2f}"] + (["" ] if classes.bank else []))
+    lines += ["Coupling from digital to sensitive nets (fF)" + (
+              f", and the step that a {swing:g} V edge puts on OUT through {classes.bank * 1e12:g} pF"
+              if classes.bank else ""), "", layout(header, rows, right=set(range(1, len(header)))), ""]
 
     # worst edge
     rows = []
-    for sensitive in SENSITIVE:
+    for sensitive in sensitives:
         digital, value = worst(cells, sensitive)
         rows.append([sensitive, digital if value else "none", f"{value:.2f}", f"{value * swing:.2f}"])
     lines += [f"Worst digital net onto each sensitive net, charge at a {swing:g} V edge", "",
@@ -205,7 +224,7 @@ def report(netlist, swing):
 
     # watched nets
     rows = []
-    for net in WATCHED:
+    for net in classes.watched:
         found = parts(netlist, net)
         largest = ", ".join(f"{other} {value:.2f}" for other, value in found[:PARTS])
         rows.append([net, f"{sum(value for _, value in found):.2f}", largest])
@@ -213,6 +232,11 @@ def report(netlist, swing):
               layout(["Net", "Total", "Largest parts"], rows, right={1}), "",
               f"OUT to {SUPPLY}: {femtofarads(netlist, 'OUT', SUPPLY):.2f} fF"]
     return "\n".join(lines)
+
+
+def step_mv(femtofarad, swing, bank):
+    """Step on OUT in mV from the charge of one edge through the feedback capacitor."""
+    return femtofarad * 1e-15 * swing / bank * 1e3
 
 
 def write_pairs(netlist, path):
@@ -227,21 +251,22 @@ def write_pairs(netlist, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Wiring capacitance between groups of nets of the extracted OTA.")
-    parser.add_argument("netlist", help="Magic rc extraction, build/extracted/ota.spice")
+    parser = argparse.ArgumentParser(description="Wiring capacitance between groups of nets of an extracted block.")
+    parser.add_argument("netlist", help="Magic extraction, build/extracted/ota.spice or frontend.spice")
+    parser.add_argument("--block", choices=sorted(BLOCKS), default="ota", help="net classes (default %(default)s)")
     parser.add_argument("--swing", type=float, default=SWING_V, help="digital edge in V (default %(default)s)")
     parser.add_argument("--csv", help="write every net pair found to this file")
     args = parser.parse_args(argv)
     try:
         if not math.isfinite(args.swing) or args.swing <= 0:
             raise CouplingError(f"swing {args.swing!r} V is not a finite positive number")
-        netlist = read_netlist(args.netlist)
+        netlist = read_netlist(args.netlist, BLOCKS[args.block])
         if args.csv:
             write_pairs(netlist, args.csv)
     except CouplingError as error:
         print(f"coupling: {error}", file=sys.stderr)
         return 1
-    print(report(netlist, args.swing))
+    print(report(netlist, args.swing, BLOCKS[args.block]))
     return 0
 
 

@@ -143,7 +143,8 @@ def check_assignment(grid, counts):
 
 
 # DRAWING
-def capacitor_array(counts, w, l, columns=None, bottom="BOT", substrate="VSS", name=None, assignment=None):
+def capacitor_array(counts, w, l, columns=None, bottom="BOT", substrate="VSS", name=None, assignment=None,
+                    sides=None):
     """cap_mim_m3_1 units in a common-centroid grid inside one ring of dummy units.
 
     counts maps each top-plate net to its number of units.  The bottom plates
@@ -160,6 +161,7 @@ def capacitor_array(counts, w, l, columns=None, bottom="BOT", substrate="VSS", n
         raise ValueError(f"the substrate net {substrate} is also a plate's net")
     nets = list(counts)
     check_unit(w, l, len(nets))
+    placing = trunk_sides(nets, sides)
     if assignment is None:
         grid = assign(counts, columns)
     else:
@@ -198,7 +200,7 @@ def capacitor_array(counts, w, l, columns=None, bottom="BOT", substrate="VSS", n
     # LINES AND TRUNKS
     trunks = {}
     for index, net in enumerate(nets):
-        side, depth = index % 2, index // 2
+        side, depth = placing[net]
         ys = [tech.snap(row * pitch_y + l / 2 + offsets[index]) for row in range(1, rows + 1)]
         trunks[net] = draw_net(cell, sheet, side, depth, ys)
 
@@ -209,6 +211,20 @@ def capacitor_array(counts, w, l, columns=None, bottom="BOT", substrate="VSS", n
     if substrate:
         guard_ring(cell, substrate, "n", margin=RING_MARGIN)
     return cell
+
+
+def trunk_sides(nets, sides):
+    """Side (0 left, 1 right) and depth from the sheet of each net's trunk."""
+    if sides is None:
+        sides = ["left" if index % 2 == 0 else "right" for index in range(len(nets))]
+    if isinstance(sides, str) or len(sides) != len(nets) or any(side not in ("left", "right") for side in sides):
+        raise ValueError(f"sides must name left or right for each of the {len(nets)} nets, not {sides!r}")
+    placing, used = {}, {0: 0, 1: 0}
+    for net, side in zip(nets, sides):
+        number = 0 if side == "left" else 1
+        placing[net] = (number, used[number])
+        used[number] += 1
+    return placing
 
 
 def tie_dummy(cell, box, row, column, rows, columns, tie):

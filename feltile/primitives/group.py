@@ -47,14 +47,16 @@ def check_parts(parts):
     return polarities.pop()
 
 
-def device_group(parts, body=None, exit_pitch=None, name="group", ring=True):
+def device_group(parts, body=None, exit_pitch=None, name="group", ring=True, low=False):
     """Plain devices side by side in one guard ring, every net leaving across the top of the ring on met2.
 
     Each part is one diffusion with its gate pad above and a drain and a
     source track below.  The tracks rise on met1 risers beyond the part's
     end, and the gate leaves from its pad, each on a column k exit_pitch
-    from the origin.  The ring's net (body) leaves on column 0; without the
-    ring the body is left to the substrate or the well around the group.
+    from the origin.  With low the drains and sources leave across the
+    bottom of the ring instead, and only the gates and the ring's net across
+    the top.  The ring's net (body) leaves on column 0; without the ring the
+    body is left to the substrate or the well around the group.
     """
     polarity = check_parts(parts)
     pitch = check_pitch(exit_pitch or TRACK_PITCH, "exit pitch")
@@ -63,8 +65,9 @@ def device_group(parts, body=None, exit_pitch=None, name="group", ring=True):
     cell = Cell(name, ports=list(dict.fromkeys([*nets, body])))
 
     drain_y, source_y = -TRACK_OFFSET, tech.snap(-TRACK_OFFSET - TRACK_PITCH)
-    ring_bottom = tech.snap(source_y - METAL / 2 - MARGIN)
+    ring_bottom = tech.snap(source_y - METAL / 2 - (EXIT_MARGIN if low else MARGIN))
     exit_y = tech.snap(max(part.w for part in parts) + GATE_BAND + EXIT_GAP)
+    low_y = tech.snap(source_y - EXIT_GAP)
     exits = []
     x0 = tech.snap(2 * pitch)
     right = x0
@@ -88,11 +91,13 @@ def device_group(parts, body=None, exit_pitch=None, name="group", ring=True):
                        if strip == net]
             cell.rect("met2", tech.snap(min(centres) - VIA_END), tech.snap(y - METAL / 2),
                       tech.snap(riser + VIA_END), tech.snap(y + METAL / 2))
+            end = low_y if low else exit_y
             via(cell, riser, y)
-            via(cell, riser, exit_y)
-            cell.rect("met1", tech.snap(riser - METAL / 2), tech.snap(y - VIA_END), tech.snap(riser + METAL / 2),
-                      tech.snap(exit_y + VIA_END))
-            exits.append((net, riser, exit_y, True))
+            via(cell, riser, end)
+            reach = sorted((y, end))
+            cell.rect("met1", tech.snap(riser - METAL / 2), tech.snap(reach[0] - VIA_END),
+                      tech.snap(riser + METAL / 2), tech.snap(reach[1] + VIA_END))
+            exits.append((net, riser, end, True))
 
         # SOURCES ON THE RING'S NET RUN STRAIGHT DOWN INTO IT
         if part.source == body:
@@ -105,10 +110,9 @@ def device_group(parts, body=None, exit_pitch=None, name="group", ring=True):
         # GATE EXIT FROM ITS PAD
         middle = (pad[0] + pad[2]) / 2
         gate_x = tech.snap(round(middle / pitch) * pitch)
-        low, high = pad[1], pad[3]
-        cell.rect("met1", min(pad[0], tech.snap(gate_x - METAL / 2)), low, max(pad[2], tech.snap(gate_x + METAL / 2)),
-                  high)
-        gate_y = tech.snap((low + high) / 2)
+        cell.rect("met1", min(pad[0], tech.snap(gate_x - METAL / 2)), pad[1],
+                  max(pad[2], tech.snap(gate_x + METAL / 2)), pad[3])
+        gate_y = tech.snap((pad[1] + pad[3]) / 2)
         cell.square("met1", gate_x, gate_y, tech.snap(R["via.1a"] + 2 * R["via.5a"]))
         exits.append((part.gate, gate_x, gate_y, True))
         right = source_x
@@ -119,9 +123,9 @@ def device_group(parts, body=None, exit_pitch=None, name="group", ring=True):
              tech.snap(exit_y - EXIT_GAP + METAL / 2 + EXIT_MARGIN))
     if ring:
         guard_ring(cell, body, polarity, inner=inner)
-    edge = cell.bbox()[3]
+    _, floor, _, edge = cell.bbox()
     for net, x, y, with_via in exits:
-        cell.add_pin(net, "met2", exit_stub(cell, x, y, edge, with_via=with_via))
+        cell.add_pin(net, "met2", exit_stub(cell, x, y, floor if y < 0 else edge, with_via=with_via))
     if ring:
         cell.add_pin(body, "met2", exit_stub(cell, 0.0, tech.snap(inner[3] + RING / 2), edge))
     return cell

@@ -260,7 +260,7 @@ def route_channel(cell, top, bottom, y_bottom, y_top=None, origin=0.0, pitch=PIT
     edges, each on the branch metal and on the column grid origin + k pitch.
     Trunks run on the trunk metal, branches and doglegs on the other.  Nets
     in left and right also run out to x_left and x_right, which may also map
-    each net on the right to its own end.  Without y_top the channel is made
+    each net to its own end.  Without y_top the channel is made
     as high as its tracks need.  apart and separation are as in plan.
     Returns a Route.
     """
@@ -305,11 +305,14 @@ def route_channel(cell, top, bottom, y_bottom, y_top=None, origin=0.0, pitch=PIT
         x_left = tech.snap(low_x - reach)
     if x_right is None:
         x_right = tech.snap(high_x + reach)
+    starts = dict(x_left) if isinstance(x_left, dict) else {net: x_left for net in left}
     ends = dict(x_right) if isinstance(x_right, dict) else {net: x_right for net in right}
-    missing = sorted(set(right) - set(ends))
-    if missing:
-        raise Unroutable(f"no right end for {', '.join(missing)}")
-    if x_left > low_x + 1e-9 or any(end < high_x - 1e-9 for net, end in ends.items() if net in right):
+    for side, given, wanted in (("left", starts, left), ("right", ends, right)):
+        missing = sorted(set(wanted) - set(given))
+        if missing:
+            raise Unroutable(f"no {side} end for {', '.join(missing)}")
+    if any(start > low_x + 1e-9 for net, start in starts.items() if net in left) or \
+            any(end < high_x - 1e-9 for net, end in ends.items() if net in right):
         raise Unroutable(f"the channel's ends at {x_left} and {x_right} um cut its outer pins")
     y_of = lambda track: tech.snap(y_top - (track + 1) * track_pitch)
     route = Route(layout.tracks, tech.snap(y_top - y_bottom), y_top, doglegs=list(layout.doglegs))
@@ -323,7 +326,7 @@ def route_channel(cell, top, bottom, y_bottom, y_top=None, origin=0.0, pitch=PIT
     # TRUNKS
     for segment in layout.segments:
         y = y_of(segment.track)
-        x0 = x_left if segment.low == layout.left else x_of(segment.low) - VIA_END
+        x0 = starts[segment.net] if segment.low == layout.left else x_of(segment.low) - VIA_END
         x1 = ends[segment.net] if segment.high == layout.right else x_of(segment.high) + VIA_END
         box = draw(trunk, x0, y - half, x1, y + half)
         route.trunks.append((segment.net, segment.track, box))

@@ -9,7 +9,8 @@ make            # .venv with the Python packages, then every GDS, netlist and pi
 make check      # pytest, the layout query, signoff run on every configuration, then signoff/pending
 make sizes      # sizing of the OTA and its switches at the corners; writes design/sizes.toml (outside CI)
 make review-startup  # start-up under mismatch at every crossing; writes design/review/startup.csv (outside CI)
-make review-coupling # wiring capacitance of the OTA's extracted netlist, digital nets onto sensitive ones (outside CI)
+make review-coupling # wiring capacitance of the extracted OTA and front end, digital nets onto sensitive ones (outside CI)
+make figures    # picture of the front end's layout for its notes, doc/frontend_layout.png (generated, committed)
 ```
 
 `.ci/run` runs `make check` after installing what it uses.
@@ -35,13 +36,13 @@ Every named package is served under its own name, so no stand-in is used.
 
 | folder | contents |
 |---|---|
-| `feltile/` | `tech.py` (layers and rules), `cell.py`, `primitives/`, `blocks/ota.py` (the OTA's layout), `library.py` (the test cells and the OTA) |
+| `feltile/` | `tech.py` (layers and rules), `cell.py`, `primitives/`, `blocks/ota.py` and `blocks/frontend.py` (the OTA's and the front end's layouts), `library.py` (the test cells, the OTA and the front end), `query.py` (the layout query), `render.py` (layout pictures) |
 | `schematics/` | SPICE schematics of the test cells and of the OTA, written apart from the layout |
 | `xschem/` | the front end's xschem schematic, written by `python -m feltile.xschem` from `design/sizes.toml` and netlisted by `make` |
 | `benches/` | ngspice decks |
-| `views/` | committed pin and netlist views of the test cells and the OTA, held equal to the build, and the layout query's expectation (`layout.toml`, written by hand) |
+| `views/` | committed pin and netlist views of the test cells, the OTA and the front end, held equal to the build, and the layout query's expectation (`layout.toml`, written by hand) |
 | `design/sizes.toml` | OTA and switch sizes written by `make sizes`, held equal to `schematics/ota.spice` by a test |
-| `design/review/` | study decks of the design review (`make review`), the start-up study over the crossings (`make review-startup`) and the coupling table of the OTA (`make review-coupling`), all outside CI |
+| `design/review/` | study decks of the design review (`make review`), the start-up study over the crossings (`make review-startup`) and the coupling tables of the OTA and the front end (`make review-coupling`), all outside CI |
 | `signoff/` | configurations, the locked limits and the open items |
 | `tests/` | pytest, with planted faults under `tests/faults/` |
 | `doc/` | design notes (primitives, sizing, OTA layout, front end, modulator) and the review table |
