@@ -955,9 +955,12 @@ then worked the cases below on the changed schematic with 40 samples each
      - major
      - KLU in every configuration, with the same figures to the printed
        digits at tt (the front-end notes, Solver and cost). It still
-       projects to about 12 hours, so the front-end layout needs short forms.
-     - The solver comparison and cost table of the front-end notes.
-     - open, issue of the front-end layout
+       projected to about 12 hours, so the front end is extracted with "c"
+       and its benches run in short forms that keep every row's samples and
+       corners, about 4,000 core-seconds in all.
+     - The comparison of the long and short forms in the front-end notes;
+       ``.ci/run`` on two cores, 2,451 s with the extracted front end.
+     - fixed
 
 Cases that held in that review, after the change: start-up after exactly 1.0 us
 of power-down, 1.83 us at most over every crossing and 40 samples, so the
@@ -1105,8 +1108,9 @@ F5 to F9.
      - major
      - The front-end layout must route the IR lead away from OUT metal or
        turn the bank.
-     - The front-end layout's extracted netlist.
-     - open, issue of the front-end layout
+     - The front-end layout's extracted netlist (section Front-end floorplan,
+       row G4).
+     - fixed
 
 Cases that held in that review: crossings of met1 over met2 (0.067 fF) and of
 met3 over met2 (0.078 fF) leave 0.7 fC to 1.2 fC on n1, CZ and OUT from PARK
@@ -1120,3 +1124,109 @@ keeps 112 fF of wiring beside the pair's 0.96 pF of gate at ss_hot, inside the
 samples fell from 1.283 us to 1.242 us with the ground bar. The review did not
 reproduce the study's mismatch draws, did not run the noise rows, and did not
 judge the substrate under Cc without its ring.
+
+Front-end floorplan
+-------------------
+
+The plan of the front-end layout (the OTA unchanged at the left, a strap
+column and the switches beside its pins, met3 buses into a bank with both
+top-plate trunks facing the switches, the phase logic above the bank) had a
+review before it was drawn by someone with no part in it. The review ran the
+OTA's rc-extracted netlist in copies of its own park and start-up benches with
+resistors in its supply leads, "c" extractions of test layouts of the planned
+bank, buses and strap column, and 20 fixed-seed start-up samples at ff, 85 C,
+1.62 V with high MiM (scratch decks, outside CI). The VREF path, the headroom,
+the select switch's pole and the steps of the digital edges were hand figures
+only. Its faults are G1 to G4, and G5 comes from the drawn layout's
+extraction (the front-end notes, Layout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 19 14
+
+   * - Find
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - G1
+     - The plan ran VSS and VDD from the OTA's pins to the front end's pins
+       on 0.26 um met2 straps, about 36 Ohm and 50 Ohm. The replica draws its
+       current only in the park, so the OTA's ground sat 1.6 mV to 3.0 mV
+       higher in the park than after it, which acts as a higher clamp level.
+       Nominal start-up went from 0.69 us to 1.64 us at ff, 85 C, 1.62 V with
+       high MiM and from 0.185 us to 1.33 us at ff_cold, and 2 of 20 samples
+       at the former took 2.08 us and 2.29 us, above the 2 us of the startup
+       row.
+     - critical
+     - VSS and VDD reach the top edge on met4 rails of 3.6 um and 3.7 um
+       over the strap column, joined to the OTA's ground bar and VDD stub
+       through via2 and via3 arrays, about 0.8 Ohm and 1.1 Ohm with the met2
+       straps in parallel. A draft with 2 um straps (4.7 Ohm and 6.5 Ohm)
+       kept the row in the review's samples but still moved ff_cold.
+     - tests/test_frontend_layout.py (rail squares from the OTA to the pins);
+       the start-up over the crossings on the rc extraction of the whole
+       front end (front-end notes, Layout).
+     - fixed
+   * - G2
+     - The plan extracts the front end with "c" for cost, and a "c" netlist
+       holds no wire resistance, so G1 and the VREF path would pass on it
+       whatever their resistance. "c" was already 3.8% optimistic on the
+       OTA's start-up.
+     - major
+     - The rows stay on "c" for cost. The start-up over the 24 crossings
+       runs on both extractions of the drawn front end, and the samples of
+       the slowest crossings on "rc", outside CI. The notes state which rows
+       are judged on which form.
+     - Front-end notes, Layout (start-up on both extractions).
+     - fixed, outside CI
+   * - G3
+     - IBIAS, a high-impedance bias, was planned as a shield between the
+       supplies and EN. EN to IBIAS over 120 um at 1 um pitch is 5.8 fF,
+       which adds 12 mV to 13 mV to the 58 mV to 71 mV kick that IBIAS takes
+       at EN's rise and moved start-up by up to +0.11 us at ff, 85 C, 1.62 V.
+     - minor
+     - The column runs VSS, IBIAS, VDD, then the digital straps, and EN,
+       PARKI and IBIAS stop at the OTA's stubs.
+     - tests/test_frontend_layout.py (strap order); the coupling table of
+       the drawn front end.
+     - fixed
+   * - G4
+     - In the plan the RT bus ran 1.5 um beside OUT's over about 31 um while
+       IT's was screened by RT's, so RT carried 2.55 fF more to OUT than IT
+       (1.60 fF of it from the buses), +0.026% of gain mismatch.
+     - minor
+     - The RT and IT buses lie below VREF's, away from OUT's, and only
+       analog stubs cross them. The drawn front end has RT 208.03 fF and
+       IT 207.08 fF to OUT, 0.95 fF apart (the trunks and IT's jumpers).
+     - ``make review-coupling`` on the front end.
+     - fixed
+   * - G5
+     - The met4 lines over the units, which Magic counts as wiring, put
+       208 fF from each top plate to OUT. The full-scale reading at tt falls
+       from 0.999 V to 0.979 V after extraction, as 10.21 pF would give.
+     - minor
+     - None taken. Both banks carry it alike, INL and the ratio of the
+       channels keep it out, and the swing row keeps 0.17 V. Lines narrower
+       than 0.5 um would lower it.
+     - The mismatch bench's red_v and ir_v in signoff's run.
+     - accepted
+
+Cases that held in that review: no digital net switches during an
+integration, and at the fall of RST only RST and RSTB switch, 0.16 mV to
+0.23 mV at OUT for each fF onto IN or a top plate (the drawn front end has
+0.04 fF from them together onto IN). The logic above the bank lies about
+19 um from the nearest top-plate line. About 0.11 pF of wiring on RT lowers
+the select switch's margin on its pole bound from 5.16 to about 5.05. The
+VREF path (about 15 Ohm) moves the park switches' end by about 31 mV for
+10 ns at the 2 mA park peak and the OUT park error from 4.11 mV to 4.41 mV,
+inside its 5 mV half band, and puts 12 uV on the virtual ground at full
+scale, the same in both channels. The rails' drop at the on-current takes
+about 2 mV from the 175 mV of headroom at 1.62 V. OUT's wiring of about
+0.64 pF in the plan (1.06 pF drawn, of which 415 fF to the top plates) is
+covered by the benches' 2 pF of wiring and the 5 pF hold. Start-up at ss,
+-40 C, 1.62 V with high MiM became faster with the plan's straps. The review
+ran 20 samples a set, not the study's 40, and did not run the noise or
+linearity rows.
+

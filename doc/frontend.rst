@@ -9,12 +9,11 @@ follows the integrating transimpedance analysis of the thesis "Low-power pulse
 oximetry and transimpedance amplifiers" (sections 2.4.2, 2.5.1 and 2.5.4),
 with the photodiode feeding the summing node directly.
 
-The front end exists as a schematic and is judged on it in
-signoff/frontend.toml. It has no layout yet. The drawn cells are its
-primitives (MOS row, common-centroid pair, current mirror, MiM capacitor
-array, guard rings and the channel router), among them the two banks as one
-array. The OTA and the switches are sized by the sizing code (the sizing
-note).
+The front end is drawn whole by ``feltile/blocks/frontend.py`` from the
+project's primitives (MOS groups in guard rings, the MiM capacitor array, the
+channel router) and the OTA's generator, and signoff/frontend.toml judges it
+after extraction (section Layout). The OTA and the switches are sized by the
+sizing code (the sizing note).
 
 Circuit
 -------
@@ -399,10 +398,10 @@ Every bench is an ngspice deck that prints ``name = number``.
      - Two static ``.noise`` runs (reset, and integration with the bank in
        feedback), 7 pF on OUT. Noise current sources, sized from each
        device's own ``.noise`` contribution, at the devices that carry nine
-       tenths of the output noise power or more, then 200 reset and
+       tenths of the output noise power or more, then 100 reset and
        integrate cycles in the dark (section Noise bench).
-     - noise_uv, the rms of OUT at the end of the integrations (5% standard
-       error). Row noise, 150 uV. noise_lti_uv, the two parts added in
+     - noise_uv, the rms of OUT at the end of the integrations, with its
+       standard error noise_se_uv (7%). Row noise, 150 uV. noise_lti_uv, the two parts added in
        power, and noise_ratio, their quotient, own row noise_agreement
        (0.8 to 1.2).
    * - mismatch
@@ -453,10 +452,15 @@ source's index, on a 20 ns grid, and XSPICE filesource sources read them, so a
 run repeats exactly. ngspice's trnoise was not used, because it gives other
 noise in every run whatever seed is set. A triangle source forces a time
 point on every sample, because filesource sets no breakpoints. The transient
-then runs the start-up and 201 cycles of 2 us reset and 10 us integration in
+then runs the start-up and 101 cycles of 2 us reset and 10 us integration in
 the dark. The first integration is not counted, because it ends 0.1 mV from
 the later ones. noise_uv is the rms about the mean of OUT at the end of the
-200 counted integrations.
+100 counted integrations, and noise_se_uv its standard error, noise_uv over
+the square root of twice the cycles. Each source's record is drawn and
+checked for 200 cycles, and the transient reads its first part, so the 100
+cycles are exactly the first 100 of a 200-cycle run with the same seed. The
+transfer sweeps stop at 10 MHz, and each pair of nodes is swept once, because
+the fingers of an extracted device share their two nodes.
 
 A run fails when a generated source is more than 10% off its target density
 in its white or flicker band, or when any simulation or fit fails. The own row
@@ -468,8 +472,10 @@ Mismatch bench
 ~~~~~~~~~~~~~~
 
 ``benches/mismatch.sp`` runs the product's sequence with the controller's
-parks. Each run is one mismatch sample and holds three parts, each after
-20 us of power-down with RST high:
+parks. Each run is one mismatch sample and holds three parts. The run starts
+from the operating point of the power-down, and frame B and the start-up C
+each follow 5 us of power-down with RST high, well past the 1 us in which the
+kick's plate recovers:
 
 - Frame A: start-up, red 1 uA for 10 us, the 2 us sample, the 2 us reset with
   SEL changing 0.6 us after RST rises, infrared 1 uA for 10 us, the sample.
@@ -477,8 +483,11 @@ parks. Each run is one mismatch sample and holds three parts, each after
   1 kOhm), closed from the fall of RST to the instant it samples. The red
   hold starts frame A from 0.3 V, and every hold keeps its last reading.
 - Frame B: the same with the red channel dark.
-- A start-up held in reset for 32 us, which gives the settled reset level and
-  the start-up time after a full-scale infrared reading.
+- A start-up held in reset for 5 us, which gives the start-up time after a
+  full-scale infrared reading. The settled reset level is the operating
+  point of the enabled reset state, which the control block solves after the
+  transient, and the script gives no figure when OUT ends more than 0.5 mV
+  from it.
 
 ``benches/post_mismatch.py`` reads OUT at the instant the hold samples it,
 2 us after each current stops. The converter samples the held OUT against
@@ -561,7 +570,8 @@ Linearity bench
 ~~~~~~~~~~~~~~~
 
 ``benches/linearity.sp`` runs seven frames of the mismatch bench's frame A,
-each after 20 us of power-down with RST high, with one current of 10 nA to
+the first 2 us after the power-down's operating point and each other after
+5 us of power-down with RST high, with one current of 10 nA to
 1 uA on red and then the same current on infrared. OUT carries the 2 pF of
 wiring and the two 5 pF holds, and the holds keep their last reading from one
 frame to the next. ``benches/post_linearity.py`` reads OUT less VREF 2 us after
@@ -626,7 +636,13 @@ high and IN and OUT parked through its power-down:
 - frame 5 runs the same window with no photocurrent, so OUT is near VREF when
   EN falls.
 
-IBIAS comes from VDD, so every VDD figure counts it.
+IBIAS comes from VDD, so every VDD figure counts it. The time step may grow
+to 1 us through the power-downs, and the truncation error and the sources'
+edges keep it near 0.1 us in the enabled windows. A settled power-down
+current was not extrapolated instead, because the VREF current after EN
+falls decays about as 1/t (-4.4 nA 20 us after the fall, -0.23 nA after
+200 us at tt), and from 50 us of power-down iref_off_na would read 0.51 nA
+against 0.31 nA.
 ``benches/post_supply.py`` integrates the source currents by the trapezoid
 rule on the waveform's own points. iavg_ua is the mean VDD current of frame 2
 (frame 1 starts from the DC point), iavg_frame_ua the larger of frames 4 and 5
@@ -692,7 +708,8 @@ Results on the schematic
 
 From ``signoff run signoff/frontend.toml`` at the commit that enlarged the
 start-up kick and moved the replica's centre (section Start-up over the
-crossings), on the schematic (items ROW/schematic). The layout rows stay open.
+crossings), on the schematic (items ROW/schematic, judged before the layout
+existed). The rows after extraction are in section Layout.
 
 ================  =========  =========  =========  ==================
 Row               tt         ss_hot     ff_cold    Limit
@@ -845,7 +862,10 @@ process (tt, ss, ff), temperature (-40 C, 85 C), supply (1.62 V, 1.98 V) and
 MiM (low, high). Every crossing runs once without mismatch and with 40
 fixed-seed samples on the schematic. Once without mismatch and again with 40
 samples, the same crossings run with the OTA's rc-extracted netlist
-(``signoff extract signoff/ota.toml ota``) in place of its schematic. The
+(``signoff extract signoff/ota.toml ota``) in place of its schematic. Since
+the front end was laid out, the study's extracted runs take the rc
+extraction of the whole front end instead (section Layout), and the tables
+below come from the OTA's. The
 samples with the extracted OTA were cut to five crossings: those whose worst
 schematic sample, moved by the difference between the extracted and the
 schematic nominal run, lies within 0.15 us of the largest such estimate, and
@@ -928,63 +948,321 @@ signoff/primitives.toml, signoff/ota.toml (extracted) and signoff/frontend.toml
 (on the schematic, and on the front end with the extracted OTA) printed the
 same figures to their printed digits, apart from the last digit of
 pair_n_imbalance_pct and mirror_n_error_pct, 0.06 pA of pd_current_na and
-0.0001 mV of park_error_mv. The supply bench with the extracted OTA was not
-compared, because its run without KLU was stopped at 40 minutes.
+0.0001 mV of park_error_mv.
 
-Wall time and peak memory of each front-end bench at tt on one core, without
-and with KLU, on the schematic and with the OTA's rc-extracted netlist
-(``signoff sim`` under ``/usr/bin/time -v``, at the commit that laid out the
-OTA). Up to four runs shared the machine with other simulations, so the
-times are 10% to 30% long.
+CI must end within 60 minutes on two cores, and about 9 minutes of that is
+other work. At the commit that laid out the OTA the benches as then written
+needed 24.6 core-hours with the OTA's rc-extracted netlist, most of it in the
+mismatch runs and the noise bench. The front end is therefore extracted with
+"c" (the OTA keeps "rc" for its own rows, section Layout), and the benches run
+in short forms that print the same figures by the same names. Every short form
+keeps the rows' samples and corners.
 
-==================  ===============  ===============  =====================  =====================
-Bench               Schematic        Schematic, KLU   Extracted OTA          Extracted OTA, KLU
-==================  ===============  ===============  =====================  =====================
-mismatch            9 s, 106 MB      8 s, 106 MB      1062 s, 822 MB         312 s, 823 MB
-linearity           16 s, 146 MB     18 s, 147 MB     2180 s, 1447 MB        595 s, 1449 MB
-linearity_chained   6 s, 102 MB      7 s, 102 MB      588 s, 673 MB          223 s, 674 MB
-startup             3 s, 102 MB      4 s, 102 MB      181 s, 422 MB          56 s, 424 MB
-supply              43 s, 280 MB     30 s, 280 MB     over 40 min            1265 s, 3574 MB
-noise               198 s, 165 MB    default solver   about 6.6 h            about 2.6 h
-swing               2 s, 102 MB      2 s, 102 MB      88 s, 389 MB           33 s, 390 MB
-psrr                1 s, 102 MB      1 s, 102 MB      10 s, 398 MB           5 s, 402 MB
-==================  ===============  ===============  =====================  =====================
+- Mismatch bench. The run starts from the operating point of the power-down,
+  frame B and the start-up C follow 5 us of power-down in place of 20 us, the
+  settled reset level is the operating point of the enabled reset state in
+  place of OUT after 32 us in reset, and the step limit is 50 ns in place of
+  10 ns. The run simulates 73.24 us in place of 148.5 us with about 1,900 time
+  points in place of 15,200. On the schematic the operating point was within
+  0.2 uV of OUT at the end of the 32 us start-up in 12 runs over the three
+  corners. Steps of 20 ns and 50 ns moved gain_mismatch_pct by 0.00005% and
+  0.00024% and steps of 200 ns by 0.001%, with startup_us 17 ns off, so 50 ns
+  is the longest step kept.
+- Supply bench. The same five frames with steps of up to 1 us (section Supply
+  bench), about 6,000 time points in place of 101,000.
+- Noise bench. 100 counted cycles in place of 200, with noise_se_uv printed
+  beside noise_uv, transfer sweeps to 10 MHz only, one sweep a node pair, and
+  each sweep freed after it is written (section Noise bench). Its peak memory
+  fell from 7.4 GB to 483 MB.
+- Linearity bench. 5 us power-downs and 50 ns steps, 229.12 us in place of
+  337 us. Chained linearity bench: 50 ns steps.
 
-The supply bench without KLU reached 2.48 ms of its 5.02 ms after 40 minutes.
-The noise bench with the extracted OTA needs 128 noise sources (11 on the
-schematic). Its transfer sweeps took about 45 minutes, and as written the
-bench keeps every sweep in memory, which reached 10.9 GB after 138 of 314
-sweeps. Its transient reached 159 us of 2418 us in 25 minutes without KLU and
-502 us with it, from which the noise row's times are projected.
+Both forms ran on the schematic at tt, ss_hot and ff_cold, the mismatch bench
+with the same 10 fixed-seed samples at each corner (``signoff sim`` at the
+commit before the short forms and on the short forms' working tree). The
+table gives the largest difference, short form less long form.
 
-Once every row runs on an extracted netlist, ``signoff run
-signoff/frontend.toml`` needs 120 mismatch runs (40 samples at three corners,
-shared by its seven rows) and every other bench at three corners, and the
-planted faults add 40 mismatch runs at tt and three startup and three supply
-runs. With the extracted OTA's times above that is 77.9 core-hours without
-KLU and 24.6 with it, about 12 hours on two cores against the 60 minutes of
-CI. The mismatch runs take 56% of it and the noise bench 32%, and one noise
-run alone is longer than the budget. The front-end layout will therefore
-need short forms, never fewer samples than a row names:
+=======================  ===========  ===========  ===========
+Figure                   tt           ss_hot       ff_cold
+=======================  ===========  ===========  ===========
+gain_mismatch_pct        +0.00035%    -0.00019%    +0.00055%
+gain_mismatch_step_pct   -0.0012%     -0.00035%    +0.0011%
+residual_worst_mv        -0.0057 mV   +0.0079 mV   -0.0071 mV
+startup_us               +0.0016 us   -0.0010 us   -0.0020 us
+crosstalk_pct            -0.00048%    -0.00009%    -0.00002%
+park_startup_us          -0.0008 us   -0.0001 us   +0.0011 us
+park_reset_us            +0.0002 us   -0.00003 us  -0.0007 us
+inl_pct                  -0.00021%    -0.00009%    -0.00001%
+inl_pct (chained)        -0.00006%    -0.00055%    -0.00017%
+iavg_ua                  -0.003%      +0.044%      +0.002%
+iavg_frame_ua            -0.004%      +0.016%      0.000%
+ion_ua                   +0.003%      +0.025%      +0.005%
+ipeak_ua                 -0.11%       -0.12%       +0.09%
+iref_off_na              0.0000 nA    -0.0005 nA   +0.0002 nA
+=======================  ===========  ===========  ===========
 
-- "c" extraction for the front end, with "rc" kept for the OTA's own rows. At
-  tt the OTA extracted with "c" gave startup_us 1.220 us against 1.268 us
-  with "rc" (-3.8%), gain_mismatch_pct -0.0368% against -0.0392%, and
-  residual_worst_mv 0.349 mV against 0.404 mV (-14%). It is optimistic. The
-  startup run took 14 s and the mismatch run 57 s with KLU, against 56 s and
-  312 s with "rc". The 160 mismatch runs then take about 2.5 core-hours,
-  still over the budget on their own.
-- Fewer noise cycles, with the standard error printed beside the figure. On
-  the schematic at tt, 150, 100 and 75 cycles gave 71.7 uV, 75.8 uV and
-  69.2 uV against 69.5 uV from 200 cycles (standard errors 4.1 uV, 5.4 uV,
-  5.7 uV and 3.5 uV). At 50 cycles the bench's own check of its flicker
-  sources fails.
-- A noise bench that frees each transfer sweep after writing it, which held
-  344 MB.
+The mismatch row's bounds over the 10 samples moved by at most 0.0005%
+(-0.0527% to +0.0147% long, -0.0524% to +0.0149% short, at tt). From the same
+seed the noise figure read 69.3, 81.3 and 56.9 uV (standard error 3.5, 4.1
+and 2.8 uV) with 200 cycles and 74.3, 82.3 and 53.5 uV (5.3, 5.8 and 3.8 uV)
+with 100, each within one standard error. On the extracted front end at tt
+the long form read 78.8 uV (SE 3.9 uV, 200 cycles) and the short form in the
+signoff run 79.1 uV, against noise_lti_uv of 78.4 uV. The planted faults still
+fail their rows in the short forms (section Layout).
 
-These forms are not enough on their own. The mismatch bench's three parts
-(two frames and a long start-up, 148.5 us) are the next thing to shorten,
-and no shorter frame has been measured.
+Wall time of one run on one core with KLU on the drawn front end extracted
+with "c" (``signoff sim`` under ``/usr/bin/time``). The long forms ran at tt
+while other simulations shared the machine, so they can be 10% to 30% long.
+The short forms ran at the commit that laid out the front end, the three
+corners of a bench at once on six otherwise quiet cores.
+
+==================  =================  ========  ========  ========  ==========
+Bench               Long form, tt      tt        ss_hot    ff_cold   Peak
+==================  =================  ========  ========  ========  ==========
+mismatch            28 s to 41 s       10.6 s    10.7 s    11.1 s    364 MB
+linearity           98 s, 815 MB       23.5 s    21.3 s    24.1 s    421 MB
+linearity_chained   30 s, 481 MB       11.9 s    13.0 s    12.5 s    371 MB
+supply              252 s, 1720 MB     23.2 s    23.7 s    25.0 s    423 MB
+noise               1474 s, 7.8 GB     696 s     698 s     698 s     497 MB
+startup             10 s               10.6 s    10.7 s    10.9 s    373 MB
+swing               9 s                8.9 s     9.1 s     9.0 s     359 MB
+psrr                5 s                4.5 s     4.5 s     4.3 s     363 MB
+==================  =================  ========  ========  ========  ==========
+
+The noise bench's standard error after extraction is 5.6 uV, 6.8 uV and
+4.2 uV (noise_se_uv at tt, ss_hot and ff_cold), beside noise_uv of 79.1 uV,
+95.7 uV and 59.1 uV.
+
+A whole run of the front end's
+rows needs 120 mismatch runs, the other benches at three corners and the
+planted faults' 40 mismatch runs, three supply and three startup runs. With
+the times above that is about 4,200 core-seconds in the short forms against
+about 12,000 in the long ones. The
+run on eight shared cores took 1,005 s (spec 827 s, faults 178 s). ``.ci/run``
+on a clean clone of the commit that laid out the front end, on two cores
+(``taskset -c 0,1``, empty HOME), took 2,451 s, of which the front end's
+configuration took 1,888 s (spec 1,575 s, faults 313 s).
+
+Layout
+------
+
+``feltile/blocks/frontend.py`` draws the front end from the schematic's own
+device list (``python -m feltile.xschem`` builds both from
+``design/sizes.toml``), so a size changed there reaches both views. ``make``
+writes ``build/gds/frontend.gds`` with the other cells, and signoff/frontend.toml
+judges it by DRC (the kit's KLayout deck and Magic's full rules), LVS against
+the xschem netlist and every row after extraction.
+
+.. figure:: frontend_layout.png
+
+   The front end as KLayout draws ``build/gds/frontend.gds`` (written by
+   ``make figures``): the OTA at the left, the strap column and the switches
+   beside its pins, the bank at the right and the phase logic above it.
+
+Floorplan
+~~~~~~~~~
+
+The OTA is placed as its own generator draws it, with every port on its right
+edge (the OTA layout notes). Beside that edge a column of met2 straps runs VSS,
+IBIAS and VDD first, then the digital nets, so the supplies and the bias stand
+between the OTA's IN and OUT straps and the digital ones. VSS and VDD reach
+the top edge on met4 rails of 3.6 um and 3.7 um over the column, joined to the
+OTA's ground bar and VDD stub by via2 and via3 arrays (about 0.8 Ohm and
+1.1 Ohm with the met2 straps in parallel, finding G1).
+
+Below the straps the eight analog switches sit in two guard rings (the nfets
+in a p-tap ring on VSS, the reset pfet in an n-well ring on VDD), with the
+park switch on OUT as four fingers of 2 um. Their gates leave across the top
+of the rings into a channel that holds only digital nets and supplies, and
+their drains and sources leave across the bottom onto met3 buses. The buses
+of VREF, IN and OUT continue the OTA's stubs at y 24.57 um, 26.07 um and
+27.57 um, and those of RT and IT lie below VREF's, away from OUT's. Only
+analog stubs cross them, and no digital wire comes within 2 um of them.
+
+The bank is one array of 100 units of 9.85 um with its ring of 44 dummy
+units, as in the cap_bank cell, but with both top-plate trunks on its left
+side, facing the switches (RT inner, IT 2 um further out, IT's row lines
+passing under RT's trunk on met3). The RT and IT buses end on their trunks,
+so both leads are a few tens of um and neither runs over OUT metal (finding
+F9). OUT's bus runs under both trunks into the sheet's left edge, so the
+bottom plates face OUT's bus and pin, and OUT's pin is the sheet's right
+edge. The phase logic (17 nfets and 17 pfets, two rings with a channel
+between) sits above the bank, about 19 um above the nearest top-plate line,
+and its channel leaves to the digital straps on the left. IN and VREF leave
+on met2 to pins on the bottom edge, and the other inputs and the supplies on
+the top edge.
+
+=====  ================  ==========================================
+Port   Pin               Place
+=====  ================  ==========================================
+IN     met2              bottom edge, x 211.5 um
+VREF   met2              bottom edge, x 212.5 um
+OUT    met3              right edge, on the bank's sheet
+VSS    met4              top edge, x 211.2 um to 214.8 um
+VDD    met4              top edge, x 215.8 um to 219.5 um
+IBIAS  met2              top edge, between the supply rails
+EN     met2              top edge, first digital strap
+RST    met2              top edge
+SEL    met2              top edge
+PARK   met2              top edge
+=====  ================  ==========================================
+
+The block is 397.97 um by 161.47 um, 64,260 um2 (figure frontend.area_um2 of
+signoff's LVS). Its working devices take 23,967 um2 (37%): the bank 9,702 um2,
+Cc 8,391 um2, the kick 1,600 um2 and the transistors' gates 4,274 um2. The
+bank's dummy units take another 4,269 um2 and the OTA's dummy gates 134 um2.
+The rest is the OTA's rings, channels and straps, the gaps the MiM rules set
+between units, and the strip above the bank beside the logic.
+
+Extraction
+~~~~~~~~~~
+
+The front end is extracted with "c" (signoff/frontend.toml), because its
+rows run 120 mismatch samples and every other bench at three corners in CI,
+and "rc" costs about four times the simulation time of "c" on the same
+netlist (section Solver and cost). A "c" netlist holds no wire resistance
+(finding G2), so the OTA's own rows stay judged on its "rc" extraction in
+signoff/ota.toml, the supply rails are checked by their squares
+(tests/test_frontend_layout.py), and start-up, the row that wire resistance
+moved in the review, runs outside CI on both extractions of the whole front
+end. With "rc" the front end has 20,592 resistors.
+
+``make review-startup`` now takes the "rc" extraction of the whole front end
+for its extracted crossings. Once without mismatch at the 24 crossings and
+tt (``signoff sim design/review/startup.toml``, build/review/fe19, at the
+commit that laid out the front end), "c" read from 0.056 us faster to
+0.34 us slower than "rc". It is faster by 0.015 us to 0.056 us wherever the
+OTA settles after the park and slower at the ff crossings, where "c" leaves
+OUT just outside the 1 mV band when the park ends. The slowest crossing is
+ss, 85 C, 1.62 V with high MiM, 1.576 us with "c" and 1.599 us with "rc".
+With 40 samples on "rc" (build/review/fe19/rc_samples) at the three
+crossings below, every sample started up within 2 us:
+
+==================================  ========  ========  ================  =======
+Crossing                            Mean      Sigma     Mean + 3 sigma    Worst
+==================================  ========  ========  ================  =======
+ss, 85 C, 1.62 V, high MiM          1.594 us  0.022 us  1.660 us          1.634 us
+ss, -40 C, 1.62 V, high MiM         1.496 us  0.048 us  1.641 us          1.624 us
+ff, 85 C, 1.62 V, high MiM          1.038 us  0.255 us  1.803 us          1.669 us
+==================================  ========  ========  ================  =======
+
+At ff, 85 C, 1.62 V the samples fall in two groups, those that start when
+the park ends (0.82 us) and those that settle in 1.3 us to 1.67 us, so its
+sigma overstates the tail. There the review's plan had failed 2 of 20
+samples. The study's other two extracted crossings were not run on the whole
+front end.
+
+Wiring
+~~~~~~
+
+From ``make review-coupling`` on the extraction of the commit that laid out
+the front end. Capacitance of each net to every other net:
+
+=====  ==========  ==================================================
+Net    Total (fF)  Largest parts (fF)
+=====  ==========  ==================================================
+IN     127.6       VDD 30.1, VREF 22.1, OTA's TAIL 22.1, OTA's PB2 15.4
+OUT    1063.2      VSS 392.7, RT 208.0, IT 207.1, OTA's CZ 79.3
+RT     320.0       OUT 208.0, IT 82.4, VSS 26.3, VREF 2.0
+IT     322.5       OUT 207.1, RT 82.4, VSS 30.8, VREF 1.2
+=====  ==========  ==================================================
+
+Coupling of the digital nets that come nearest IN and the top plates, and the
+step that a 1.8 V edge of the net puts on OUT through 10 pF (every other
+digital net of the block and of the OTA couples less than 0.01 fF):
+
+========  =======  =======  =======  ==================
+Net       IN (fF)  RT (fF)  IT (fF)  OUT step (mV)
+========  =======  =======  =======  ==================
+SR        0.05     0.02     0.04     0.019
+SI        0.04     0.04     0.02     0.017
+PARKSW    0.05     0.00     0.00     0.009
+EN        0.04     0.00     0.00     0.008
+RSTB      0.02     0.00     0.01     0.006
+PARKI     0.03     0.00     0.00     0.006
+RST       0.02     0.00     0.00     0.004
+========  =======  =======  =======  ==================
+
+No digital net switches during an integration. At the fall of RST only RST
+and RSTB switch, and together they put 0.01 mV or less on OUT, against the
+1 mV of row reset_residual. The top plates' 208 fF to OUT is the met4 lines
+over the units, which Magic counts as wiring. It adds to both banks alike and
+lowers the full-scale reading by 2.0% (0.979 V against 0.999 V at tt without
+mismatch), as 10.21 pF in place of 10 pF would. RT carries 0.95 fF more to
+OUT than IT (the inner trunk and IT's jumpers), +0.0095% of gain mismatch.
+EN couples 0.80 fF onto IBIAS.
+
+Rows after extraction
+~~~~~~~~~~~~~~~~~~~~~
+
+Schematic: ``signoff sim signoff/frontend.toml BENCH --schematic`` on the
+short forms at the commit that laid out the front end. Extracted: ``signoff
+run signoff/frontend.toml`` at that commit. Mismatch is mean less and plus
+3 sigma of 40 samples (rows mismatch at tt and mismatch_corners).
+
+===========  ============  =====================  =====================  =====================  ===========
+Row          Netlist       tt                     ss_hot                 ff_cold                Limit
+===========  ============  =====================  =====================  =====================  ===========
+mismatch     schematic     -0.055% to +0.013%     -0.051% to +0.027%     -0.045% to +0.021%     0.2%
+mismatch     extracted     -0.072% to +0.001%     -0.067% to +0.034%     -0.058% to +0.010%     0.2%
+inl          schematic     0.0053%                0.0131%                0.0017%                0.1%
+inl          extracted     0.0067%                0.0176%                0.0019%                0.1%
+startup      schematic     1.23 us                1.43 us                1.16 us                2 us
+startup      extracted     1.25 us                1.44 us                1.16 us                2 us
+supply_avg   schematic     0.424 uA               0.402 uA               0.447 uA               2 uA
+supply_avg   extracted     0.430 uA               0.406 uA               0.455 uA               2 uA
+noise        schematic     74.3 uV                82.3 uV                53.5 uV                150 uV
+noise        extracted     79.1 uV                95.7 uV                59.1 uV                150 uV
+swing        schematic     1.228 V                1.225 V                1.266 V                1.0 V
+swing        extracted     1.167 V                1.174 V                1.253 V                1.0 V
+===========  ============  =====================  =====================  =====================  ===========
+
+Every other row of the configuration holds after extraction as well. The
+largest figures are reset_residual 0.51 mV (ss_hot), startup_samples 1.46 us
+(ss_hot), crosstalk -0.0020% (ss_hot), vref_off 0.44 nA, supply_frame
+1.013 uA and supply_on 27.0 uA (ff_cold), psrr 79.4 dB (ff_cold), inl_chained
+0.057% (ss_hot), noise_agreement 0.92 to 1.01 and noise_shape 0.90. Only the
+converter rows adc_inl and adc_dnl stay open, for the bench that is not
+built.
+
+The mismatch bounds moved by about -0.015% at tt. A hand figure accounts for
+most of it. Without mismatch at tt the start-up residual when RST falls
+before the red integration is -0.40 mV extracted against -0.19 mV on the
+schematic, and about 1.1 times that change lands on the red reading, -0.023%
+of gain mismatch, while RT's extra 0.95 fF to OUT gives +0.0095%. The sum,
+-0.0135%, stands beside -0.0145% from the two runs. Swing lost up to 0.06 V
+after extraction and keeps 0.17 V. Noise rose by 6% to 16%, within 1.5
+standard errors at tt and ff_cold and 2.3 at ss_hot, and the row keeps
+54 uV.
+
+Planted faults after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+========================  =========================================  ====================================
+Fault                     Figure in signoff's fault run              Verdict
+========================  =========================================  ====================================
+met2_short                LVS: RT, IT and CZ unmatched, VSS holds a  fails lvs
+                          top plate
+unit_removed              gain_mismatch_pct +1.92% to +2.00% at      fails mismatch
+                          3 sigma of 40 samples, tt
+source_switch_closed      iref_off_na 10,255, 9,368 and 11,105 nA    fails vref_off
+tail_halved               startup 1.43, 1.78 and 1.52 us             passes, listed miss
+========================  =========================================  ====================================
+
+unit_removed is now the layout form: one infrared unit of the drawn bank
+loses its via3 row and is tied to the sheet like the ring's dummies, and the
+schematic has the same unit from OUT to OUT, so LVS matches and only the
+bank's value changes. Its +1.96% mean is the 2% that one unit of 50 gives.
+source_switch_closed changes the OTA's layout generator with its schematic.
+
+Not covered
+~~~~~~~~~~~
+
+- Wire resistance in CI's rows (Extraction). The samples on "rc" ran at one
+  crossing, outside CI.
+- The crossings other than start-up were not run on the extracted front end.
+- The bank's value against its drawn geometry beyond the 208 fF above, and
+  the converter rows, wait for the adc bench.
 
 Open points
 -----------

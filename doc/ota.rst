@@ -278,16 +278,17 @@ so the reset switch and the select switches can sit at the bottom of the
 switch column, beside the bank's lower corner where its OUT sheet and its
 trunks begin. EN and PARK enter at the top, 55 um away, where the phase logic
 can sit above the switches. VSS enters on the 3 um bar at the top of the stack
-and VDD in the middle of the edge. The bank as drawn has its IR trunk on the
-side away from the OTA, so its lead to the select switch is at least 139 um
-longer than RED's and must not run over OUT metal (finding F9 of the design
-review).
+and VDD in the middle of the edge. The library's cap_bank cell has its IR
+trunk on the side away from the OTA, which would make the IR lead at least
+139 um longer than RED's (finding F9 of the design review), so the front end
+draws its bank with both trunks facing the switches. As drawn the front end
+is 397.97 um by 161.47 um (the front-end notes, Layout).
 
 Not covered
 -----------
 
 - Mismatch of the OTA alone is not simulated. The front end's mismatch bench
-  runs the schematic OTA.
+  runs the OTA inside the "c" extraction of the whole front end.
 - The halved tail is not caught after extraction (above).
 - The crossings after extraction ran once outside CI at the commit that laid
   out the OTA. With the present floorplan only the start-up study's five

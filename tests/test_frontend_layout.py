@@ -273,8 +273,8 @@ MET4_OHM_PER_SQUARE = 0.047
 
 @pytest.mark.parametrize("net, reach", [("VSS", 85.77), ("VDD", 57.93)])
 def test_supply_rails_hold_about_an_ohm_from_the_ota_to_the_pin(drawn, net, reach):
-    # The reviewed plan's 0.26 um VSS strap (36 Ohm) lifted the OTA's ground in the park enough to fail
-    # start-up in samples at ff, 85 C, 1.62 V; 2 um straps (4.7 Ohm) still moved ff_cold's start-up.
+    # A 0.26 um VSS strap of 36 Ohm lifted the OTA's ground in the park enough to fail start-up in samples
+    # at ff, 85 C, 1.62 V (finding G1); 2 um straps of 4.7 Ohm still moved ff_cold's start-up.
     x0, y0, x1, y1 = drawn.rails[net]
     assert y0 <= reach and y1 == pytest.approx(drawn.bbox()[3])
     assert (y1 - reach) / (x1 - x0) * MET4_OHM_PER_SQUARE < 1.5

@@ -132,7 +132,7 @@ def drop(cell, x, top, level):
     cell.square("via2", x, level, VIA2)
 
 
-def bus(cell, net, x0, x1, level):
+def bus(cell, x0, x1, level):
     reach = tech.snap(VIA2 / 2 + R["via3.5"])
     return cell.rect("met3", tech.snap(x0 - reach), tech.snap(level - BUS / 2), tech.snap(x1 + reach),
                      tech.snap(level + BUS / 2))
@@ -237,7 +237,7 @@ def frontend(sizes=SIZES, name="frontend"):
         ends[net].append(tech.snap(stubs[net][0]))
     ends["OUT"].append(tech.snap(sheet[0] + 0.5))
     for net, xs in ends.items():
-        cell.buses[net] = bus(cell, net, min(xs), max(xs), levels[net])
+        cell.buses[net] = bus(cell, min(xs), max(xs), levels[net])
         cell.label("met3.label", net, tech.snap(min(xs) + 0.3 if net in ("RT", "IT") else max(xs) - 0.3),
                    levels[net])
 
