@@ -54,6 +54,10 @@ SEL    digital in   low selects the red bank, high the infrared bank
 PARK   digital in   high parks IN and OUT at VREF and clamps the OTA, while RST and EN are high
 =====  ===========  ============================================================
 
+The rows hold with IBIAS at 100 nA. Start-up lengthens as IBIAS falls, and
+with 70 nA it fails the startup row at ff, 85 C, 1.62 V with high MiM, and at
+ss, -40 C, 1.62 V when a full-scale frame comes before it.
+
 The digital inputs swing from VSS to VDD. Complements and non-overlapping
 select phases come from inverters inside the block.
 
@@ -424,7 +428,8 @@ Every bench is an ngspice deck that prints ``name = number``.
        mid-span value. Row swing, 1.0 V at 1.8 V.
    * - psrr
      - Reset state, AC on VDD.
-     - psrr_db at 10 kHz. Stretch row, 60 dB.
+     - psrr_db at 10 kHz. Stretch row, 60 dB. During an integration PSRR is
+       below the 60 dB stretch row.
 
 Noise bench
 ~~~~~~~~~~~
@@ -711,22 +716,22 @@ start-up kick and moved the replica's centre (section Start-up over the
 crossings), on the schematic (items ROW/schematic, judged before the layout
 existed). The rows after extraction are in section Layout.
 
-================  =========  =========  =========  ==================
-Row               tt         ss_hot     ff_cold    Limit
-================  =========  =========  =========  ==================
-startup           1.23 us    1.43 us    1.16 us    2.0 us
-inl               0.0055%    0.0132%    0.0017%    0.1%
-inl_chained       0.020%     0.027%     0.010%     0.1% (own, stretch)
-supply_avg        0.424 uA   0.402 uA   0.447 uA   2.0 uA
-supply_frame      0.952 uA   0.910 uA   1.003 uA   2.0 uA (stretch)
-supply_on         26.0 uA    24.9 uA    27.2 uA    100 uA (stretch)
-vref_off          0.31 nA    0.34 nA    0.27 nA    10 nA (own)
-noise             69.3 uV    81.3 uV    56.9 uV    150 uV
-swing             1.228 V    1.225 V    1.266 V    1.0 V at 1.8 V
-psrr              82.8 dB    80.5 dB    78.6 dB    60 dB (stretch)
-noise_agreement   0.86       0.83       0.86       0.8 to 1.2 (own)
-noise_shape       0.90       0.93       0.92       0.8 to 1.2 (own)
-================  =========  =========  =========  ==================
+==================  =========  =========  =========  ==================
+Row                 tt         ss_hot     ff_cold    Limit
+==================  =========  =========  =========  ==================
+startup             1.23 us    1.43 us    1.16 us    2.0 us
+inl                 0.0055%    0.0132%    0.0017%    0.1%
+inl_chained         0.020%     0.027%     0.010%     0.1% (own, stretch)
+supply_avg          0.424 uA   0.402 uA   0.447 uA   2.0 uA
+supply_frame        0.952 uA   0.910 uA   1.003 uA   2.0 uA (stretch)
+supply_on           26.0 uA    24.9 uA    27.2 uA    100 uA (stretch)
+vref_off            0.31 nA    0.34 nA    0.27 nA    10 nA (own)
+noise               69.3 uV    81.3 uV    56.9 uV    150 uV
+swing               1.228 V    1.225 V    1.266 V    1.0 V at 1.8 V
+psrr (reset state)  82.8 dB    80.5 dB    78.6 dB    60 dB (stretch)
+noise_agreement     0.86       0.83       0.86       0.8 to 1.2 (own)
+noise_shape         0.90       0.93       0.92       0.8 to 1.2 (own)
+==================  =========  =========  =========  ==================
 
 The mismatch row reads -0.055% to +0.013% (3 sigma of 40 samples at tt) in
 the same run. The larger kick raised supply_avg by about 5% and the park's
@@ -1220,10 +1225,10 @@ swing        extracted     1.167 V                1.174 V                1.253 V
 Every other row of the configuration holds after extraction as well. The
 largest figures are reset_residual 0.51 mV (ss_hot), startup_samples 1.46 us
 (ss_hot), crosstalk -0.0020% (ss_hot), vref_off 0.44 nA, supply_frame
-1.013 uA and supply_on 27.0 uA (ff_cold), psrr 79.4 dB (ff_cold), inl_chained
-0.057% (ss_hot), noise_agreement 0.92 to 1.01 and noise_shape 0.90. Only the
-converter rows adc_inl and adc_dnl stay open, for the bench that is not
-built.
+1.013 uA and supply_on 27.0 uA (ff_cold), psrr 79.4 dB (ff_cold, reset
+state), inl_chained 0.057% (ss_hot), noise_agreement 0.92 to 1.01 and
+noise_shape 0.90. Only the converter rows adc_inl and adc_dnl stay open, for
+the bench that is not built.
 
 The mismatch bounds moved by about -0.015% at tt. A hand figure accounts for
 most of it. Without mismatch at tt the start-up residual when RST falls
